@@ -1,0 +1,154 @@
+filam_sh: held-value droop over 100 us at both ends of the swing, pedestal and track settling
+* Two copies of the S/H run side by side from one SAMPLE clock:
+*   A samples 0.50 V, then its OUT moves to 1.16 V during the hold;
+*   B samples 1.16 V, then its OUT moves to 0.50 V during the hold.
+* OUT is a bench source through 200 Ohm with 5 ns edges (the transimpedance output's
+* impedance). Each HOLD carries the shared ADC as interfaces.md gives it: a kit
+* transmission gate to 0.3 pF (MIM), precharged through a second kit gate to the other end
+* of the swing, connected 20 us before the hold edge and through the hold, plus 1 pA.
+* The supply ramps from 0 in 5 us with SAMPLE low, so each booster starts uncharged.
+* Timeline (us): track 10-20, hold 20-30 (OUT steps 0.66 V at 25), track 30-60 (settling
+* from that step), ADC precharge until 39.9, connected from 40, hold edge th = 60, OUT
+* moves at th + 5, droop from th + 1 to th + 101.
+
+.param th = 60u
+.param vlo = 0.5
+.param vhi = 1.16
+
+VDD vdd 0 pwl(0 0 5u {vdd})
+
+* SAMPLE: bench pulse through 1 kOhm, 5 ns edges
+VS samps 0 pwl(0 0 10u 0 10.005u {vdd} 20u {vdd} 20.005u 0 30u 0 30.005u {vdd}
++ {th} {vdd} {th+5n} 0)
+RS samps samp 1k
+
+* OUT drivers through 200 Ohm
+VOA outas 0 pwl(0 {vhi} 25u {vhi} 25.005u {vlo} {th+5u} {vlo} {th+5.005u} {vhi})
+ROA outas outa 200
+VOB outbs 0 pwl(0 {vlo} 25u {vlo} 25.005u {vhi} {th+5u} {vhi} {th+5.005u} {vlo})
+ROB outbs outb 200
+
+XA vdd 0 outa holda samp filam_sh
+XB vdd 0 outb holdb samp filam_sh
+
+* ADC connect (CN, CP) and precharge (PN, PP) gate drives, through 1 kOhm, 5 ns edges
+VCN cns 0 pwl(0 0 40u 0 40.005u {vdd})
+VCP cps 0 pwl(0 {vdd} 40u {vdd} 40.005u 0)
+VPN pns 0 pwl(0 {vdd} 39.9u {vdd} 39.905u 0)
+VPP pps 0 pwl(0 0 39.9u 0 39.905u {vdd})
+RCN cns cn 1k
+RCP cps cp 1k
+RPN pns pn 1k
+RPP pps pp 1k
+
+* ADC of case A: precharged to 1.16 V
+XTAn holda cn adca 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAp holda cp adca vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCadcA adca 0 sky130_fd_pr__cap_mim_m3_1 w=12.05 l=12.05
+IadcA adca 0 1p
+VPA pcha 0 {vhi}
+XPAn pcha pn adca 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPAp pcha pp adca vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ADC of case B: precharged to 0.5 V
+XTBn holdb cn adcb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTBp holdb cp adcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCadcB adcb 0 sky130_fd_pr__cap_mim_m3_1 w=12.05 l=12.05
+IadcB adcb 0 1p
+VPB pchb 0 {vlo}
+XPBn pchb pn adcb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBp pchb pp adcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.save v(holda) v(holdb) v(outa) v(outb) v(samp) v(adca) v(adcb) v(xa.g) v(xb.g) v(xa.ct)
++ v(xa.cb) v(xb.ct) v(xb.cb) i(vdd) i(vpa) i(vpb)
+
+.control
+set num_threads=1
+tran 2n 165u 0 20n
+let ok = 1
+
+* tracking values just before the hold edge, held values after it
+let vtra = -99
+let vtrb = -99
+let va1 = -99
+let vb1 = -99
+let va101 = -99
+let vb101 = -99
+meas tran vtra find v(holda) at=59.98u
+meas tran vtrb find v(holdb) at=59.98u
+meas tran va1 find v(holda) at=61u
+meas tran vb1 find v(holdb) at=61u
+meas tran va101 find v(holda) at=161u
+meas tran vb101 find v(holdb) at=161u
+if vtra < -9 | vtrb < -9 | va1 < -9 | vb1 < -9 | va101 < -9 | vb101 < -9
+  let ok = 0
+end
+
+* settling of track 2 from the 0.66 V step: last time each HOLD is 0.1 mV off its
+* value at 39.8 us (before the ADC connects)
+let vfa = -99
+let vfb = -99
+meas tran vfa find v(holda) at=39.8u
+meas tran vfb find v(holdb) at=39.8u
+let dva = abs(v(holda) - vfa)
+let dvb = abs(v(holdb) - vfb)
+let tsa = -99
+let tsb = -99
+meas tran tsa when dva=1e-4 cross=last from=30u to=39.8u
+meas tran tsb when dvb=1e-4 cross=last from=30u to=39.8u
+if vfa < -9 | vfb < -9 | tsa < -9 | tsb < -9
+  let ok = 0
+end
+
+* switch V_GS on the first track after power-up (OUT = 0.5 V) and later (OUT = 1.16 V), case B
+let dg = v(xb.g) - v(outb)
+let vgsb1 = -99
+let vgsb2 = -99
+let vgsb35 = -99
+meas tran vgsb1 find dg at=19.9u
+meas tran vgsb35 find dg at=35u
+meas tran vgsb2 find dg at=59.9u
+if vgsb1 < -9 | vgsb2 < -9 | vgsb35 < -9
+  let ok = 0
+end
+
+* supply current of one S/H, averaged over the steady track (40-59.9 us) and the hold
+* (70-160 us); the bench's gate drives take nothing from vdd
+let itrk = -99
+let ihld = -99
+meas tran itrk avg i(vdd) from=40u to=59.9u
+meas tran ihld avg i(vdd) from=70u to=160u
+if itrk < -9 | ihld < -9
+  let ok = 0
+end
+
+if ok = 1
+  let i_track_na = -1e9*itrk/2
+  let i_hold_na = -1e9*ihld/2
+  echo "i_track_na = $&i_track_na"
+  echo "i_hold_na = $&i_hold_na"
+  let droop_lo_mv = 1e3*abs(va101 - va1)
+  let droop_hi_mv = 1e3*abs(vb101 - vb1)
+  let droop_mv = max(droop_lo_mv, droop_hi_mv)
+  let ped_lo_mv = 1e3*(va1 - vtra)
+  let ped_hi_mv = 1e3*(vb1 - vtrb)
+  let pedestal_mv = max(abs(ped_lo_mv), abs(ped_hi_mv))
+  let settle_us = 1e6*(max(tsa, tsb) - 30.005u)
+  let vgs_first_track_v = vgsb1
+  let vgs_track_v = vgsb2
+  let vgs_sag_mv_100us = 1e3*(vgsb35 - vgsb2)*100/24.9
+  echo "droop_lo_mv = $&droop_lo_mv"
+  echo "droop_hi_mv = $&droop_hi_mv"
+  echo "droop_mv = $&droop_mv"
+  echo "ped_lo_mv = $&ped_lo_mv"
+  echo "ped_hi_mv = $&ped_hi_mv"
+  echo "pedestal_mv = $&pedestal_mv"
+  echo "settle_us = $&settle_us"
+  echo "vgs_first_track_v = $&vgs_first_track_v"
+  echo "vgs_track_v = $&vgs_track_v"
+  echo "vgs_sag_mv_100us = $&vgs_sag_mv_100us"
+else
+  echo "droop: a measurement failed; no figure printed"
+end
+.endc
+.end

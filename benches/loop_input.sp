@@ -1,0 +1,63 @@
+* loop_input: input (active mirror) loop gain at 10 nA and 10 uA
+* Double injection (series voltage, shunt current) at the one wire between the photodiode node
+* IN and the OTA's input gate; T = (Tv Ti - 1)/(Tv + Ti + 2). Real loads: the photodiode's
+* 2 pF and junction, the transimpedance stage at SUM on the range that covers the current.
+.include benches/lib/static_sources.inc
+.include benches/lib/photodiode.inc
+* the core with its input wire open (the cell file, for its filam_aicm_core)
+.include spice/filam_aicm.spice
+.param iph=10n r1v=0 r3v=0
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xpd IN VDD filam_pd iph={iph}
+Xa VDD 0 IN VREF SUM 0 IB_A ING filam_aicm_core
+Vz ING IN dc 0 ac 1
+Iz 0 IN dc 0 ac 0
+Xt VDD 0 SUM VREF OUT FA FB R1 0 R3 IB_OP1 IB_OP2 filam_tia
+Vr1 R1 0 {r1v*vdd}
+Vr3 R3 0 {r3v*vdd}
+Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
+Xsh VDD 0 OUT HOLD VDD filam_sh
+XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+Xcmp VDD 0 OUT VREF COMP 0 0 IB_CMP filam_comp
+.control
+set num_threads=1
+foreach pt 10n 10u
+  if $pt = 10n
+    alterparam iph = 10n
+    alterparam r1v = 1
+    alterparam r3v = 0
+  else
+    alterparam iph = 10u
+    alterparam r1v = 0
+    alterparam r3v = 1
+  end
+  reset
+  alter @vz[acmag] = 1
+  alter @iz[acmag] = 0
+  ac dec 20 1 20Meg
+  let tv = -v(in)/v(ing)
+  set pv = $curplot
+  alter @vz[acmag] = 0
+  alter @iz[acmag] = 1
+  ac dec 20 1 20Meg
+  let ti = (1 + i(vz))/(-i(vz))
+  let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  let fc = -1
+  let ph = -1000
+  meas ac fc when tdb=0 fall=1
+  meas ac ph find tph at=fc
+  let pm = 180 + ph
+  if fc < 0
+    let pm = -1
+  end
+  echo "IPH $pt: crossover $&fc Hz"
+  if $pt = 10n
+    echo "pm_10n_deg = $&pm"
+  else
+    echo "pm_10u_deg = $&pm"
+  end
+end
+.endc
+.end

@@ -1,0 +1,108 @@
+* loop_tia: transimpedance loop gain on each range at both ends of the range
+* Double injection (series voltage, shunt current) at the one wire between the Kelvin sense
+* network (SNSN) and the op-amp's inverting input (SNS); T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Real loads: the S/H tracking with the ADC's 0.3 pF connected, the comparator's input, the
+* trim DAC at mid-code, the input mirror carrying 4 x IPH into SUM.
+.include benches/lib/static_sources.inc
+.include benches/lib/photodiode.inc
+* the core with its SNS wire open (the cell file, for its filam_tia_core)
+.include spice/filam_tia.spice
+.param iph=10n r1v=0 r2v=0 r3v=0
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xpd IN VDD filam_pd iph={iph}
+Xa VDD 0 IN VREF SUM 0 IB_A filam_aicm
+Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS filam_tia_core
+Vz SNS SNSN dc 0 ac 1
+Iz 0 SNSN dc 0 ac 0
+Vr1 R1 0 {r1v*vdd}
+Vr2 R2 0 {r2v*vdd}
+Vr3 R3 0 {r3v*vdd}
+* trim DAC at code 100000, CAL = 0
+Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
+* S/H tracking, ADC capacitor on HOLD
+Xsh VDD 0 OUT HOLD VDD filam_sh
+XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* comparator input on OUT (powered down, as in normal running)
+Xcmp VDD 0 OUT VREF COMP 0 0 IB_CMP filam_comp
+.control
+set num_threads=1
+let pmw = 1000
+let pm1 = 1000
+let pm2 = 1000
+let pm3 = 1000
+foreach rg 1 2 3
+  foreach end 0 1
+    if $rg = 1
+      alterparam r1v = 1
+      alterparam r2v = 0
+      alterparam r3v = 0
+      if $end = 0
+        alterparam iph = 10n
+      else
+        alterparam iph = 110n
+      end
+    end
+    if $rg = 2
+      alterparam r1v = 0
+      alterparam r2v = 1
+      alterparam r3v = 0
+      if $end = 0
+        alterparam iph = 100n
+      else
+        alterparam iph = 1.1u
+      end
+    end
+    if $rg = 3
+      alterparam r1v = 0
+      alterparam r2v = 0
+      alterparam r3v = 1
+      if $end = 0
+        alterparam iph = 1u
+      else
+        alterparam iph = 11u
+      end
+    end
+    reset
+    alter @vz[acmag] = 1
+    alter @iz[acmag] = 0
+    ac dec 20 100 200Meg
+    let tv = -v(snsn)/v(sns)
+    set pv = $curplot
+    alter @vz[acmag] = 0
+    alter @iz[acmag] = 1
+    ac dec 20 100 200Meg
+    let ti = (1 + i(vz))/(-i(vz))
+    let tl = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+    let tdb = db(tl)
+    let tph = 180/pi*cph(tl)
+    let fc = -1
+    let ph = -1000
+    meas ac fc when tdb=0 fall=1
+    meas ac ph find tph at=fc
+    let pm = 180 + ph
+    if fc < 0
+      let pm = -1
+    end
+    echo "range R$rg end $end: crossover $&fc Hz, phase margin $&pm deg"
+    if $rg = 1
+      if pm < pm1
+        let pm1 = pm
+      end
+    end
+    if $rg = 2
+      if pm < pm2
+        let pm2 = pm
+      end
+    end
+    if $rg = 3
+      if pm < pm3
+        let pm3 = pm
+      end
+    end
+  end
+end
+echo "pm_r1_deg = $&pm1"
+echo "pm_r2_deg = $&pm2"
+echo "pm_r3_deg = $&pm3"
+.endc
+.end

@@ -1,0 +1,160 @@
+// filam_ctrl: start-up calibration, range selection and sample timing of the Filam channel.
+//
+// Clocks: CLK_CAL (25 kHz) runs the sequence and the trim search; CLK_S (5 kHz) is the sample
+// clock, asynchronous to CLK_CAL. RST_N is the chip's power-on reset (asynchronous, active low).
+//
+// Sequence, counted in CLK_CAL rising edges k after the synchronised release:
+//   k = 1        CAL = PRE_EN = SAMPLE = 1, RSEL = R1, TRIM = 100000
+//   k = 1..5     settle (4 cycles)
+//   k = 5..11    6-bit search, MSB first: a trial bit is set at k, STROBE is 1 from the next
+//                falling edge to k+1, and at k+1 COMP decides (1 = keep, 0 = clear)
+//   k = 11       CAL = PRE_EN = 0 (last decision at the same edge)
+//   k = 11..15   release (4 cycles), SAMPLE still 1
+//   k = 15       READY = 1
+// From the first CLK_S falling edge after READY (the first calibrated hold) SAMPLE = CLK_S.
+//
+// RANGE (01 = R1, 10 = R2, 11 = R3, 00 = keep): before READY it passes two CLK_CAL flops and
+// is taken when both hold the same code; RSEL shows R1 while CAL = 1. From the first
+// calibrated hold it passes two CLK_S falling-edge flops, so each change lands just after a
+// hold edge. HRANGE is the range on which the value now on HOLD was taken.
+`timescale 1ns/1ps
+
+module filam_ctrl (
+    input  logic       CLK_CAL,
+    input  logic       CLK_S,
+    input  logic       RST_N,
+    input  logic [1:0] RANGE,
+    input  logic       COMP,
+    output logic       CAL,
+    output logic [3:1] RSEL,
+    output logic [5:0] TRIM,
+    output logic       STROBE,
+    output logic       PRE_EN,
+    output logic       SAMPLE,
+    output logic       READY,
+    output logic [1:0] HRANGE
+);
+
+    localparam logic [1:0] CODE_R1 = 2'b01;
+    localparam logic [3:0] K_LAST  = 4'd15;  // edge count at READY
+
+    // ---- Reset: asynchronous assertion, release on a CLK_CAL falling edge --------------
+    // One flop on the falling edge gives the release half a CLK_CAL period (20 us) to settle
+    // before the first rising edge uses it; the first CAL edge comes 20 to 60 us after RST_N.
+    logic rst_n_s;
+
+    always_ff @(negedge CLK_CAL or negedge RST_N)
+        if (!RST_N) rst_n_s <= 1'b0;
+        else        rst_n_s <= 1'b1;
+
+    // ---- Sequencer (CLK_CAL rising) ------------------------------------------------------
+    logic [3:0] k;        // rising edges since release, saturates at K_LAST
+    logic       started;  // set at k = 1: SAMPLE tracks from here on
+    logic       arm;      // a search cycle: STROBE follows CLK_CAL low
+    logic       cal_q, pre_q, ready_q;
+    logic [5:0] trim_q;
+
+    always_ff @(posedge CLK_CAL or negedge rst_n_s)
+        if (!rst_n_s) begin
+            k       <= 4'd0;
+            started <= 1'b0;
+            arm     <= 1'b0;
+            cal_q   <= 1'b0;
+            pre_q   <= 1'b0;
+            ready_q <= 1'b0;
+            trim_q  <= 6'b100000;
+        end else begin
+            if (k != K_LAST) k <= k + 4'd1;
+            case (k)
+                4'd0: begin                     // k = 1: calibration starts
+                    started <= 1'b1;
+                    cal_q   <= 1'b1;
+                    pre_q   <= 1'b1;
+                    trim_q  <= 6'b100000;
+                end
+                4'd4: begin                     // k = 5: MSB trial
+                    trim_q <= 6'b100000;
+                    arm    <= 1'b1;
+                end
+                4'd5, 4'd6, 4'd7, 4'd8, 4'd9: begin  // k = 6..10: decide a bit, try the next
+                    if (!COMP) trim_q[4'd10 - k] <= 1'b0;
+                    trim_q[4'd9 - k] <= 1'b1;
+                end
+                4'd10: begin                    // k = 11: decide the LSB, end calibration
+                    if (!COMP) trim_q[0] <= 1'b0;
+                    arm   <= 1'b0;
+                    cal_q <= 1'b0;
+                    pre_q <= 1'b0;
+                end
+                4'd14: ready_q <= 1'b1;         // k = 15: four release cycles done
+                default: ;
+            endcase
+        end
+
+    // ---- Range before READY (CLK_CAL rising) ---------------------------------------------
+    // c1/c2 are two successive samples 40 us apart; c1 has a whole period to settle before it
+    // is compared. A pin skew shorter than a period never shows the same passing code twice.
+    // Loading stops at k = 14, one period before READY, so that range_cal is still while the
+    // CLK_S side copies it at the first calibrated hold.
+    logic [1:0] c1, c2, range_cal;
+
+    always_ff @(posedge CLK_CAL or negedge rst_n_s)
+        if (!rst_n_s) begin
+            c1        <= 2'b00;
+            c2        <= 2'b00;
+            range_cal <= CODE_R1;
+        end else begin
+            c1 <= RANGE;
+            c2 <= c1;
+            if (k != 4'd0 && k < 4'd14 && c1 == c2 && c1 != 2'b00)
+                range_cal <= c1;
+        end
+
+    // ---- Sample clock side (CLK_S falling) -----------------------------------------------
+    // hold_en is the only flop that samples READY; its rising edge is the first calibrated
+    // hold. s1/s2 are two successive CLK_S samples of RANGE; a code is taken at a hold edge
+    // only when both agree and it is not 00, so a change lands just after a hold and settles
+    // a whole period before the next. last_range keeps the range in use before each edge.
+    logic       hold_en;
+    logic [1:0] s1, s2, range_s, last_range;
+    logic [1:0] range_use;
+
+    assign range_use = hold_en ? range_s : range_cal;
+
+    always_ff @(negedge CLK_S or negedge rst_n_s)
+        if (!rst_n_s) begin
+            hold_en    <= 1'b0;
+            s1         <= 2'b00;
+            s2         <= 2'b00;
+            range_s    <= CODE_R1;
+            last_range <= CODE_R1;
+        end else begin
+            if (ready_q) hold_en <= 1'b1;
+            s1         <= RANGE;
+            s2         <= s1;
+            last_range <= range_use;
+            if (!hold_en)
+                range_s <= range_cal;
+            else if (s1 == s2 && s1 != 2'b00)
+                range_s <= s1;
+        end
+
+    // ---- Outputs -------------------------------------------------------------------------
+    // While RST_N = 0 every output shows its reset value through RST_N itself, so the outputs
+    // are defined from the first instant, before any clock edge has reached the flops (in
+    // silicon the clears act at once; in simulation a flop that starts in reset sees no edge
+    // on RST_N, and d_cosim's time-0 inputs are such a case).
+    assign CAL    = cal_q & RST_N;
+    assign PRE_EN = pre_q & RST_N;
+    assign READY  = ready_q & RST_N;
+    assign TRIM   = RST_N ? trim_q : 6'b100000;
+    // The latch evaluates on STROBE rising (CLK_CAL falling) and is read at the next rising
+    // edge. arm changes only while CLK_CAL = 1, so the gate cannot glitch.
+    assign STROBE = arm & ~CLK_CAL & RST_N;
+    // Track from k = 1; hold_en rises only while CLK_S = 0, so SAMPLE falls once there.
+    assign SAMPLE = started & (~hold_en | CLK_S) & RST_N;
+    assign RSEL   = (!RST_N || cal_q) ? 3'b001
+                  : {range_use == 2'b11, range_use == 2'b10, range_use == 2'b01};
+    assign HRANGE = (hold_en && RST_N) ? last_range : 2'b00;
+
+endmodule

@@ -1,0 +1,26 @@
+* filam_bias: one mirrored current per block from the chip's 1 uA reference.
+* IBIAS: the bench (chip) feeds 1 uA into this port.
+* Every mirror is built from one NMOS unit, W = 1 um, L = 4 um, carrying 100 nA when the
+* 1 uA reference sits in 10 of them: long L for output resistance and matching, the same unit
+* everywhere so every ratio is a count.
+* IB_A, IB_OP1, IB_DAC, IB_CMP: this block sinks current from a PMOS diode in the block served.
+* IB_OP2: this block sources 1 uA into an NMOS diode in filam_tia (through a PMOS mirror).
+.subckt filam_bias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP
+* reference diode: 10 units, 1 uA; gate at about 0.62 V (tt)
+XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IB_A: 1 unit, 100 nA, the input loop's bias (filam_aicm divides it further)
+XMa IB_A IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IB_OP1: 20 units, 2 uA, the op-amp's PMOS references
+XMop1 IB_OP1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* IB_DAC: 5 units, 500 nA; the trim unit (1/50 of it) tracks the op-amp bias
+XMdac IB_DAC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* IB_CMP: 10 units, 1 uA, the comparator (its own diode branch opens when it is off)
+XMcmp IB_CMP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IB_OP2: 10 units (1 uA) into a PMOS diode, mirrored 1:1 out as a sourced current
+XMop2n PD2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PMOS diode and output: W/L = 2 at 1 uA keeps V_SG near 0.6 V, L = 2 for matching
+XMop2d PD2 PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMop2o IB_OP2 PD2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* estimated wire loads
+Cw_PD2 PD2 VSS 5f
+.ends filam_bias

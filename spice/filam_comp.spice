@@ -1,0 +1,128 @@
+* filam_comp: static preamplifier, StrongARM latch and SR latch. COMP = 1 when INP > INN
+* at the strobe. STROBE = 1 evaluates, 0 resets. PRE_EN = 1 powers the preamplifier and
+* lets the latch strobe; PRE_EN = 0 opens the bias diode's branch (no static current) and
+* keeps the StrongARM in reset, so the SR latch holds COMP at its last value.
+* IB_CMP: the bias block sinks 1 uA from the diode MPd here.
+*
+* Preamplifier: pfet_01v8_lvt pair (own n-well on its source) at 0.5 V common mode, 1 uA
+* tail. Each output carries a fixed nfet sink of ~0.25 uA (half the side's current) and,
+* for the rest, an nfet_01v8 diode (5 units) with a cross-coupled nfet_01v8 (4 units) of one
+* length: the cross device cancels 4/5 of the diode's conductance and the sink halves the
+* current it sees, so gain ~ (gm/I)_pair/(gm/I)_load x 9 x 2 ~ 30, set by ratios of like
+* devices; the output common mode stays one weak-inversion V_GS (~0.45 to 0.55 V over corners).
+* StrongARM: nfet inputs (lvt, for the low common mode), NMOS tail switch, PMOS resets to
+* VDD; its outputs SN/RN are high in reset and one falls on evaluation: SN falls when DP is
+* above DN, that is when INP > INN. The SR latch (two NANDs) sets on SN = 0.
+* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+.subckt filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP
+
+* ---- logic inputs: one inverter each, then true copies; minimum-size devices ----
+XMs1n STB_N STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1p STB_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs2n STB STB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs2p STB STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe1n EN_N PRE_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMe1p EN_N PRE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe2n EN EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMe2p EN EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* LAT = NOR(STB_N, EN_N) = STROBE and PRE_EN: high evaluates the StrongARM
+XMl1n LAT STB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMl2n LAT EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMl1p LA STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMl2p LAT EN_N LA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* LAT_N drives the PMOS resets (low = reset)
+XMlin LAT_N LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlip LAT_N LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---- bias: diode MPd takes IB_CMP's 1 uA through the enable switch MPsw ----
+* W/L = 1 at 1 uA: V_SG ~ 0.75 V (tt), V_DSAT ~ 0.15 V for the tail; L = 4 um for matching
+XMPd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPsw: on at EN_N = 0, off at EN_N = VDD (the bias sink then sits in triode at no current);
+* its n-well is on PB, so no body effect takes its V_SG (~1 V) below threshold
+XMPsw IB_CMP EN_N PB PB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPoff: PB to VDD while disabled, so every PMOS mirror is off and no node floats
+XMPoff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sink reference: MPb (1/4 of MPd, ~0.25 uA) into the nfet diode MNbd; MNboff grounds NB
+* while disabled
+XMPb NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNbd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNboff NB EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- preamplifier ----
+* tail, 1:1 with MPd: 1 uA
+XMPt CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair: W*L = 150 um2 each for offset; W/L = 17 keeps them in weak inversion at
+* 0.5 uA (V_SG ~ 0.4 V), so CS (0.74 to 1.05 V over corners) leaves the tail >= 0.57 V
+XMP1 DN INP CS CS sky130_fd_pr__pfet_01v8_lvt w=50 l=3 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2 DP INN CS CS sky130_fd_pr__pfet_01v8_lvt w=50 l=3 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* fixed sinks, 1:1 with MNbd: W*L = 40 um2 and V_OV ~ 0.25 V, so their current mismatch
+* (sigma ~1%) refers to the input as ~0.2 mV
+XMNs1 DN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNs2 DP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads: diode 5 units, cross-coupled 4 units of W = 0.5 um, L = 12 um (30 and 24 um2);
+* the loop gain of the cross pair is (4/5)^2 at any imbalance in weak inversion, so no
+* hysteresis
+XMNd1 DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNx1 DN DP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNd2 DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNx2 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- StrongARM latch (NMOS input) ----
+* tail switch to VSS, on while LAT = 1
+XMLt T LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inputs: nfet_01v8_lvt 2 um x 0.5 um, gates at the preamplifier's ~0.5 V outputs (moderate
+* inversion at every corner); their offset (~5 mV sigma) divides by the preamplifier's gain
+XML1 X1 DP T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 X2 DN T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled inverters
+XML3 SN RN X1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 RN SN X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5 SN RN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6 RN SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* resets to VDD while LAT_N = 0
+XMR1 X1 LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 X2 LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 SN LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 RN LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- SR latch of two NAND gates: Q = NAND(SN, QB), QB = NAND(RN, Q); holds while
+* SN = RN = 1
+XMq1 Q SN QN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMq2 QN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMq3 Q SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMq4 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1 QB RN QBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2 QBN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3 QB RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output inverter from QB: COMP = Q, and the 10 fF load stays off the latch
+XMon COMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMop COMP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* dummy inverter on Q: both latch nodes carry the same load, and SN/RN see equal gates
+XMdn QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* ---- estimated wire loads ----
+Cw_STB_N STB_N VSS 1f
+Cw_STB STB VSS 1f
+Cw_EN_N EN_N VSS 1f
+Cw_EN EN VSS 1f
+Cw_LA LA VSS 0.5f
+Cw_LAT LAT VSS 2f
+Cw_LAT_N LAT_N VSS 2f
+Cw_PB PB VSS 3f
+Cw_NB NB VSS 3f
+Cw_CS CS VSS 5f
+Cw_DN DN VSS 5f
+Cw_DP DP VSS 5f
+Cw_T T VSS 1f
+Cw_X1 X1 VSS 1f
+Cw_X2 X2 VSS 1f
+Cw_SN SN VSS 1f
+Cw_RN RN VSS 1f
+Cw_Q Q VSS 1f
+Cw_QB QB VSS 1f
+Cw_QN QN VSS 0.5f
+Cw_QBN QBN VSS 0.5f
+Cw_QD QD VSS 0.5f
+.ends filam_comp

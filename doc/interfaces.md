@@ -1,0 +1,64 @@
+# Filam block interfaces
+
+The conventions every block of the channel keeps. Port order is the subcircuit's.
+
+## Devices and netlists
+
+- Kit devices only: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, their `_lvt` forms,
+  `sky130_fd_pr__res_high_po` (1.41 um wide in the feedback array), `sky130_fd_pr__cap_mim_m3_1`.
+- Every MOSFET carries junction areas: `ad = as = 0.29*W`, `pd = ps = 2*(W + 0.29)` (um, um2),
+  for a single finger; for nf fingers use the kit's shared-diffusion figures.
+- No `m=` on a subcircuit of the project; repeat the instance. `m=`/`nf=` on a kit device is
+  allowed but shares one mismatch draw: matched devices are drawn as separate instances.
+- Each internal net of a block carries an estimated wire load, a plain capacitor named `Cw_<net>`
+  to VSS with the comment `estimated wire load`. These go when a block is drawn and extracted.
+- Each logic input enters its block through an inverter of kit 1.8 V devices on that block's own
+  VDD (the block makes its own true and complement from it).
+
+## Supplies and bias
+
+VDD 1.62 to 1.98 V, VSS 0 V. The bench feeds IBIAS = 1 uA into `filam_bias` (a current into the
+IBIAS port, diode-connected NMOS there). Bias ports:
+
+| Port | Direction | Current | Receiving device |
+|---|---|---|---|
+| IB_A | bias sinks from the block | 100 nA | diode-connected PMOS in filam_aicm |
+| IB_OP1 | bias sinks from the block | 2 uA | diode-connected PMOS in filam_tia |
+| IB_OP2 | bias sources into the block | 1 uA | diode-connected NMOS in filam_tia |
+| IB_DAC | bias sinks from the block | 0.5 uA | diode-connected PMOS in filam_trimdac |
+| IB_CMP | bias sinks from the block | 1 uA | diode-connected PMOS in filam_comp |
+
+A block that powers down (filam_comp while PRE_EN = 0) opens its own diode branch; the bias
+output then sits in triode at no current.
+
+## Signals
+
+- IN: photodiode node, held at VREF (0.50 V) by the input loop.
+- SUM: the transimpedance stage's summing node, 0.5 V; the mirror output sinks 4*IPH from it.
+- OUT: the transimpedance output, VREF + 4*IPH*R_k, 0.5 to 1.16 V on every range.
+- FA, FB: the op-amp's folding nodes (0.15 to 0.5 V). Current into FA lowers OUT; current into
+  FB raises it. One trim unit is 10 nA; code k steers k units to FA and 63 - k to FB, so one
+  code step moves FA - FB by 20 nA, 0.5 mV at the op-amp's input. While CAL = 1 one more unit
+  goes to FB (half an LSB down in code), and to VSS while CAL = 0, so that the keep-or-clear
+  search rounds instead of truncating.
+- COMP: 1 when INP > INN at the strobe. The channel wires INP = OUT, INN = VREF. The search keeps
+  a trial bit when COMP = 1 (OUT still above VREF: more trim into FA is needed).
+- STROBE: 1 = the latch evaluates; 0 = reset (precharge). PRE_EN = 1 powers the preamplifier
+  and the latch; 0 = no static current.
+- SAMPLE: 1 = track (the switch is on), 0 = hold. HOLD carries C_H = 4 pF.
+
+## The shared ADC on HOLD
+
+The ADC is shared, so its sampling capacitor (0.3 pF) arrives carrying another channel's
+voltage. The interface rule: the ADC connects to HOLD while SAMPLE is still 1, at least 10 us
+before the hold edge, and stays connected through its conversion; it disconnects only after
+the hold. The transimpedance stage recharges the ADC capacitor during that track time, so the
+held value carries no charge-sharing error. Benches model the ADC as a kit transmission gate
+and 0.3 pF, precharged to the other end of the swing (1.16 V for a low input, 0.5 V for a high
+one) before it connects, plus 1 pA to VSS.
+
+## Logic (rtl/filam_ctrl.sv)
+
+Inputs CLK_CAL (25 kHz), CLK_S (5 kS/s), RST_N, RANGE[1:0], COMP. Outputs CAL, RSEL[3:1]
+(one-hot, RSEL1 = 1.5 MOhm), TRIM[5:0], STROBE, PRE_EN, SAMPLE, READY, HRANGE[1:0] (the range of
+the value now on HOLD, coded as RANGE: 01 = R1, 10 = R2, 11 = R3, 00 = no calibrated sample yet).
