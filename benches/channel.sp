@@ -10,54 +10,20 @@
 * Prints: t_first_us (supply start to the hold edge of the first sample within 1% of the
 * settled held value, both taken from V_REF), gain_kohm ((V_HOLD - V_REF)/IPH, settled),
 * power_uw (mean over 1059..1259 us of every bench source's power), trim_code.
-.include spice/filam_channel.spice
-.include benches/lib/filam_ctrl_cosim.inc
-.include benches/lib/photodiode.inc
-.include benches/lib/adc_load.inc
+.include benches/lib/channel_fixture.inc
 .param iph=1u
 * the range the user selects for this current, and the ADC's precharge: the far end of the swing
 .param rk = {iph < 99n ? 1.5e6 : (iph < 1.05u ? 1.5e5 : 1.5e4)}
 .param rg1 = {iph < 99n ? 0 : 1}
 .param rg0 = {(iph < 99n) || (iph > 1.05u) ? 1 : 0}
 .param voth = {0.5 + 4*iph*rk > 0.83 ? 0.5 : 1.16}
-
-* supply, reference and bias ramp with the chip's supply
-Vdd VDD 0 pwl(0 0 20u {vdd})
-Vref VREF0 0 pwl(0 0 20u 0.5)
-Rref VREF0 VREF 10k
-Ibias VDD IBIAS pwl(0 0 20u 1u)
 Xpd IN VDD filam_pd iph={iph}
-* IPH and the supply as vectors for .control, which sees no .param
+Vrg1 NRG1 0 {rg1*vdd}
+Vrg0 NRG0 0 {rg0*vdd}
+Voth VOTH 0 {voth}
+* IPH as a vector for .control, which sees no .param
 Vpiph PIPH 0 {iph}
 Rpiph PIPH 0 1G
-
-* clocks, reset and range pins through 1 kOhm, 5 ns edges
-Vcal NCAL 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
-Rcal NCAL CLK_CAL 1k
-Vs NS 0 pulse({vdd} 0 59u 5n 5n 99.995u 200u)
-Rs NS CLK_S 1k
-Vrst NRST 0 pwl(0 0 50u 0 50.005u {vdd})
-Rrst NRST RST_N 1k
-Vrg1 NRG1 0 {rg1*vdd}
-Rrg1 NRG1 RANGE1 1k
-Vrg0 NRG0 0 {rg0*vdd}
-Rrg0 NRG0 RANGE0 1k
-Ccl CLK_CAL 0 10f
-Ccs CLK_S 0 10f
-Crs RST_N 0 10f
-
-Xctrl VDD 0 CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5
-+ STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 filam_ctrl_a
-Xch VDD 0 IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE COMP
-+ filam_channel
-
-* shared ADC: connected from 20 us before each CLK_S fall to 30 us after it
-Vadc NCONN 0 pulse(0 {vdd} 39u 5n 5n 49.995u 200u)
-Vadcb NCONNB 0 pulse({vdd} 0 39u 5n 5n 49.995u 200u)
-Vpre NPRE 0 pulse({vdd} 0 38u 5n 5n 51.995u 200u)
-Vpreb NPREB 0 pulse(0 {vdd} 38u 5n 5n 51.995u 200u)
-Voth VOTH 0 {voth}
-Xadc HOLD VDD 0 NCONN NCONNB NPRE NPREB VOTH filam_adc_load
 
 .save v(HOLD) v(SAMPLE) v(READY) v(VREF) v(VDD) v(VREF0) v(NCAL) v(NS) v(NRST) v(NRG1) v(NRG0)
 + v(CAL) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xch.OUT) i(Vdd) i(Vref) i(Vcal) i(Vs) i(Vrst)
@@ -65,8 +31,6 @@ Xadc HOLD VDD 0 NCONN NCONNB NPRE NPREB VOTH filam_adc_load
 
 .control
 set num_threads=1
-setcs filam_root = "$ROOT"
-cd $filam_root
 tran 100n 1.27m
 * every figure is preset, so a failed measure leaves -1, never an older value
 let vh1 = -1

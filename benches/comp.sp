@@ -7,8 +7,10 @@ filam_comp: decisions at +-0.1 mV, systematic offset, supply current on and off
 * The block has its own supply source VDDC, so its current is measured alone.
 * Sequence of INP - INN per period (strobe at 20 us + 40 us k):
 *   k = 0: -10 mV; k = 1: +0.1 mV (dec_pos); k = 2: +10 mV; k = 3: -0.1 mV (dec_neg);
-*   k = 4..24: -200 uV to +200 uV in 20 uV steps (offset); k = 25..27: -10 mV with
+*   k = 4..14: -100 uV to +100 uV in 20 uV steps (offset); k = 15..17: -10 mV with
 *   PRE_EN = 0 (no current, COMP must keep the last decision, 1).
+* reltol = 1e-5: a 2 mV difference at the latch's 0.6 V inputs is 0.3 %, inside the default
+* reltol's error, and decisions near the threshold then follow the time step.
 
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -23,31 +25,30 @@ VREF vref 0 0.5
 RREF vref inn 10k
 VINP0 inp0 0 0.5
 VDEL inps inp0 pwl(0 -10000u 40.1u -10000u 40.105u 100u 80.1u 100u 80.105u 10000u
-+ 120.1u 10000u 120.105u -100u 160.1u -100u 160.105u -200u 200.1u -200u 200.105u -180u
-+ 240.1u -180u 240.105u -160u 280.1u -160u 280.105u -140u 320.1u -140u 320.105u -120u
-+ 360.1u -120u 360.105u -100u 400.1u -100u 400.105u -80u 440.1u -80u 440.105u -60u
-+ 480.1u -60u 480.105u -40u 520.1u -40u 520.105u -20u 560.1u -20u 560.105u 0u
-+ 600.1u 0u 600.105u 20u 640.1u 20u 640.105u 40u 680.1u 40u 680.105u 60u
-+ 720.1u 60u 720.105u 80u 760.1u 80u 760.105u 100u 800.1u 100u 800.105u 120u
-+ 840.1u 120u 840.105u 140u 880.1u 140u 880.105u 160u 920.1u 160u 920.105u 180u
-+ 960.1u 180u 960.105u 200u 1000.1u 200u 1000.105u -10000u)
++ 120.1u 10000u 120.105u -100u 160.1u -100u 160.105u -100u 200.1u -100u 200.105u -80u
++ 240.1u -80u 240.105u -60u 280.1u -60u 280.105u -40u 320.1u -40u 320.105u -20u
++ 360.1u -20u 360.105u 0u 400.1u 0u 400.105u 20u 440.1u 20u 440.105u 40u
++ 480.1u 40u 480.105u 60u 520.1u 60u 520.105u 80u 560.1u 80u 560.105u 100u
++ 600.1u 100u 600.105u -10000u)
 RINP inps inp 200
 
 * clocks and enable through 1 kOhm, 5 ns edges
 VSTR strs 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
 RSTR strs strobe 1k
-VPEN pens 0 pwl(0 {vdd} 1000u {vdd} 1000.005u 0)
+VPEN pens 0 pwl(0 {vdd} 600u {vdd} 600.005u 0)
 RPEN pens pre_en 1k
 
 Xdut vddc 0 inp inn comp strobe pre_en ibc filam_comp
 CL comp 0 10f
 
 .save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(xdut.dn) v(xdut.dp) v(xdut.sn) v(xdut.rn)
-+ i(vddc) v(ibc) v(vddc)
++ i(vddc) v(ibc) v(vddc) v(xdut.cs)
+
+.options reltol=1e-5
 
 .control
 set num_threads=1
-tran 10n 1120u 0 10n
+tran 10n 720u 0 10n
 let ok = 1
 let vh = v(vddc)[0]/2
 
@@ -59,52 +60,76 @@ let coff = -99
 meas tran cneg10 find v(comp) at=39.9u
 meas tran cpos find v(comp) at=79.9u
 meas tran cneg find v(comp) at=159.9u
-meas tran coff find v(comp) at=1119.9u
-if cneg10 < -9 | cpos < -9 | cneg < -9 | coff < -9
+meas tran coff find v(comp) at=719.9u
+if cneg10 lt -9 or cpos lt -9 or cneg lt -9 or coff lt -9
   let ok = 0
 end
 
-* offset: the first staircase level decided as 1 and the level below it
-let lev = vector(21)
-let dec = vector(21)
+* offset: 11 levels, -100 uV to +100 uV; with n0 of them decided as 0, the transition
+* lies at level n0 less half a step (a count, so a decision flipped near the threshold moves
+* it by no more than one step)
+let n0 = 0
+let nbad = 0
 let j = 0
-let vos = -99
-while j < 21
+while j lt 11
   let tread = 160u + 40u*j + 39.9u
   let tmp = -99
   meas tran tmp find v(comp) at=$&tread
-  if tmp < -9
-    let ok = 0
+  if tmp lt -9
+    let nbad = nbad + 1
   end
-  let lev[j] = -200u + 20u*j
-  let dec[j] = tmp > vh
-  if j > 0
-    if dec[j] = 1 & dec[j-1] = 0 & vos < -9
-      let vos = (lev[j] + lev[j-1])/2
-    end
+  if tmp lt vh
+    let n0 = n0 + 1
   end
   let j = j + 1
 end
-if dec[0] = 1 | dec[20] = 0 | vos < -9
-  echo "comp: offset outside +-0.2 mV, or no single transition"
+if nbad gt 0 or n0 eq 0 or n0 eq 11
+  echo "comp: offset outside +-0.1 mV, or a decision missing"
+  let ok = 0
+end
+let vos = -100u + 20u*n0 - 10u
+
+* preamplifier gain from its outputs at the ends of the staircase (+-100 uV)
+let dlo = -99
+let dhi = -99
+let dplo = -99
+let dphi = -99
+meas tran dlo find v(xdut.dn) at=199.9u
+meas tran dplo find v(xdut.dp) at=199.9u
+meas tran dhi find v(xdut.dn) at=599.9u
+meas tran dphi find v(xdut.dp) at=599.9u
+if dlo lt -9 or dhi lt -9 or dplo lt -9 or dphi lt -9
   let ok = 0
 end
 
 * supply current with PRE_EN = 1 over one strobe period (120-160 us), and with PRE_EN = 0
-* (1040-1120 us, strobes still running)
+* (640-720 us, strobes still running)
 let ion = -99
 let ioff = -99
 meas tran ion avg i(vddc) from=120u to=160u
-meas tran ioff avg i(vddc) from=1040u to=1120u
-if ion < -9 | ioff < -9
+meas tran ioff avg i(vddc) from=640u to=720u
+if ion lt -9 or ioff lt -9
   let ok = 0
 end
 
 if ok = 1
-  let dec_pos = cpos > vh
-  let dec_neg = cneg > vh
-  let dec_neg10 = cneg10 > vh
-  let comp_off = coff > vh
+  let dec_pos = 0
+  let dec_neg = 0
+  let dec_neg10 = 0
+  let comp_off = 0
+  if cpos gt vh
+    let dec_pos = 1
+  end
+  if cneg gt vh
+    let dec_neg = 1
+  end
+  if cneg10 gt vh
+    let dec_neg10 = 1
+  end
+  if coff gt vh
+    let comp_off = 1
+  end
+  let preamp_gain = ((dphi - dhi) - (dplo - dlo))/200u
   let vos_mv = 1e3*vos
   let i_on_ua = -1e6*ion
   let i_off_na = -1e9*ioff
@@ -112,6 +137,7 @@ if ok = 1
   echo "dec_pos = $&dec_pos"
   echo "dec_neg = $&dec_neg"
   echo "vos_mv = $&vos_mv"
+  echo "preamp_gain = $&preamp_gain"
   echo "comp_off = $&comp_off"
   echo "i_on_ua = $&i_on_ua"
   echo "i_off_na = $&i_off_na"

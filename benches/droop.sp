@@ -80,7 +80,7 @@ meas tran va1 find v(holda) at=61u
 meas tran vb1 find v(holdb) at=61u
 meas tran va101 find v(holda) at=161u
 meas tran vb101 find v(holdb) at=161u
-if vtra < -9 | vtrb < -9 | va1 < -9 | vb1 < -9 | va101 < -9 | vb101 < -9
+if vtra lt -9 or vtrb lt -9 or va1 lt -9 or vb1 lt -9 or va101 lt -9 or vb101 lt -9
   let ok = 0
 end
 
@@ -96,7 +96,7 @@ let tsa = -99
 let tsb = -99
 meas tran tsa when dva=1e-4 cross=last from=30u to=39.8u
 meas tran tsb when dvb=1e-4 cross=last from=30u to=39.8u
-if vfa < -9 | vfb < -9 | tsa < -9 | tsb < -9
+if vfa lt -9 or vfb lt -9 or tsa lt -9 or tsb lt -9
   let ok = 0
 end
 
@@ -108,7 +108,7 @@ let vgsb35 = -99
 meas tran vgsb1 find dg at=19.9u
 meas tran vgsb35 find dg at=35u
 meas tran vgsb2 find dg at=59.9u
-if vgsb1 < -9 | vgsb2 < -9 | vgsb35 < -9
+if vgsb1 lt -9 or vgsb2 lt -9 or vgsb35 lt -9
   let ok = 0
 end
 
@@ -118,7 +118,7 @@ let itrk = -99
 let ihld = -99
 meas tran itrk avg i(vdd) from=40u to=59.9u
 meas tran ihld avg i(vdd) from=70u to=160u
-if itrk < -9 | ihld < -9
+if itrk lt -9 or ihld lt -9
   let ok = 0
 end
 

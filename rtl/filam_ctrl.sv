@@ -16,7 +16,8 @@
 // RANGE (01 = R1, 10 = R2, 11 = R3, 00 = keep): before READY it passes two CLK_CAL flops and
 // is taken when both hold the same code; RSEL shows R1 while CAL = 1. From the first
 // calibrated hold it passes two CLK_S falling-edge flops, so each change lands just after a
-// hold edge. HRANGE is the range on which the value now on HOLD was taken.
+// hold edge: the third CLK_S fall after the pins settle (400 to 600 us). HRANGE is the range on
+// which the value now on HOLD was taken.
 `timescale 1ns/1ps
 
 module filam_ctrl (
@@ -149,7 +150,8 @@ module filam_ctrl (
     assign READY  = ready_q & RST_N;
     assign TRIM   = RST_N ? trim_q : 6'b100000;
     // The latch evaluates on STROBE rising (CLK_CAL falling) and is read at the next rising
-    // edge. arm changes only while CLK_CAL = 1, so the gate cannot glitch.
+    // edge, the same edge that ends STROBE: the comparator must hold COMP for the flops' hold
+    // time after STROBE falls. arm changes only while CLK_CAL = 1, so the gate cannot glitch.
     assign STROBE = arm & ~CLK_CAL & RST_N;
     // Track from k = 1; hold_en rises only while CLK_S = 0, so SAMPLE falls once there.
     assign SAMPLE = started & (~hold_en | CLK_S) & RST_N;

@@ -1,5 +1,5 @@
 * filam_aicm: active input current mirror.
-* An OTA (lvt PMOS pair, ~1.7 nA tail) holds the photodiode node IN at VREF by driving the
+* An OTA (lvt PMOS pair, ~1.5 nA tail) holds the photodiode node IN at VREF by driving the
 * gate G of an NMOS mirror: MN_in (1 unit) sinks IPH plus a keep-alive at IN, MN_out (4 units)
 * sinks 4 x that from D4. A steering pair sends D4 to SUM in normal running (CAL = 0) and to
 * VDD during calibration (CAL = 1): the input loop stays closed and settled under light while
@@ -7,7 +7,8 @@
 * Keep-alive: 1 unit (5 nA) into IN and a matched 4 units (20 nA) into D4, ahead of the steering
 * pair, so the mirror never runs dry in the dark (g_m5 > g_ma keeps the loop free of the
 * positive feedback through Cc) and the keep-alive cancels at SUM.
-* Loop: GBW = g_ma/Cc ~ 25 nS / 1 pF ~ 4 kHz; second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)).
+* Loop: GBW = g_ma/Cc ~ 4.5 kHz with Cc = 3 pF; second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN))
+* (C_IN = 2 pF photodiode + wiring), above GBW from 10 nA up (loop_input bench).
 .subckt filam_aicm VDD VSS IN VREF SUM CAL IB_A
 * the product ties IN to the OTA's input gate; the loop bench opens this one wire
 XCORE VDD VSS IN VREF SUM CAL IB_A IN filam_aicm_core
@@ -19,7 +20,7 @@ XCORE VDD VSS IN VREF SUM CAL IB_A IN filam_aicm_core
 * ---- bias: IB_A (100 nA sunk by filam_bias) into a 20-unit PMOS diode ------------------------
 * unit W = 2, L = 16: long, 32 um2, so the 5 nA keep-alive units match to ~2% (moderate inversion)
 XMPb IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* OTA tail: W/L = 0.6/16, ~0.3 of a unit, ~1.5 nA: sets g_ma ~ 25 nS for the 4 kHz loop (L <= 20 in the kit)
+* OTA tail: W/L = 0.6/16, ~0.3 of a unit (~1.5 nA), sets g_ma for the 4.5 kHz loop (L <= 20 in the kit)
 XMPt TAIL IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * keep-alive into IN: 1 unit, 5 nA
 XMPk0 IN IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,7 +50,7 @@ XMNo1 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=1
 XMNo2 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNo3 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNo4 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Miller capacitor G-IN, 22 x 22 um MIM ~ 1 pF
+* Miller capacitor G-IN, 38.7 x 38.7 um MIM ~ 3 pF: 62 deg at 10 nA, ff_hot (loop_input)
 XCc G IN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
 * ---- steering pair -------------------------------------------------------------------------

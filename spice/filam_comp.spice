@@ -5,14 +5,15 @@
 * IB_CMP: the bias block sinks 1 uA from the diode MPd here.
 *
 * Preamplifier: pfet_01v8_lvt pair (own n-well on its source) at 0.5 V common mode, 1 uA
-* tail. Each output carries a fixed nfet sink of ~0.25 uA (half the side's current) and,
-* for the rest, an nfet_01v8 diode (5 units) with a cross-coupled nfet_01v8 (4 units) of one
-* length: the cross device cancels 4/5 of the diode's conductance and the sink halves the
-* current it sees, so gain ~ (gm/I)_pair/(gm/I)_load x 9 x 2 ~ 30, set by ratios of like
+* tail. Each output carries a fixed nfet sink of 0.3 uA (of the side's 0.5 uA) and,
+* for the rest, an nfet_01v8 diode (8 units) with a cross-coupled nfet_01v8 (7 units) of one
+* length: the cross device cancels 7/8 of the diode's conductance and the sink leaves it
+* 2/5 of the current, so gain ~ (gm/I)_pair/(gm/I)_load x 15 x 2.5 ~ 25 to 35, set by ratios of like
 * devices; the output common mode stays one weak-inversion V_GS (~0.45 to 0.55 V over corners).
 * StrongARM: nfet inputs (lvt, for the low common mode), NMOS tail switch, PMOS resets to
 * VDD; its outputs SN/RN are high in reset and one falls on evaluation: SN falls when DP is
-* above DN, that is when INP > INN. The SR latch (two NANDs) sets on SN = 0.
+* above DN, that is when INP > INN. Equal inverters turn SN/RN into S/R for an SR latch of
+* two NOR gates, which sets on S = 1.
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP
 
@@ -30,42 +31,42 @@ XMl1n LAT STB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMl2n LAT EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMl1p LA STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMl2p LAT EN_N LA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* LAT_N drives the PMOS resets (low = reset)
-XMlin LAT_N LAT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMlip LAT_N LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- bias: diode MPd takes IB_CMP's 1 uA through the enable switch MPsw ----
-* W/L = 1 at 1 uA: V_SG ~ 0.75 V (tt), V_DSAT ~ 0.15 V for the tail; L = 4 um for matching
-XMPd PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MPsw: on at EN_N = 0, off at EN_N = VDD (the bias sink then sits in triode at no current);
-* its n-well is on PB, so no body effect takes its V_SG (~1 V) below threshold
-XMPsw IB_CMP EN_N PB PB sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- bias: diode MPd takes IB_CMP's 1 uA through the enable switch MNsw ----
+* Every PMOS current here is a count of one unit, pfet_01v8_lvt W = 1 um, L = 4 um, 0.1 uA
+* (m= on the kit device: the bias units need no separate mismatch draws). MPd is 10 units at
+* 1 uA: V_SG 0.52 to 0.78 V over corners (the standard pfet needs 1.1 to 1.23 V), so PB and
+* IB_CMP stay >= 0.8 V and the bias sink keeps its headroom.
+XMPd PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNsw: on at EN = VDD (V_GS = V_SG(MPd) >= 0.78 V), off at EN = 0 (the bias sink then sits
+* in triode at no current)
+XMNsw PB EN IB_CMP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPoff: PB to VDD while disabled, so every PMOS mirror is off and no node floats
 XMPoff PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sink reference: MPb (1/4 of MPd, ~0.25 uA) into the nfet diode MNbd; MNboff grounds NB
+* sink reference: MPb, 3 units (0.3 uA), into the nfet diode MNbd; MNboff grounds NB
 * while disabled
-XMPb NB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPb NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNbd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNboff NB EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- preamplifier ----
-* tail, 1:1 with MPd: 1 uA
-XMPt CS PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail, 10 units: 1 uA; V_SD >= 0.57 V at ss, 0 C, 1.62 V against V_DSAT ~ 0.15 V
+XMPt CS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair: W*L = 150 um2 each for offset; W/L = 17 keeps them in weak inversion at
 * 0.5 uA (V_SG ~ 0.4 V), so CS (0.74 to 1.05 V over corners) leaves the tail >= 0.57 V
 XMP1 DN INP CS CS sky130_fd_pr__pfet_01v8_lvt w=50 l=3 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMP2 DP INN CS CS sky130_fd_pr__pfet_01v8_lvt w=50 l=3 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* fixed sinks, 1:1 with MNbd: W*L = 40 um2 and V_OV ~ 0.25 V, so their current mismatch
-* (sigma ~1%) refers to the input as ~0.2 mV
+* fixed sinks, 1:1 with MNbd (0.3 uA of each side's 0.5 uA): W*L = 40 um2 and V_OV ~ 0.25 V,
+* so their current mismatch (sigma ~1%) refers to the input as ~0.2 mV
 XMNs1 DN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNs2 DP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads: diode 5 units, cross-coupled 4 units of W = 0.5 um, L = 12 um (30 and 24 um2);
-* the loop gain of the cross pair is (4/5)^2 at any imbalance in weak inversion, so no
-* hysteresis
-XMNd1 DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMNx1 DN DP VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNd2 DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMNx2 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads (the remaining 0.2 uA a side): diode 8 units, cross-coupled 7 units of W = 0.5 um,
+* L = 12 um (48 and 42 um2); the loop gain of the cross pair is (7/8)^2 at any imbalance in
+* weak inversion, so no hysteresis
+XMNd1 DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNx1 DN DP VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=12 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMNd2 DP DP VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNx2 DP DN VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=12 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * ---- StrongARM latch (NMOS input) ----
 * tail switch to VSS, on while LAT = 1
@@ -74,31 +75,41 @@ XMLt T LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * inversion at every corner); their offset (~5 mV sigma) divides by the preamplifier's gain
 XML1 X1 DP T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2 X2 DN T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cross-coupled inverters
+* cross-coupled inverters; the PMOS pair is lvt (L = 0.35 um, its minimum): the standard
+* pfet's |V_T| of ~1 V at ss, 0 C leaves it no drive at 1.62 V, and SN and RN then both
+* hang near 0.8 V for ~50 ns with both S and R set
 XML3 SN RN X1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML4 RN SN X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML5 SN RN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML6 RN SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* resets to VDD while LAT_N = 0
-XMR1 X1 LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR2 X2 LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR3 SN LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR4 RN LAT_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XML5 SN RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML6 RN SN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* resets to VDD while LAT = 0
+XMR1 X1 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 X2 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 SN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 RN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- SR latch of two NAND gates: Q = NAND(SN, QB), QB = NAND(RN, Q); holds while
-* SN = RN = 1
-XMq1 Q SN QN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMq2 QN QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMq3 Q SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMq4 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb1 QB RN QBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb2 QBN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb3 QB RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb4 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* ---- SN/RN buffers: two equal inverters; both sit at the same state (inputs high) at
+* every strobe, so the SR latch's stored state puts no memory on the StrongARM. Skewed
+* (nfet 1 um, pfet 0.42 um x 0.3 um) to a low threshold, so S or R rises only once its
+* StrongARM output has fallen well below mid-supply
+XMin1 S SN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMip1 S SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMin2 R RN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMip2 R RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- SR latch of two NOR gates: Q = NOR(R, QB), QB = NOR(S, Q); holds while S = R = 0
+XMq1 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq3 QP R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMq4 Q QB QP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMb1 QB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb3 QBP S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMb4 QB Q QBP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * output inverter from QB: COMP = Q, and the 10 fF load stays off the latch
 XMon COMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMop COMP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* dummy inverter on Q: both latch nodes carry the same load, and SN/RN see equal gates
+* dummy inverter on Q: both latch nodes carry the same load
 XMdn QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -108,8 +119,7 @@ Cw_STB STB VSS 1f
 Cw_EN_N EN_N VSS 1f
 Cw_EN EN VSS 1f
 Cw_LA LA VSS 0.5f
-Cw_LAT LAT VSS 2f
-Cw_LAT_N LAT_N VSS 2f
+Cw_LAT LAT VSS 3f
 Cw_PB PB VSS 3f
 Cw_NB NB VSS 3f
 Cw_CS CS VSS 5f
@@ -122,7 +132,9 @@ Cw_SN SN VSS 1f
 Cw_RN RN VSS 1f
 Cw_Q Q VSS 1f
 Cw_QB QB VSS 1f
-Cw_QN QN VSS 0.5f
-Cw_QBN QBN VSS 0.5f
+Cw_S S VSS 1f
+Cw_R R VSS 1f
+Cw_QP QP VSS 0.5f
+Cw_QBP QBP VSS 0.5f
 Cw_QD QD VSS 0.5f
 .ends filam_comp

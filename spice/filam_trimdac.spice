@@ -8,9 +8,10 @@
 *
 * Unit: two series pfet_01v8 of W/L = 1.5/20 (a composite 1.5/40, 60 um2 of gate). The
 * kit's long-channel bin ends at L = 20 um, so the length is made by stacking. At 10 nA
-* the unit runs in moderate inversion (IC ~ 2), gm/I ~ 15 /V: with the kit's
-* Vt mismatch of 5.86 mV um over 60 um2 that is ~1% sigma a unit, and the 31 -> 32 step
-* (32 units against 31) has sigma ~ sqrt(63) x 1% ~ 0.08 LSB (design review R8).
+* the unit runs in moderate inversion (gm/I ~ 13 /V): with the kit's Vt mismatch of
+* 5.86 mV um over 60 um2 that is ~1% sigma a unit, and the 31 -> 32 step (32 units
+* against 31) has sigma ~ sqrt(63) x 1% ~ 0.08 LSB (design review R8; 30 samples gave
+* 0.079 LSB, doc/runs/dac_dnl.md).
 * L = 40 um also gives the output resistance: moving FA and FB from 0.15 V to 0.5 V changes
 * the unit current by < 0.05% at every corner, so no cascode is needed.
 *
@@ -24,17 +25,18 @@
 * code-dependent drain voltage. lvt keeps D at FA + 0.2..0.35 V: at ss, 0 C, 1.62 V and
 * FA = 0.5 V the unit stack still has ~1 V across it. The off switch has V_GS = D - VDD
 * < -1.3 V. L = 0.5 um: short enough for small gate charge (the 31 -> 32 carry moves
-* ~1 fC net into FA and settles to 0.1 LSB in ~20 ns), long enough to bin like the others.
+* ~1.3 fC net into FA and settles to 0.1 LSB in < 30 ns: benches/trimdac_glitch.sp).
 * Each pair always has one side on, so the group drain nodes never float.
 *
 * Logic: each input goes through two kit inverters on this block's VDD: the first makes
 * Tk_n (gate of the FA switch: on when Tk = 1), the second Tk_p (gate of the FB switch:
-* on when Tk = 0). This order turns the FA side on before the FB side off for a rising bit.
+* on when Tk = 0). A rising bit turns the FA side on before the FB side off; a falling
+* bit leaves the pair off for one inverter delay (ns), which a 10 nA unit cannot disturb.
 * L = 0.5 um in the inverters: minimum length leaked ~150 nA from 14 inverters at ff, 70 C;
 * the edges (a few ns into the largest switch) do not matter at 25 kHz.
 *
-* Area: 114 stacks x 60 um2 of gate = 6840 um2; IB_DAC carries ~55 pF of gate, which the
-* 0.5 uA reference settles in ~40 us after the supply ramp.
+* Area: 114 stacks x 60 um2 of gate = 6840 um2; IB_DAC carries ~55 pF of gate (estimate),
+* which the 0.5 uA reference settles in ~40 us after a 20 us supply ramp (benches/trimdac_start.sp).
 * Supply current: 0.5 uA reference + 64 units = 1.14 uA at every corner.
 
 .subckt filam_trimdac VDD VSS FA FB T0 T1 T2 T3 T4 T5 CAL IB_DAC

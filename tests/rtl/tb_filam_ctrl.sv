@@ -20,7 +20,7 @@ module tb_filam_ctrl;
 
     logic       clk_cal = 1'b0;
     logic       clk_s   = 1'b1;
-    logic       rst_n   = 1'b1;          // unknown state until the first assertion
+    logic       rst_n   = 1'b0;          // power-on reset from time 0, no edge on RST_N
     logic       comp    = 1'b0;
     logic [1:0] range_pins = 2'b01;
 
@@ -353,11 +353,12 @@ module tb_filam_ctrl;
         end
         check(n_cases >= 8, $sformatf("%0d trim-search cases read from %s", n_cases, cases_path));
 
-        // 1. Reset from an unknown state: every output known right after RST_N falls.
+        // 1. RST_N low from time 0: the flops have seen no edge yet (the first CLK_CAL edge
+        //    is at 20 us), and every output must still be known and at its reset value. This
+        //    is how d_cosim starts the module.
         #1000;
-        rst_n = 1'b0;
-        #1 check_reset_state("power-on reset");
         xmon = 1'b1;
+        #9000 check_reset_state("RST_N low from time 0, before any clock edge");
 
         // 2. Trim search and sequence, one power-up a case, CLK_S and RST_N phases varied.
         for (i = 0; i < n_cases; i++)
@@ -370,6 +371,16 @@ module tb_filam_ctrl;
         for (i = 0; i < 16; i++)
             power_up(2'b11, 3.1, 38, 12_500.0 * i, 50_000.0 + 11_000.0 * (i % 4),
                      2'b11, $sformatf("R3 from power-up, CLK_S phase %0.1f us", 12.5 * i));
+
+        //    READY on a CLK_S falling edge, and 1 ns either side of one: the hold never comes
+        //    at the READY edge itself (RST_N 50 us after a CLK_CAL rise puts READY 640 us after it).
+        power_up(2'b11, 3.1, 38, 40_000.0, 50_000.0, 2'b11, "READY on a CLK_S fall");
+        check(same_t(t_rdy_up, t_sneg[3]) && same_t(t_smp_dn1, t_sneg[4]),
+              "READY on a CLK_S fall: the case puts them together, and the hold is one period later");
+        power_up(2'b11, 3.1, 38, 40_001.0, 50_000.0, 2'b11, "CLK_S fall 1 ns after READY");
+        check(same_t(t_smp_dn1 - t_rdy_up, 1.0), "CLK_S fall 1 ns after READY: the hold is there");
+        power_up(2'b11, 3.1, 38, 39_999.0, 50_000.0, 2'b11, "CLK_S fall 1 ns before READY");
+        check(same_t(t_smp_dn1 - t_rdy_up, T_S - 1.0), "CLK_S fall 1 ns before READY: the hold is one period later");
 
         // 4. RANGE = 00 from power-up keeps R1; RANGE = 10 gives R2.
         power_up(2'b00, -7.3, 17, 33_000.0, 55_000.0, 2'b01, "RANGE 00 from power-up");
@@ -438,6 +449,22 @@ module tb_filam_ctrl;
         #1 check(^outs !== 1'bx, "outputs known after the last release");
         repeat (3) @(posedge clk_cal);
         #1 check(cal === 1'b1 && sample === 1'b1, "sequence restarts after the last release");
+
+        // 9. A 5 us reset pulse between CLK_CAL falling edges during operation: the clears act
+        //    at once, and the sequence restarts from the next CLK_CAL fall.
+        power_up(2'b10, 3.1, 38, 64_000.0, 50_000.0, 2'b10, "operation before a short reset");
+        @(posedge clk_cal);
+        #2_000;
+        rst_n = 1'b0;
+        #1 check_reset_state("5 us reset pulse");
+        #4_999;
+        rst_n = 1'b1;
+        #1 check(ready === 1'b0 && cal === 1'b0 && rsel === 3'b001 && trim === 6'b100000,
+                 "after a 5 us reset pulse the state stays cleared");
+        @(negedge clk_cal);
+        @(posedge clk_cal);
+        #1 check(cal === 1'b1 && ready === 1'b0 && sample === 1'b1,
+                 "after a 5 us reset pulse calibration restarts at the next CLK_CAL rise");
 
         check(x_events == 0, $sformatf("no unknown output after the first reset (%0d seen)", x_events));
         check(onehot_bad == 0, $sformatf("RSEL always one-hot (%0d violations)", onehot_bad));

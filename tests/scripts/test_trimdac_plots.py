@@ -48,7 +48,10 @@ class Reader(unittest.TestCase):
 
     def test_reads_all_codes(self):
         vals = [1e-9 * k for k in range(64)]
-        self.assertEqual(tp.read_codes(self.write(record(vals))), vals)
+        got = tp.read_codes(self.write(record(vals)))
+        self.assertEqual(len(got), 64)
+        for g, v in zip(got, vals):
+            self.assertAlmostEqual(g, v, delta=1e-18)
 
     def test_missing_code_fails(self):
         text = record([1e-9 * k for k in range(64)]).replace("\n40\t", "\nx\t")

@@ -1,0 +1,34 @@
+* dark: the input loop in the dark, started with IN below VREF
+* Without a keep-alive the mirror starves in the dark (g_m5 < g_ma) and the loop can burst
+* (positive feedback through Cc). The channel with static logic (CAL = 0, R1, trim at mid-code,
+* S/H tracking), IPH = 0 (the photodiode model's junction alone), static supply. IN starts
+* 50 mV below VREF; 3 ms of transient. Prints dark_settle_us (time for OUT to come within
+* 0.3 mV, 0.05 nA at the input, of its final value) and dark_pkpk_na (OUT's peak-to-peak over
+* the last 1.5 ms, referred to the input through 4 x R1).
+.include spice/filam_channel.spice
+.include benches/lib/static_sources.inc
+.include benches/lib/photodiode.inc
+Xpd IN VDD filam_pd iph=0
+Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
+XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+.ic v(IN)=0.45
+.save v(IN) v(xch.OUT) v(xch.xaicm.xcore.G)
+.control
+set num_threads=1
+tran 1u 3m
+let vo = v(xch.OUT)
+let vfin = vo[length(vo)-1]
+let dev = abs(vo - vfin)
+let ts = -1
+meas tran ts when dev=0.3m fall=last
+let dark_settle_us = ts*1e6
+let pmax = -1
+let pmin = -1
+meas tran pmax max v(xch.OUT) from=1.5m to=3m
+meas tran pmin min v(xch.OUT) from=1.5m to=3m
+let dark_pkpk_na = (pmax - pmin)/(4*1.5e6)*1e9
+echo "final OUT $&vfin V"
+echo "dark_settle_us = $&dark_settle_us"
+echo "dark_pkpk_na = $&dark_pkpk_na"
+.endc
+.end

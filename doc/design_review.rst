@@ -1,0 +1,122 @@
+Filam design review record
+==========================
+
+The plan was reviewed before any circuit (findings R1 to R10), and a second reading of the plan
+against the specification added cases C1 to C4; nothing was simulated in either review. Each
+row says what the first circuit does about the case and which bench, row or test covers it. A
+"row" is a row of ``signoff/filam.toml`` or its locked limits; every figure quoted is from the
+schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A PMOS common-source output fed from the NMOS-load node of a PMOS-input stage loses its
+       standby current at ff, 70 C, 1.98 V and pins OUT high; standard-threshold pairs at
+       0.5 V common mode have no tail headroom at ss, 0 C, 1.62 V.
+     - breaks slope and gain at the corners
+     - Folded cascode: lvt pair into NMOS folding sinks, low-voltage PMOS cascode mirror, its
+       VDD-referred output X drives the PMOS output ratioed to the mirror; every pair at
+       0.5 V is lvt.
+     - bench ``tia_op`` (row ``tia_headroom``, every saturated device at both ends of the swing,
+       every corner; ``doc/runs/tia_op.md``); ``loop_tia``, ``channel`` at every corner
+   * - R2
+     - A series range switch carrying 4 x IPH adds up to 7 % to R3 at ss, 0 C, moving the
+       crossing slopes by ~5 %.
+     - breaks the slope row
+     - Kelvin force and sense switches on every range: the force switch carries the current
+       to SUM, the sense switch (no current) feeds the op-amp's inverting input.
+     - ``slope`` crossing pairs (BD, CE, EG, FH) at every corner; the planted fault on this
+       wiring is not written yet (listed in ``signoff/pending``)
+   * - R3
+     - Feedback capacitors sized for 20 to 100 kHz on every range cost up to 0.27 mm2 of MIM
+       and load OUT when deselected.
+     - area and OUT load
+     - Cf1 = 2 pF across R1 only (tau 3 us), Cf2 = 1 pF and Cf3 = 0.5 pF for phase.
+     - ``loop_tia`` on each range at both ends (rows ``pm_tia_r1`` .. ``r3``)
+   * - R4
+     - With SAMPLE = READY & CLK_S, READY can rise mid-track and the first held value starts
+       from an uncharged C_H.
+     - breaks the start-up row
+     - SAMPLE tracks from the first CLK_CAL edge through calibration and release; after READY
+       it stays high until the first CLK_S fall, then follows CLK_S.
+     - ``channel`` (READY 1 us after a hold edge, first held value against the settled one,
+       10 nA, 1 uA, 10 uA, every corner, row ``startup``); RTL test
+   * - R5
+     - A range change from the asynchronous pins lands at any CLK_S phase and leaves up to
+       7 % of error in the next hold.
+     - breaks the slope row
+     - RANGE passes two flops on CLK_S falls; the range register changes just after a hold
+       and settles a whole period.
+     - ``slope`` (pins move 1 us before a CLK_S fall); RTL test
+   * - R6
+     - Release steers MN_out's drain back to SUM and kicks G by 6 to 11 mV, 16 to 29 % of the
+       mirror current at 10 nA.
+     - degrades slope margin at 10 nA
+     - Four release cycles (160 us, ~4.5 loop time constants); the steering switch to VDD is
+       an NMOS, so D4 swings to VDD - V_T rather than VDD.
+     - ``channel`` at 10 nA at every corner: the first held value agrees with the settled one
+       within 0.02 % at tt
+   * - R7
+     - Both RANGE pins changing pass through 00 or 11: 11 selects R3, 00 opens every feedback
+       switch.
+     - wrong samples, no row sees it
+     - A code is taken only when two successive synchronised samples agree; 00 keeps the
+       range; R1 is forced during calibration.
+     - RTL test (skewed pin edges through 00 and 11); ``slope`` moves the two pins 20 us apart
+   * - R8
+     - Keep-or-clear search truncates, the pedestal was under-counted and the DAC's MSB DNL
+       was missing: ~4.0 mV at 3 sigma against 3.6 mV on R3.
+     - breaks offset_r3 with small DAC units
+     - One extra DAC unit into FB while CAL = 1 (half an LSB), so the search rounds; DAC units
+       of 60 um2 (two W 1.5, L 20 devices in series); C_H = 4 pF.
+     - ``offset`` (10 mismatch samples at tt, rows ``offset_r1``, ``offset_r3``);
+       ``trimdac_mc`` (row ``trim_dnl``, 30 samples, ``doc/runs/dac_dnl.md``)
+   * - R9
+     - 0.35 um resistor units give 1.1 % sigma on R2/R3; no planned run put mismatch on the
+       slope.
+     - degrades slope margin
+     - 1.41 um units of 15 kOhm (L = 63.8 um), one array with dummies.
+     - ``rarray_mc`` (row ``r_ratio_sigma``, 30 samples, ``doc/runs/rarray_mc.md``)
+   * - R10
+     - The .noise integral leaves out sampling: kT/C_H and the aliased tracking band make a
+       held sample ~3 times noisier than the stretch row's figure.
+     - stretch row printed low
+     - The row stays the .noise integral from 10 Hz to 2.5 kHz; the bench prints a labelled
+       estimate of a held sample beside it (tracking band plus kT/C_H).
+     - ``noise`` (``in_rms_pa`` and ``sampled_pa``)
+   * - C1
+     - The shared ADC's 0.3 pF arrives at HOLD carrying another channel's voltage; connected
+       during the hold it moves a 10 nA sample by 70 %, and no row sees it.
+     - wrong samples in the product
+     - Interface rule (``doc/interfaces.md``): the ADC connects while SAMPLE is still high, at
+       least 10 us before the hold edge, and stays through its conversion, so the
+       transimpedance stage recharges it.
+     - ``channel``, ``slope``, ``offset`` and ``droop`` model the ADC as a kit transmission
+       gate and 0.3 pF precharged to the far end of the swing
+   * - C2
+     - In the dark the mirror starves (g_m5 < g_ma) and Cc's forward path makes the input
+       loop burst, passing charge that reads as several nA.
+     - breaks offset_r1 in the dark, unseen by the benches
+     - Keep-alive: 5 nA into IN and a matched 20 nA into MN_out's drain ahead of the steering
+       pair, so g_m5 stays above g_ma and the keep-alive cancels at SUM.
+     - ``dark`` (IN starts 50 mV low, 3 ms, row ``dark_stable``); ``offset`` at IPH = 0
+   * - C3
+     - Near a range change the user cannot tell which range a held sample was taken on.
+     - wrong samples in the product
+     - Output HRANGE[1:0]: registered at each hold edge with the range in use before it.
+     - RTL test (HRANGE at the edge where a change lands); ``slope`` and ``offset`` check
+       HRANGE of every crossing point
+   * - C4
+     - The first sample after READY can be taken on the reset range R1 while RANGE asks for
+       R3.
+     - breaks the start-up row at 10 uA
+     - During CAL, RANGE is synchronised on CLK_CAL and the range register is loaded before CAL
+       falls.
+     - RTL test (RANGE = 11 from power-up, 16 CLK_S phases); ``channel`` at 10 uA on R3
