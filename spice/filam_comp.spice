@@ -8,8 +8,9 @@
 * tail. Each output carries a fixed nfet sink of 0.3 uA (of the side's 0.5 uA) and,
 * for the rest, an nfet_01v8 diode (8 units) with a cross-coupled nfet_01v8 (7 units) of one
 * length: the cross device cancels 7/8 of the diode's conductance and the sink leaves it
-* 2/5 of the current, so gain ~ (gm/I)_pair/(gm/I)_load x 15 x 2.5 ~ 25 to 35, set by ratios of like
-* devices; the output common mode stays one weak-inversion V_GS (~0.45 to 0.55 V over corners).
+* 2/5 of the current, so gain ~ (gm/I)_pair/(gm/I)_load x 15 x 2.5, set by ratios of like
+* devices (20.4 to 21.7 simulated over corners); the output common mode stays one
+* weak-inversion V_GS (0.51 to 0.59 V over corners).
 * StrongARM: nfet inputs (lvt, for the low common mode), NMOS tail switch, PMOS resets to
 * VDD; its outputs SN/RN are high in reset and one falls on evaluation: SN falls when DP is
 * above DN, that is when INP > INN. Equal inverters turn SN/RN into S/R for an SR latch of
@@ -17,20 +18,23 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP
 
-* ---- logic inputs: one inverter each, then true copies; minimum-size devices ----
+* ---- logic inputs: one inverter each, then true copies ----
+* Logic pfets here are L = 0.35 um: off at V_GS = 0, a 0.15 um pfet leaks ~25 nA per um of
+* width at ff, 70 C, 1.98 V (the block drew 160 nA with PRE_EN = 0); speed is no concern at
+* a 25 kHz strobe.
 XMs1n STB_N STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs1p STB_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs1p STB_N STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMs2n STB STB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs2p STB STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs2p STB STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMe1n EN_N PRE_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMe1p EN_N PRE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe1p EN_N PRE_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMe2n EN EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMe2p EN EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe2p EN EN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * LAT = NOR(STB_N, EN_N) = STROBE and PRE_EN: high evaluates the StrongARM
 XMl1n LAT STB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMl2n LAT EN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMl1p LA STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMl2p LAT EN_N LA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMl1p LA STB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMl2p LAT EN_N LA VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ---- bias: diode MPd takes IB_CMP's 1 uA through the enable switch MNsw ----
 * Every PMOS current here is a count of one unit, pfet_01v8_lvt W = 1 um, L = 4 um, 0.1 uA
@@ -83,10 +87,10 @@ XML4 RN SN X2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XML5 SN RN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML6 RN SN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * resets to VDD while LAT = 0
-XMR1 X1 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR2 X2 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR3 SN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR4 RN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR1 X1 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2 X2 LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3 SN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4 RN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- SN/RN buffers: two equal inverters; both sit at the same state (inputs high) at
 * every strobe, so the SR latch's stored state puts no memory on the StrongARM. Skewed
@@ -100,18 +104,18 @@ XMip2 R RN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1
 * ---- SR latch of two NOR gates: Q = NOR(R, QB), QB = NOR(S, Q); holds while S = R = 0
 XMq1 Q R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq3 QP R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMq4 Q QB QP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMq3 QP R VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMq4 Q QB QP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMb1 QB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMb2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMb3 QBP S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMb4 QB Q QBP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMb3 QBP S VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMb4 QB Q QBP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * output inverter from QB: COMP = Q, and the 10 fF load stays off the latch
 XMon COMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMop COMP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMop COMP QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * dummy inverter on Q: both latch nodes carry the same load
 XMdn QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMdp QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ---- estimated wire loads ----
 Cw_STB_N STB_N VSS 1f

@@ -16,11 +16,12 @@
 * Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
 .subckt filam_sh VDD VSS OUT HOLD SAMPLE
 
-* ---- input inverters (minimum-size logic on this block's VDD) ----
+* ---- input inverters on this block's VDD; pfets at L = 0.35 um, since a 0.15 um pfet leaks
+* ~25 nA per um off at ff, 70 C, 1.98 V ----
 XMi1n SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMi1p SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi1p SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMi2n S SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMi2p S SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi2p S SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- sample switch ----
 * W*L = 0.15 um2: channel charge ~ W L Cox (VDD - V_T) ~ 1.5 fC, plus overlap; half of the
@@ -47,11 +48,12 @@ XMPct CT G VDD CT sky130_fd_pr__pfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps
 XMNg1 G VDD X VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNg2 X SB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPp: P to VDD in hold (MPg off, since CT = VDD then)
-XMPp P S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPp P S VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- track phase: join the booster across the switch's gate and source ----
-* MPg: CT to G; n-well on CT; gate at P = OUT in track, so V_GS = -VDD
-XMPg G P CT CT sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPg: CT to G; n-well on CT; gate at P = OUT in track, so V_GS = -VDD; L = 0.35 um keeps
+* its off-state leakage from CT in hold small
+XMPg G P CT CT sky130_fd_pr__pfet_01v8 w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNin: OUT to CB, gate on G (V_GS = VDD): carries the booster's bottom plate to the input
 XMNin OUT G CB VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNpb starts the track (gate S); MNpa (gate G) then holds P at CB exactly, so MPg's

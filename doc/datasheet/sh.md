@@ -1,0 +1,51 @@
+# filam_sh — bootstrapped sample-and-hold onto 4 pF
+
+Subcircuit `filam_sh VDD VSS OUT HOLD SAMPLE` in `spice/filam_sh.spice`. All figures below
+are from the **schematic** (junction areas and estimated wire loads, no layout drawn), S/H
+alone in `benches/droop.sp`: OUT from a bench source through 200 Ohm with 5 ns edges, SAMPLE
+through 1 kOhm with 5 ns edges, and on HOLD the shared ADC of `doc/interfaces.md` (kit
+transmission gate, 0.3 pF MIM precharged to the other end of the swing, connected 20 us
+before the hold edge, 1 pA). The supply ramps from 0 with SAMPLE low, so each booster starts
+uncharged.
+
+## Function
+
+SAMPLE = 1 tracks, 0 holds. The switch (nfet_01v8, W = 0.5 um, L = 0.3 um) takes its gate from
+a 0.2 pF MIM booster charged to VDD in hold and placed across OUT and the gate in track, so
+V_GS stays ~VDD at every input from 0.5 to 1.16 V; in hold the gate is at VSS (V_GS <= -0.5 V).
+C_H is four 1 pF MIM squares. No gate-source, gate-drain or drain-source pair sees more than
+VDD in steady state; the gate reaches OUT + VDD against the substrate only while the channel
+is inverted.
+
+## Figures per corner (`benches/droop.sp`)
+
+| Figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) |
+|---|---|---|---|
+| `droop_mv` worst of both ends (row: <= 1) | 0.087 | 0.088 | 0.086 |
+| `droop_lo_mv` sample 0.5 V, OUT to 1.16 V | 0.021 | 0.007 | 0.037 |
+| `droop_hi_mv` sample 1.16 V, OUT to 0.5 V | 0.087 | 0.088 | 0.086 |
+| `pedestal_mv` worst magnitude (both negative) | 0.196 | 0.146 | 0.254 |
+| `settle_us` to 0.1 mV after a 0.66 V step | 0.13 | 0.19 | 0.10 |
+| `vgs_first_track_v` first track after power-up, OUT = 0.5 V | 1.67 | 1.52 | 1.79 |
+| `vgs_track_v` OUT = 1.16 V | 1.64 | 1.50 | 1.76 |
+| `vgs_sag_mv_100us` booster loss while tracking | 2.2 | 4.5 | 2.8 |
+| `i_track_na` supply, one S/H | 0.035 | 0.031 | 0.048 |
+| `i_hold_na` supply, one S/H | 0.013 | 0.011 | 0.035 |
+
+The droop is nearly equal at every corner, which points to the 0.66 V step on OUT 4 us into
+the hold coupling through the off switch (~0.5 fF) rather than to leakage. The pedestal is nearly the same at
+both ends of the swing (constant V_GS); it is not seen by calibration and counts in the
+offset budget (0.4 mV).
+
+## Conditions and limits
+
+- The booster fills in the first hold. If SAMPLE is high from power-up, the booster charges
+  only through MPct and reaches ~0.4 V of boost at OUT = 1.16 V (ff_hot, scratch run), so the
+  logic must hold SAMPLE low through reset; one hold of a few tens of ns then fills it.
+- The booster loses 2 to 5 mV of V_GS per 100 us of tracking, so a 700 us calibration track
+  costs ~30 mV.
+
+## Not yet done
+
+Plots (hold waveforms at both ends), the crossing corners (slow and hot, fast and cold at
+low supply), layout.
