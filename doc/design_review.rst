@@ -62,7 +62,7 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - Four release cycles (160 us, ~4.5 loop time constants); the steering switch to VDD is
        an NMOS, so D4 swings to VDD - V_T rather than VDD.
      - ``channel`` at 10 nA at every corner: the first held value agrees with the settled one
-       within 0.02 % at tt
+       within 0.02 % at tt and 0.11 % at ff_hot (row ``startup`` asks 1 %)
    * - R7
      - Both RANGE pins changing pass through 00 or 11: 11 selects R3, 00 opens every feedback
        switch.
