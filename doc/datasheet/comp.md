@@ -17,6 +17,9 @@ into an SR latch of NOR gates.
 
 ## Figures per corner (`benches/comp.sp`, no mismatch)
 
+Run: `signoff sim signoff/filam.toml comp --corner tt,ss_cold,ff_hot -j 3`, 2026-12-22 21:59 UTC,
+schematic; the table's figures are this run's.
+
 | Figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) |
 |---|---|---|---|
 | `dec_pos` +0.1 mV after a -10 mV strobe (expect 1) | 1 | 1 | 1 |

@@ -53,7 +53,7 @@ nothing in the co-simulation and its flow is not run yet). 36 to 54 uW over the 
 Input loop phase margin 62 deg at 10 nA and 89 deg at 10 uA (ff_hot, the worst); crossover
 3.6 to 5.8 kHz. Transimpedance loop 66.6 deg worst (R2 at 100 nA, ff_hot), crossover 0.8 to
 1.1 MHz, with the S/H tracking into 4 pF plus the ADC's 0.3 pF and the comparator as load.
-In the dark, started 50 mV below V_REF, the input loop settles in 360 to 490 us with no burst.
+In the dark, started 50 mV below V_REF, the input loop settles in 357 to 486 us with no burst.
 
 ## Noise
 

@@ -19,6 +19,9 @@ is inverted.
 
 ## Figures per corner (`benches/droop.sp`)
 
+Run: `signoff sim signoff/filam.toml droop --corner tt,ss_cold,ff_hot -j 3`, 2026-12-22 21:59 UTC,
+schematic; the table's figures are this run's.
+
 | Figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) |
 |---|---|---|---|
 | `droop_mv` worst of both ends (row: <= 1) | 0.087 | 0.088 | 0.086 |
