@@ -2,11 +2,12 @@
 import math
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+sys.path.insert(0, os.path.dirname(__file__))
 import channel_plots as cp  # noqa: E402
+from record_case import RecordCase  # noqa: E402
 
 VREF = 0.5
 
@@ -51,13 +52,8 @@ class Slopes(unittest.TestCase):
             cp.slopes(held, VREF)
 
 
-class Reader(unittest.TestCase):
-    def write(self, text):
-        f = tempfile.NamedTemporaryFile("w", suffix=".log", delete=False)
-        f.write(text)
-        f.close()
-        self.addCleanup(os.unlink, f.name)
-        return f.name
+class Reader(RecordCase):
+    suffix = ".log"
 
     def test_reads_nine_values(self):
         held, vref = cp.read_held(self.write(log_text(ideal())))

@@ -1,11 +1,12 @@
 """Short tests of the trim-DAC record reader and linearity figures."""
 import os
 import sys
-import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+sys.path.insert(0, os.path.dirname(__file__))
 import trimdac_plots as tp  # noqa: E402
+from record_case import RecordCase  # noqa: E402
 
 
 def record(values):
@@ -38,13 +39,8 @@ class Linearity(unittest.TestCase):
             tp.linearity([-20e-9 * k for k in range(64)])
 
 
-class Reader(unittest.TestCase):
-    def write(self, text):
-        f = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-        f.write(text)
-        f.close()
-        self.addCleanup(os.unlink, f.name)
-        return f.name
+class Reader(RecordCase):
+    suffix = ".txt"
 
     def test_reads_all_codes(self):
         vals = [1e-9 * k for k in range(64)]
