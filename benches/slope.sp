@@ -66,7 +66,6 @@ meas tran ra find hr at=1069u
 meas tran rd find hr at=2869u
 meas tran rg find hr at=4269u
 echo "held ranges at A, D, G: $&ra $&rd $&rg (expected 1 2 3)"
-let ln316 = ln(3.16)
 let s_ab = ln((vb-vr)/(va-vr))/ln(3.16)
 let s_bc = ln((vc-vr)/(vb-vr))/ln(100/31.6)
 let s_bd = ln((vd-vr)/(vb-vr)*10)/ln(100/31.6)
