@@ -4,8 +4,8 @@
 * 2 pF and junction, the transimpedance stage at SUM on the range that covers the current.
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
-* the core with its input wire open (the cell file, for its filam_aicm_core)
-.include spice/filam_aicm.spice
+* the core (the cell filam_aicm_core) with its input wire open; the stage wrapper
+.include spice/filam_tia.spice
 .param iph=10n r1v=0 r3v=0
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
 Xpd IN VDD filam_pd iph={iph}

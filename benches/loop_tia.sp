@@ -5,8 +5,8 @@
 * trim DAC at mid-code, the input mirror carrying 4 x IPH into SUM.
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
-* the core with its SNS wire open (the cell file, for its filam_tia_core)
-.include spice/filam_tia.spice
+* the core (the cell filam_tia_core) with its SNS wire open; the input mirror's wrapper
+.include spice/filam_aicm.spice
 .param iph=10n r1v=0 r2v=0 r3v=0
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
 Xpd IN VDD filam_pd iph={iph}

@@ -3,6 +3,10 @@
 * HOLD: the held voltage for the chip's shared ADC. The logic (rtl/filam_ctrl.sv) drives CAL,
 * RSEL1..3, T0..T5, STROBE, PRE_EN and SAMPLE, and reads COMP; each logic input enters its
 * block through that block's own inverter.
+* The input mirror and the transimpedance stage are wrappers around drawn cores (the cells
+* filam_aicm_core and filam_tia_core); their wrappers are part of this netlist.
+.include spice/filam_aicm.spice
+.include spice/filam_tia.spice
 .subckt filam_channel VDD VSS IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5
 + STROBE PRE_EN SAMPLE COMP
 Xbias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias

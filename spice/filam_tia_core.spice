@@ -1,0 +1,138 @@
+* filam_tia_core: the transimpedance stage's core (the drawn cell), with its feedback units;
+* the product's wrapper spice/filam_tia.spice ties SNSN to SNS, the loop bench opens that wire.
+
+* one 15 kOhm unit: L = 63.8 um at W = 1.41 um: 221 Ohm of heads + 230.7 Ohm/um of body (tt)
+.subckt filam_runit A B VSS
+XR A B VSS sky130_fd_pr__res_high_po w=1.41 l=63.8
+.ends filam_runit
+
+* ten units in series (150 kOhm)
+.subckt filam_r10 A B VSS
+XU1 A n1 VSS filam_runit
+XU2 n1 n2 VSS filam_runit
+XU3 n2 n3 VSS filam_runit
+XU4 n3 n4 VSS filam_runit
+XU5 n4 n5 VSS filam_runit
+XU6 n5 n6 VSS filam_runit
+XU7 n6 n7 VSS filam_runit
+XU8 n7 n8 VSS filam_runit
+XU9 n8 n9 VSS filam_runit
+XU10 n9 B VSS filam_runit
+.ends filam_r10
+
+* SNSN: the Kelvin sense switches' common node; SNS: the gate of M1
+.subckt filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS
+
+* ---- bias references ----------------------------------------------------------------------
+* IB_OP1: filam_bias sinks 2 uA from this PMOS diode; W/L = 2, L = 2 for matching
+XMPd IB_OP1 IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IB_OP2: filam_bias sources 1 uA into this NMOS diode; W = 2, L = 4 is the sinks' unit
+XMNd IB_OP2 IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- first stage: folded cascode ------------------------------------------------------------
+* tail 4 uA (2 x the diode)
+XMT TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt pair: W*L = 20 um2 each (sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma);
+* W/L = 20 puts 2 uA near weak inversion, g_m1 ~ 45 uS; lvt leaves tail headroom at 0.5 V CM
+XM1 FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* folding sinks: 3 uA each (3 units); about 0.65 uA is left for each cascode branch
+XMFA FA IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMFB FB IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* NMOS cascodes, W/L = 4: the diode side of the mirror is on M1's branch, the output X on M2's
+XMCB YD VCN FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA X VCN FA VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-voltage PMOS cascode mirror: MM (regular V_T, W/L = 4) sets X = VDD - V_SG(MM) at balance;
+* lvt cascodes MK keep V_SD(MK) = V_SG(MM) - V_SD(MM) positive at every corner
+XMMD YS YD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMX XS YD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKD YD VCP YS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKX X VCP XS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode gate biases, 1 uA each
+* VCN: one diode of W/L = 1/8 at 1 uA, ~50 x the cascodes' current density: it sits a few
+* hundred mV above a cascode's V_GS, which puts the folding nodes near 0.3 V, above the sinks'
+* V_DSsat and well below the pair's drain limit, tracking V_T at every corner
+XMPvn VCN IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNvc VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* VCP: one regular-V_T diode of W/L = 1/4: V_SD(MM) = V_SG(this) - V_SG(MK) ~ 0.3 V
+XMNvp VCP IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPvp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- second stage ----------------------------------------------------------------------------
+* MPO: 10 x MM (W = 40, L = 1): ~6.5 uA standby by ratio, 50 uA at OUT = 1.16 V, VDD = 1.62 V
+XMPO OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* sink 6 uA (6 units)
+XMNO OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Miller Cc ~4 pF (45 x 45 um MIM): GBW = g_m1 / (2 pi Cc) ~ 1.8 MHz, below the output pole
+* with the S/H tracking (g_mo / 4.5 pF); nulling resistor ~10 kOhm ~ 1/g_mo
+XCc X ZC sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRz ZC OUT VSS sky130_fd_pr__res_high_po w=1.41 l=42
+
+* ---- feedback array with dummies -------------------------------------------------------------
+* R1: 10 decades; R2: 1 decade; R3: 1 unit; 2 dummy units at each end of the array
+XR1a OUT r1a VSS filam_r10
+XR1b r1a r1b VSS filam_r10
+XR1c r1b r1c VSS filam_r10
+XR1d r1c r1d VSS filam_r10
+XR1e r1d r1e VSS filam_r10
+XR1f r1e r1f VSS filam_r10
+XR1g r1f r1g VSS filam_r10
+XR1h r1g r1h VSS filam_r10
+XR1i r1h r1i VSS filam_r10
+XR1j r1i K1 VSS filam_r10
+XR2 OUT K2 VSS filam_r10
+XR3 OUT K3 VSS filam_runit
+XRd1 VSS VSS VSS filam_runit
+XRd2 VSS VSS VSS filam_runit
+XRd3 VSS VSS VSS filam_runit
+XRd4 VSS VSS VSS filam_runit
+* feedback capacitors: Cf1 (2 pF, 31.6 um square) puts R1's tau at 3 us (< 8 us for
+* calibration) and cancels SUM's pole; Cf2 (1 pF) and Cf3 (0.5 pF) are for phase only
+XCf1 OUT K1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCf2 OUT K2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCf3 OUT K3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* ---- Kelvin range switches ------------------------------------------------------------------
+* force switches, widths scaled to each range's current (0.44, 4.4, 44 uA): <5 mV off SUM
+XSF1 K1 RS1T SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF2 K2 RS2T SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF3 K3 RS3T SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sense switches carry no current: minimum size
+XSS1 K1 RS1T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSS2 K2 RS2T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSS3 K3 RS3T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* RSELk enters through two kit inverters on this block's VDD (RSkB, then RSkT = RSELk)
+XI1p RS1B RSEL1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1n RS1B RSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI2p RS1T RS1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2n RS1T RS1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI3p RS2B RSEL2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3n RS2B RSEL2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI4p RS2T RS2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4n RS2T RS2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI5p RS3B RSEL3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI5n RS3B RSEL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI6p RS3T RS3B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI6n RS3T RS3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated wire loads
+Cw_SNS SNS VSS 5f
+Cw_SNSN SNSN VSS 5f
+Cw_TL TL VSS 10f
+Cw_YD YD VSS 5f
+Cw_YS YS VSS 3f
+Cw_XS XS VSS 3f
+Cw_X X VSS 10f
+Cw_ZC ZC VSS 5f
+Cw_VCN VCN VSS 5f
+Cw_VCP VCP VSS 5f
+Cw_K1 K1 VSS 10f
+Cw_K2 K2 VSS 10f
+Cw_K3 K3 VSS 10f
+Cw_RS1B RS1B VSS 3f
+Cw_RS1T RS1T VSS 5f
+Cw_RS2B RS2B VSS 3f
+Cw_RS2T RS2T VSS 5f
+Cw_RS3B RS3B VSS 3f
+Cw_RS3T RS3T VSS 5f
+.ends filam_tia_core
