@@ -15,9 +15,11 @@
 //
 // RANGE (01 = R1, 10 = R2, 11 = R3, 00 = keep): before READY it passes two CLK_CAL flops and
 // is taken when both hold the same code; RSEL shows R1 while CAL = 1. From the first
-// calibrated hold it passes two CLK_S falling-edge flops, so each change lands just after a
-// hold edge: the third CLK_S fall after the pins settle (400 to 600 us). HRANGE is the range on
-// which the value now on HOLD was taken.
+// calibrated hold it passes two CLK_S falling-edge flops and is taken at a hold edge (the third
+// CLK_S fall after the pins settle, 400 to 600 us), then applied to RSEL at the next CLK_S
+// rise, when tracking restarts: RSEL never moves on the edge that holds, and the new range
+// settles for the 100 us of tracking before the next hold. HRANGE is the range on which the
+// value now on HOLD was taken.
 `timescale 1ns/1ps
 
 module filam_ctrl (
@@ -114,13 +116,11 @@ module filam_ctrl (
     // ---- Sample clock side (CLK_S falling) -----------------------------------------------
     // hold_en is the only flop that samples READY; its rising edge is the first calibrated
     // hold. s1/s2 are two successive CLK_S samples of RANGE; a code is taken at a hold edge
-    // only when both agree and it is not 00, so a change lands just after a hold and settles
-    // a whole period before the next. last_range keeps the range in use before each edge.
+    // only when both agree and it is not 00. last_range keeps the range in use before each
+    // edge, which RSEL shows from the CLK_S rise before it.
     logic       hold_en;
     logic [1:0] s1, s2, range_s, last_range;
     logic [1:0] range_use;
-
-    assign range_use = hold_en ? range_s : range_cal;
 
     always_ff @(negedge CLK_S or negedge rst_n_s)
         if (!rst_n_s) begin
@@ -139,6 +139,26 @@ module filam_ctrl (
             else if (s1 == s2 && s1 != 2'b00)
                 range_s <= s1;
         end
+
+    // ---- Range applied (CLK_S rising) -------------------------------------------------------
+    // A code taken at a hold edge reaches RSEL at the next CLK_S rising edge, once the hold
+    // switch has been off for half a period: on the hold edge itself OUT would move while the
+    // switch is still turning off. apply_en hands RSEL over from range_cal at the first rise
+    // after the first calibrated hold; range_cal is still from one CLK_CAL period before READY,
+    // and range_s took it at that hold, so RSEL does not move at the hand-over.
+    logic       apply_en;
+    logic [1:0] range_apply;
+
+    always_ff @(posedge CLK_S or negedge rst_n_s)
+        if (!rst_n_s) begin
+            apply_en    <= 1'b0;
+            range_apply <= CODE_R1;
+        end else begin
+            if (hold_en) apply_en <= 1'b1;
+            range_apply <= range_s;
+        end
+
+    assign range_use = apply_en ? range_apply : range_cal;
 
     // ---- Outputs -------------------------------------------------------------------------
     // While RST_N = 0 every output shows its reset value through RST_N itself, so the outputs

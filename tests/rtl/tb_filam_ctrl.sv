@@ -6,7 +6,8 @@
 // Parts: unknown outputs at reset and after release; the start-up sequence counted in CLK_CAL
 // edges; the trim search on a comparator model with a known offset (tests/cases/filam_ctrl_sar.txt);
 // RANGE = 11 from power-up at 16 CLK_S phases; RANGE during calibration and release; range
-// changes after READY with skewed pins; 00 keeping the range; HRANGE at the landing edge; a
+// changes after READY with skewed pins, taken at a hold edge and applied at the CLK_S rise
+// after it (never on a hold edge); 00 keeping the range; HRANGE at the taking edge; a
 // reset in mid-search and in mid-operation. Each failed check prints a line starting "MISS".
 // The last line is "N passed, M failed"; the exit status is non-zero if M > 0.
 `timescale 1ns/1ps
@@ -99,12 +100,13 @@ module tb_filam_ctrl;
     integer nk = 0;
     real    tk [1:24];                        // CLK_CAL rising edges after the synchronised release
     integer n_cal_up, n_cal_dn, n_pre_up, n_pre_dn, n_rdy_up, n_smp_up, n_smp_dn;
-    integer n_str_up, n_str_dn, n_trim, n_sneg, n_rsel;
+    integer n_str_up, n_str_dn, n_trim, n_sneg, n_spos, n_rsel;
     real    t_cal_up, t_cal_dn, t_pre_up, t_pre_dn, t_rdy_up, t_smp_up1, t_smp_dn1;
     real    t_str_up [0:15];
     real    t_str_dn [0:15];
     real    t_trim   [0:15];
     real    t_sneg   [0:63];
+    real    t_spos   [0:63];
     real    t_rsel   [0:15];
     logic [3:1] v_rsel [0:15];
 
@@ -112,7 +114,7 @@ module tb_filam_ctrl;
         neg_seen = 1'b0; nk = 0;
         n_cal_up = 0; n_cal_dn = 0; n_pre_up = 0; n_pre_dn = 0; n_rdy_up = 0;
         n_smp_up = 0; n_smp_dn = 0; n_str_up = 0; n_str_dn = 0; n_trim = 0;
-        n_sneg = 0; n_rsel = 0; strobe_bad = 0;
+        n_sneg = 0; n_spos = 0; n_rsel = 0; strobe_bad = 0;
         t_cal_up = -1; t_cal_dn = -1; t_pre_up = -1; t_pre_dn = -1; t_rdy_up = -1;
         t_smp_up1 = -1; t_smp_dn1 = -1;
     endtask
@@ -123,6 +125,9 @@ module tb_filam_ctrl;
     end
     always @(negedge clk_s) if (logging && n_sneg < 64) begin
         t_sneg[n_sneg] = $realtime; n_sneg = n_sneg + 1;
+    end
+    always @(posedge clk_s) if (logging && n_spos < 64) begin
+        t_spos[n_spos] = $realtime; n_spos = n_spos + 1;
     end
     always @(posedge cal)    if (logging) begin n_cal_up++; t_cal_up = $realtime; end
     always @(negedge cal)    if (logging) begin n_cal_dn++; t_cal_dn = $realtime; end
@@ -214,6 +219,11 @@ module tb_filam_ctrl;
         check(hrange === expect_rng && rsel === onehot(expect_rng),
               $sformatf("%s: after the first hold HRANGE = %b, RSEL = %b (expected %b)",
                         tag, hrange, rsel, expect_rng));
+        @(posedge clk_s);
+        #1;
+        check(rsel === onehot(expect_rng),
+              $sformatf("%s: RSEL = %b at the hand-over after the first hold (expected %b)",
+                        tag, rsel, onehot(expect_rng)));
         follow_en = 1'b1; follow_bad = 0;
         repeat (2) @(negedge clk_s);
         #(T_S / 4);
@@ -271,16 +281,18 @@ module tb_filam_ctrl;
               $sformatf("%s: TRIM = %0d within one code of %0.2f", tag, trim, xc));
     endtask
 
-    // A range change after READY. Pins go to mid, then skew later to fin; the change must land
-    // at the third CLK_S falling edge after the pins settle, in one step, with HRANGE at that
-    // edge still the old range. keep = 1: fin is 00 and nothing may change.
+    // A range change after READY. Pins go to mid, then skew later to fin; the change must be
+    // taken at the third CLK_S falling edge after the pins settle (HRANGE at that hold is still
+    // the old range) and reach RSEL in one step at the CLK_S rising edge after it, so RSEL never
+    // moves on a hold edge; the hold after that is on the new range. keep = 1: fin is 00 and
+    // nothing may change.
     task automatic range_change(input logic [1:0] mid, input real skew_ns, input logic [1:0] fin,
                                 input real after_edge_ns, input logic [1:0] from_rng,
                                 input logic [1:0] to_rng, input string tag);
-        integer   e, land, changes, at_edge;
+        integer   e, land, changes, on_rise;
         logic [3:1] prev;
-        logic [1:0] hr_land, hr_next;
-        real      t_e;
+        logic [1:0] hr [1:5];
+        real      t_e3;
 
         @(negedge clk_s);
         #(after_edge_ns);
@@ -289,22 +301,24 @@ module tb_filam_ctrl;
         range_pins = mid;
         #(skew_ns);
         range_pins = fin;
-        prev = rsel; land = 0; changes = 0; at_edge = 1;
-        hr_land = 2'bxx; hr_next = 2'bxx;
+        prev = rsel; land = 0;
         for (e = 1; e <= 5; e++) begin
             @(negedge clk_s);
-            t_e = $realtime;
+            if (e == 3) t_e3 = $realtime;
             #1;
-            if (land != 0 && e == land + 1) hr_next = hrange;
-            if (rsel !== prev && land == 0) begin land = e; hr_land = hrange; end
+            hr[e] = hrange;
+            if (rsel !== prev && land == 0) land = e;
             prev = rsel;
         end
         logging = 1'b0;
         changes = n_rsel;
         for (e = 0; e < n_rsel; e++) begin
-            at_edge = 0;
-            for (int i = 0; i < n_sneg; i++) if (same_t(t_rsel[e], t_sneg[i])) at_edge = 1;
-            if (!at_edge) check(0, $sformatf("%s: RSEL changed off a CLK_S falling edge", tag));
+            on_rise = 0;
+            for (int i = 0; i < n_spos; i++) if (same_t(t_rsel[e], t_spos[i])) on_rise = 1;
+            check(on_rise, $sformatf("%s: RSEL changed at %0.3f us, on a CLK_S rising edge",
+                                     tag, t_rsel[e] / 1000.0));
+            for (int i = 0; i < n_sneg; i++)
+                check(!same_t(t_rsel[e], t_sneg[i]), {tag, ": RSEL does not move on a hold edge"});
         end
         if (to_rng == from_rng) begin
             check(changes == 0 && rsel === onehot(from_rng),
@@ -313,11 +327,12 @@ module tb_filam_ctrl;
         end else begin
             check(changes == 1 && rsel === onehot(to_rng),
                   $sformatf("%s: one change to %b (%0d changes, RSEL = %b)", tag, onehot(to_rng), changes, rsel));
-            check(land == 3, $sformatf("%s: lands at CLK_S falling edge %0d after the pins settle (expected 3)", tag, land));
-            check(hr_land === from_rng,
-                  $sformatf("%s: HRANGE at the landing hold = %b (expected the old range %b)", tag, hr_land, from_rng));
-            check(hr_next === to_rng,
-                  $sformatf("%s: HRANGE at the next hold = %b (expected %b)", tag, hr_next, to_rng));
+            check(land == 4 && t_rsel[0] > t_e3 && t_rsel[0] - t_e3 < T_S / 2 + 0.5,
+                  $sformatf("%s: taken at CLK_S falling edge 3 after the pins settle, applied at the rise after it (seen before edge %0d)", tag, land));
+            check(hr[3] === from_rng,
+                  $sformatf("%s: HRANGE at the hold that takes the code = %b (expected the old range %b)", tag, hr[3], from_rng));
+            check(hr[4] === to_rng,
+                  $sformatf("%s: HRANGE at the next hold = %b (expected %b)", tag, hr[4], to_rng));
         end
     endtask
 
