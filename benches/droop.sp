@@ -3,9 +3,8 @@ filam_sh: held-value droop over 100 us at both ends of the swing, pedestal and t
 *   A samples 0.50 V, then its OUT moves to 1.16 V during the hold;
 *   B samples 1.16 V, then its OUT moves to 0.50 V during the hold.
 * OUT is a bench source through 200 Ohm with 5 ns edges (the transimpedance output's
-* impedance). Each HOLD carries the shared ADC as interfaces.md gives it: a kit
-* transmission gate to 0.3 pF (MIM), precharged through a second kit gate to the other end
-* of the swing, connected 20 us before the hold edge and through the hold, plus 1 pA.
+* impedance). Each HOLD carries the shared ADC (benches/lib/adc_load.inc), precharged to the
+* other end of the swing, connected 20 us before the hold edge and through the hold.
 * The supply ramps from 0 in 5 us with SAMPLE low, so each booster starts uncharged.
 * Timeline (us): track 10-20, hold 20-30 (OUT steps 0.66 V at 25), track 30-60 (settling
 * from that step), ADC precharge until 39.9, connected from 40, hold edge th = 60, OUT
@@ -41,25 +40,14 @@ RCP cps cp 1k
 RPN pns pn 1k
 RPP pps pp 1k
 
-* ADC of case A: precharged to 1.16 V
-XTAn holda cn adca 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTAp holda cp adca vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCadcA adca 0 sky130_fd_pr__cap_mim_m3_1 w=12.05 l=12.05
-IadcA adca 0 1p
+.include benches/lib/adc_load.inc
+* the shared ADC on each HOLD: A's precharged to 1.16 V, B's to 0.5 V
 VPA pcha 0 {vhi}
-XPAn pcha pn adca 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPAp pcha pp adca vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ADC of case B: precharged to 0.5 V
-XTBn holdb cn adcb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTBp holdb cp adcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCadcB adcb 0 sky130_fd_pr__cap_mim_m3_1 w=12.05 l=12.05
-IadcB adcb 0 1p
 VPB pchb 0 {vlo}
-XPBn pchb pn adcb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPBp pchb pp adcb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XadcA holda vdd 0 cn cp pn pp pcha filam_adc_load
+XadcB holdb vdd 0 cn cp pn pp pchb filam_adc_load
 
-.save v(holda) v(holdb) v(outa) v(outb) v(samp) v(adca) v(adcb) v(xa.g) v(xb.g) v(xa.ct)
+.save v(holda) v(holdb) v(outa) v(outb) v(samp) v(xadca.cs) v(xadcb.cs) v(xa.g) v(xb.g) v(xa.ct)
 + v(xa.cb) v(xb.ct) v(xb.cb) i(vdd) i(vpa) i(vpb)
 
 .control
