@@ -8,8 +8,9 @@
 * After calibration: the held value on R1 at the hold of 1059 us (the second calibrated
 * sample); the RANGE pins go to 11 (R3) 1 us before the 1059 us hold edge, the logic takes the
 * range at the 1459 us edge, and the R3 value is held at 1659 us. Each is referred to the input
-* through 4 x the nominal range resistor: r1_na, r3_na (magnitudes). HRANGE confirms the range
-* of each held value. Prints trim_code, the final code.
+* through 4 x the nominal range resistor: r1_na, r3_na (magnitudes) and r1_signed_na,
+* r3_signed_na (+ when HOLD sits above V_REF). HRANGE confirms the range of each held value.
+* Prints trim_code, the final code.
 .include benches/lib/channel_fixture.inc
 Xpd IN VDD filam_pd iph=0
 Vrg1 NRG1 0 pwl(0 0 1058u 0 1058.005u {vdd})
@@ -41,12 +42,16 @@ meas tran r_b find hr at=1669u
 echo "held ranges: $&r_a $&r_b (expected 1 3)"
 let raw_r1_na = abs(vo_raw - vr_raw)/(4*1.5e6)*1e9
 let raw_r3_na = abs(vo_raw - vr_raw)/(4*1.5e4)*1e9
-let r1_na = abs(vh1 - vr)/(4*1.5e6)*1e9
-let r3_na = abs(vh3 - vr)/(4*1.5e4)*1e9
+let r1_signed_na = (vh1 - vr)/(4*1.5e6)*1e9
+let r3_signed_na = (vh3 - vr)/(4*1.5e4)*1e9
+let r1_na = abs(r1_signed_na)
+let r3_na = abs(r3_signed_na)
 * a value held on the wrong range voids the figures
 if (r_a <> 1) | (r_b <> 3)
   let r1_na = 1000
   let r3_na = 100000
+  let r1_signed_na = 1000
+  let r3_signed_na = 100000
 end
 let code = (v(T0) + 2*v(T1) + 4*v(T2) + 8*v(T3) + 16*v(T4) + 32*v(T5))/vddv
 let trim_code = floor(code[length(code)-1] + 0.5)
@@ -55,6 +60,8 @@ echo "raw_r1_na = $&raw_r1_na"
 echo "raw_r3_na = $&raw_r3_na"
 echo "r1_na = $&r1_na"
 echo "r3_na = $&r3_na"
+echo "r1_signed_na = $&r1_signed_na"
+echo "r3_signed_na = $&r3_signed_na"
 echo "trim_code = $&trim_code"
 .endc
 .end

@@ -2,12 +2,13 @@
 * photodiode model and the shared ADC's load, with the chip's supply, reference, bias, clocks
 * and reset. A deck that includes this adds: the photocurrent into IN (Xpd or Iph), the RANGE
 * pin sources NRG1 and NRG0, and the ADC's precharge voltage source VOTH.
-* VDD, VREF (through the chip's 10 kOhm) and IBIAS ramp up in 20 us; RST_N releases at 50 us;
-* clocks come through 1 kOhm with 5 ns edges. The logic releases reset on the CLK_CAL fall at
-* 80 us, calibrates from 100 us and raises READY at 660 us; CLK_S falls at 59 + 200 k us, so
-* READY lands 1 us after a hold edge (the worst phase) and the first calibrated sample is held
-* at 859 us. The ADC connects 20 us before each CLK_S fall and stays through a 30 us
-* conversion; between, it carries VOTH.
+* VDD, VREF (through the chip's 10 kOhm) and IBIAS ramp up in 20 us; RST_N releases at trst
+* (50 us, the chip's power-on reset; a deck may set another); clocks come through 1 kOhm with
+* 5 ns edges. With trst = 50 us the logic releases reset on the CLK_CAL fall at 80 us,
+* calibrates from 100 us and raises READY at 660 us; CLK_S falls at 59 + 200 k us, so READY
+* lands 1 us after a hold edge (the worst phase) and the first calibrated sample is held at
+* 859 us. The ADC connects 20 us before each CLK_S fall and stays through a 30 us conversion;
+* between, it carries VOTH.
 * gear integration: the trapezoidal rule leaves a slow numerical error current in the trim
 * DAC after its code edges (doc/failures/trimdac_trap_ringing.md)
 .option method=gear
@@ -27,7 +28,8 @@ Vcal NCAL 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
 Rcal NCAL CLK_CAL 1k
 Vs NS 0 pulse({vdd} 0 59u 5n 5n 99.995u 200u)
 Rs NS CLK_S 1k
-Vrst NRST 0 pwl(0 0 50u 0 50.005u {vdd})
+.param trst=50u
+Vrst NRST 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
 Rrst NRST RST_N 1k
 Rrg1 NRG1 RANGE1 1k
 Rrg0 NRG0 RANGE0 1k
