@@ -2,6 +2,8 @@
 #   make channel   the whole channel at typical (1 uA on R2): held values, gain, power, start-up
 #   make test      logic test, measurement-script tests, then signoff run on each configuration
 #   make layout    the drawn cells' GDS from their Magic Tcl scripts (layout/CELL.tcl)
+#   make crossings each block's shortest bench at the crossings beyond the three corners
+#                  (outside CI; figures recorded in doc/runs/crossings.md)
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -9,7 +11,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel layout signoff test clean
+.PHONY: all rtl rtl-test py-test channel layout crossings signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -43,6 +45,15 @@ py-test:
 # the channel at typical: supply ramp, calibration, first calibrated samples at 1 uA
 channel: rtl layout
 	signoff sim signoff/filam.toml channel --corner tt --at iph=1u --out build/signoff/channel_tt
+
+# the four crossings of benches/crossings.toml: fast and hot at 1.62 V, slow and cold at
+# 1.98 V, and passives against transistors both ways
+CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh
+crossings: rtl layout
+	signoff sim benches/crossings.toml tia_op loop_input loop_tia dark trimdac droop comp \
+	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossings/blocks
+	signoff sim benches/crossings.toml channel --corner $(CROSSINGS) --at iph=1u \
+	  -j $$(nproc) --out build/crossings/channel
 
 signoff: rtl layout
 	for c in $(CONFIGS); do signoff run $$c; done
