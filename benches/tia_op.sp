@@ -3,6 +3,7 @@
 * the two ends of the output swing: 10 nA on R1 (OUT ~0.56 V) and 11 uA on R3 (OUT ~1.16 V,
 * the output device at its largest current). Each device meant to be saturated prints
 * V_DS, V_DSsat and the headroom |V_DS| - |V_DSsat|; min_headroom_mv is the smallest of all.
+* The op-amp's devices are read through replicas (below), which hold with the core extracted.
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
@@ -12,6 +13,39 @@ Vr1 R1 0 {r1v*vdd}
 Vr3 R3 0 {r3v*vdd}
 Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* The op-amp's devices are read through replicas: each is one finger of the original (the kit
+* device of the same model, W and L as one finger in spice/filam_tia_core.spice), held by
+* voltage-controlled sources at the original's four terminal voltages, so its V_DS and V_DSsat
+* are the original's. The sources only sense (no current is taken from the channel), and the
+* replicas hold where the core is extracted (its devices are renumbered there; its nets are not).
+Ec_vdd c_vdd 0 VDD 0 1
+Ec_ib1 c_ib1 0 xch.IB_OP1 0 1
+Ec_ib2 c_ib2 0 xch.IB_OP2 0 1
+Ec_vref c_vref 0 VREF 0 1
+Ec_sns c_sns 0 xch.xtia.SNS 0 1
+Ec_out c_out 0 xch.OUT 0 1
+Ec_fa c_fa 0 xch.FA 0 1
+Ec_fb c_fb 0 xch.FB 0 1
+Ec_tl c_tl 0 xch.xtia.xcore.TL 0 1
+Ec_x c_x 0 xch.xtia.xcore.X 0 1
+Ec_yd c_yd 0 xch.xtia.xcore.YD 0 1
+Ec_ys c_ys 0 xch.xtia.xcore.YS 0 1
+Ec_xs c_xs 0 xch.xtia.xcore.XS 0 1
+Ec_vcn c_vcn 0 xch.xtia.xcore.VCN 0 1
+Ec_vcp c_vcp 0 xch.xtia.xcore.VCP 0 1
+Xr_xmt c_tl c_ib1 c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xr_xm1 c_fb c_sns c_tl c_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+Xr_xm2 c_fa c_vref c_tl c_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+Xr_xmfa c_fa c_ib2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4
+Xr_xmfb c_fb c_ib2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4
+Xr_xmca c_x c_vcn c_fa 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+Xr_xmcb c_yd c_vcn c_fb 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+Xr_xmmx c_xs c_yd c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+Xr_xmmd c_ys c_yd c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+Xr_xmkx c_x c_vcp c_xs c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+Xr_xmkd c_yd c_vcp c_ys c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+Xr_xmpo c_out c_x c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=5 l=1
+Xr_xmno c_out c_ib2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=4
 .control
 set num_threads=1
 let hmin = 1000
@@ -78,68 +112,68 @@ foreach pt 10n 11u
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmt (op-amp tail): V_DS $&@m.xch.xtia.xcore.xmt.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmt.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmt.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmt (op-amp tail): V_DS $&@m.xr_xmt.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmt.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xtia.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xtia.xcore.xm1 (pair, SNS side): V_DS $&@m.xch.xtia.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xtia.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xtia.xcore.xm1 (pair, SNS side): V_DS $&@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xtia.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xtia.xcore.xm2 (pair, VREF side): V_DS $&@m.xch.xtia.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xtia.xcore.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xtia.xcore.xm2 (pair, VREF side): V_DS $&@m.xr_xm2.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmfa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmfa.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmfa (folding sink FA): V_DS $&@m.xch.xtia.xcore.xmfa.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmfa.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmfa.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmfa.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmfa (folding sink FA): V_DS $&@m.xr_xmfa.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmfa.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmfb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmfb.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmfb (folding sink FB): V_DS $&@m.xch.xtia.xcore.xmfb.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmfb.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmfb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmfb.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmfb (folding sink FB): V_DS $&@m.xr_xmfb.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmfb.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmca.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmca (NMOS cascode, X side): V_DS $&@m.xch.xtia.xcore.xmca.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmca.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmca.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmca.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmca (NMOS cascode, X side): V_DS $&@m.xr_xmca.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmca.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmcb.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmcb (NMOS cascode, diode side): V_DS $&@m.xch.xtia.xcore.xmcb.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmcb.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmcb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmcb.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmcb (NMOS cascode, diode side): V_DS $&@m.xr_xmcb.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmcb.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmmx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmmx.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmmx (PMOS mirror, X side): V_DS $&@m.xch.xtia.xcore.xmmx.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmmx.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmmx.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmmx.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmmx (PMOS mirror, X side): V_DS $&@m.xr_xmmx.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmmx.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmmd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmmd.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmmd (PMOS mirror, diode side): V_DS $&@m.xch.xtia.xcore.xmmd.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmmd.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmmd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmmd.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmmd (PMOS mirror, diode side): V_DS $&@m.xr_xmmd.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmmd.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmkx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xtia.xcore.xmkx.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xtia.xcore.xmkx (PMOS cascode, X side): V_DS $&@m.xch.xtia.xcore.xmkx.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmkx.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmkx.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xmkx.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xtia.xcore.xmkx (PMOS cascode, X side): V_DS $&@m.xr_xmkx.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xmkx.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmkd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xtia.xcore.xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xtia.xcore.xmkd (PMOS cascode, diode side): V_DS $&@m.xch.xtia.xcore.xmkd.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmkd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xtia.xcore.xmkd (PMOS cascode, diode side): V_DS $&@m.xr_xmkd.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xmkd.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmpo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmpo.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmpo (output device): V_DS $&@m.xch.xtia.xcore.xmpo.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmpo.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpo.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpo.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmpo (output device): V_DS $&@m.xr_xmpo.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpo.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xtia.xcore.xmno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xtia.xcore.xmno.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xtia.xcore.xmno (output sink): V_DS $&@m.xch.xtia.xcore.xmno.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xtia.xcore.xmno.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmno.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xtia.xcore.xmno (output sink): V_DS $&@m.xr_xmno.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmno.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end

@@ -4,6 +4,8 @@
 * (X sits at VDD - V_SG of the mirror at balance), a PMOS common-source output MPO ratioed to
 * that mirror (standby current set by ratio at every corner) with a 6 uA NMOS sink, Miller Cc
 * with a nulling resistor from X to OUT.
+* The core (filam_tia_core) is drawn: layout/filam_tia_core.tcl, signed off by signoff/filam_tia.toml,
+* its story in doc/datasheet/tia.md.
 * Feedback: unit-resistor array, 15 kOhm res_high_po units 1.41 um wide: R1 = 100 units
 * (1.5 MOhm), R2 = 10 (150 kOhm), R3 = 1 (15 kOhm). Each range has a Kelvin pair: a force switch
 * from its end K_k to SUM carries 4*IPH, a sense switch from K_k to the op-amp's inverting input

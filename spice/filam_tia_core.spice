@@ -1,9 +1,10 @@
 * filam_tia_core: the transimpedance stage's core (the drawn cell), with its feedback units;
 * the product's wrapper spice/filam_tia.spice ties SNSN to SNS, the loop bench opens that wire.
 
-* one 15 kOhm unit: L = 63.8 um at W = 1.41 um: 221 Ohm of heads + 230.7 Ohm/um of body (tt)
+* one 15 kOhm unit, named as drawn (layout/filam_tia_core.tcl): the 1.41 um res_high_po whose
+* drawn body of 63.94 um extracts as l = 64.1; 254.8 Ohm of heads + 230.05 Ohm/um = 15.0 kOhm (tt)
 .subckt filam_runit A B VSS
-XR A B VSS sky130_fd_pr__res_high_po w=1.41 l=63.8
+XR A B VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=64.1
 .ends filam_runit
 
 * ten units in series (150 kOhm)
@@ -23,6 +24,9 @@ XU10 n9 B VSS filam_runit
 * SNSN: the Kelvin sense switches' common node; SNS: the gate of M1
 .subckt filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS
 
+* Every device is written as drawn in layout/filam_tia_core.tcl, one instance a finger: Magic
+* extracts one device a finger, and the models' threshold and bins follow a finger's W.
+
 * ---- bias references ----------------------------------------------------------------------
 * IB_OP1: filam_bias sinks 2 uA from this PMOS diode; W/L = 2, L = 2 for matching
 XMPd IB_OP1 IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,20 +34,33 @@ XMPd IB_OP1 IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMNd IB_OP2 IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- first stage: folded cascode ------------------------------------------------------------
-* tail 4 uA (2 x the diode)
-XMT TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail 4 uA (2 x the diode); drawn as two fingers of W = 4
+XMTa TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTb TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt pair: W*L = 20 um2 each (sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma);
 * W/L = 20 puts 2 uA near weak inversion, g_m1 ~ 45 uS; lvt leaves tail headroom at 0.5 V CM
-XM1 FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* drawn as four fingers of W = 5 each, in two halves placed M1 M2 M2 M1
+XM1a FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1b FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1c FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1d FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2a FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2b FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2c FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2d FA VREF TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * folding sinks: 3 uA each (3 units); about 0.65 uA is left for each cascode branch
-XMFA FA IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMFB FB IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* drawn as halves of W = 3, placed MFA MFB MFB MFA
+XMFAa FA IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFAb FA IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFBa FB IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMFBb FB IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * NMOS cascodes, W/L = 4: the diode side of the mirror is on M1's branch, the output X on M2's
 XMCB YD VCN FB VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCA X VCN FA VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-voltage PMOS cascode mirror: MM (regular V_T, W/L = 4) sets X = VDD - V_SG(MM) at balance;
 * lvt cascodes MK keep V_SD(MK) = V_SG(MM) - V_SD(MM) positive at every corner
+* each pair drawn whole and side by side (halves of W = 2 would shift both thresholds and take
+* the diode-side cascode under 50 mV of headroom at ff_hot)
 XMMD YS YD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMX XS YD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMKD YD VCP YS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,13 +77,27 @@ XMPvp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * ---- second stage ----------------------------------------------------------------------------
 * MPO: 10 x MM (W = 40, L = 1): ~6.5 uA standby by ratio, 50 uA at OUT = 1.16 V, VDD = 1.62 V
-XMPO OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* drawn as eight fingers of W = 5
+XMPOa OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOb OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOc OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOd OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOe OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOf OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOg OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPOh OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sink 6 uA (6 units)
-XMNO OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Miller Cc ~4 pF (45 x 45 um MIM): GBW = g_m1 / (2 pi Cc) ~ 1.8 MHz, below the output pole
-* with the S/H tracking (g_mo / 4.5 pF); nulling resistor ~10 kOhm ~ 1/g_mo
-XCc X ZC sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XRz ZC OUT VSS sky130_fd_pr__res_high_po w=1.41 l=42
+* drawn as two fingers of W = 6
+XMNOa OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNOb OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Miller Cc ~4 pF (four 22.5 um MIM units, 2 x 2: a unit is at most 30 um a side):
+* GBW = g_m1 / (2 pi Cc) ~ 1.8 MHz, below the output pole with the S/H tracking (g_mo / 4.5 pF)
+XCc1 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCc2 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCc3 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCc4 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+* nulling resistor ~10 kOhm ~ 1/g_mo: drawn body 41.8 um, extracted l = 41.96
+XRz ZC OUT VSS sky130_fd_pr__res_high_po_1p41 w=1.41 l=41.96
 
 * ---- feedback array with dummies -------------------------------------------------------------
 * R1: 10 decades; R2: 1 decade; R3: 1 unit; 2 dummy units at each end of the array
@@ -86,9 +117,13 @@ XRd1 VSS VSS VSS filam_runit
 XRd2 VSS VSS VSS filam_runit
 XRd3 VSS VSS VSS filam_runit
 XRd4 VSS VSS VSS filam_runit
-* feedback capacitors: Cf1 (2 pF, 31.6 um square) puts R1's tau at 3 us (< 8 us for
-* calibration) and cancels SUM's pole; Cf2 (1 pF) and Cf3 (0.5 pF) are for phase only
-XCf1 OUT K1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* feedback capacitors: Cf1 (2 pF, four 15.8 um units, 2 x 2) puts R1's tau at 3 us (< 8 us for
+* calibration) and cancels SUM's pole; Cf2 (1 pF) and Cf3 (0.5 pF) are for phase only, so
+* they are single plates
+XCf1a OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1b OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1c OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1d OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCf2 OUT K2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCf3 OUT K3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
@@ -115,24 +150,4 @@ XI5n RS3B RSEL3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XI6p RS3T RS3B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI6n RS3T RS3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-Cw_SNS SNS VSS 5f
-Cw_SNSN SNSN VSS 5f
-Cw_TL TL VSS 10f
-Cw_YD YD VSS 5f
-Cw_YS YS VSS 3f
-Cw_XS XS VSS 3f
-Cw_X X VSS 10f
-Cw_ZC ZC VSS 5f
-Cw_VCN VCN VSS 5f
-Cw_VCP VCP VSS 5f
-Cw_K1 K1 VSS 10f
-Cw_K2 K2 VSS 10f
-Cw_K3 K3 VSS 10f
-Cw_RS1B RS1B VSS 3f
-Cw_RS1T RS1T VSS 5f
-Cw_RS2B RS2B VSS 3f
-Cw_RS2T RS2T VSS 5f
-Cw_RS3B RS3B VSS 3f
-Cw_RS3T RS3T VSS 5f
 .ends filam_tia_core

@@ -1,0 +1,106 @@
+# filam_tia_core — transimpedance stage core (drawn)
+
+Subcircuit `filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS`
+in `spice/filam_tia_core.spice`, with its feedback units `filam_runit` (one 15 kOhm
+res_high_po_1p41, l = 64.1) and `filam_r10`; the product's wrapper `spice/filam_tia.spice`
+ties SNSN to SNS. Layout: `layout/filam_tia_core.tcl` (Magic, the kit's device generators),
+`make layout` writes `build/gds/filam_tia_core.gds`. Sign-off of the block alone:
+`signoff/filam_tia.toml`.
+
+## Function
+
+A two-stage Miller op-amp (lvt PMOS pair into the folding sinks FA/FB, NMOS cascodes, a
+low-voltage PMOS cascode mirror, a PMOS common-source output MPO with a 6 uA sink, Cc with a
+nulling resistor) closes the loop through one of three ranges of one resistor array:
+R1 = 100 units (1.5 MOhm), R2 = 10 (150 kOhm), R3 = 1 (15 kOhm). Each range's end K_k reaches
+SUM through a force switch and the op-amp's inverting input through a sense switch (Kelvin), so
+no switch resistance is in any gain. RSELk enters through two inverters on the block's VDD.
+The device sizes and their reasons are beside the devices in the netlist.
+
+## Layout
+
+![layout](tia_layout.png)
+
+378 x 111 um (41,813 um2). From the top:
+
+- One row of the 41 generated transistors (54 fingers), every guard ring's lower edge on one
+  line. Each source/drain strip, gate contact and guard ring drops a metal2 stub straight down
+  to the channel.
+- A routing channel of 31 metal3 tracks, one a net, 0.8 um apart; every port is labelled on its
+  own track, in the schematic's port order.
+- The feedback array: 115 identical res_high_po_1p41 units (1.41 um wide, 63.94 um drawn body,
+  extracted l = 64.1) in one row under one guard ring: two dummies at each end (both heads and
+  the ring on VSS), R1's hundred in two halves of fifty, R2's ten in the middle as five, R3's
+  unit, five. Every range thus shares one centroid, and all K ends (strips 51, 57, 62) and the
+  OUT ends of R1 and R2 (63, 52) are in the middle, under the Kelvin switches and the range
+  inverters, which sit in the transistor row just above. Series joins are metal1 between heads;
+  R1's halves and R2's halves are joined by metal2 over the heads.
+- Rz (one res_high_po_1p41, 41.8 um drawn, l = 41.96) and the MIMs: Cc as a 2 x 2 array of
+  22.5 um units, Cf1 as a 2 x 2 array of 15.8 um units (a cap_mim_m3_1 unit is at most 30 um a
+  side, so these two are arrays by necessity), Cf2 (22.4 um) and Cf3 (15.8 um) as single
+  plates: Cf1..Cf3 and Cc set only phase and time constants, no ratio, so plain plates serve.
+  Resistor heads and MIM plates rise to the channel on metal4.
+
+Matching: the lvt pair as halves (two fingers of W = 5 each) placed M1 M2 M2 M1; the folding
+sinks as halves (W = 3) placed MFA MFB MFB MFA; the PMOS cascode mirror's pairs whole (W = 4)
+and side by side, MKD MKX then MMX MMD (`doc/failures/tia_mirror_halves_headroom.md` gives why
+they are not split). The substrate has one ground (VSS): every NMOS ring, the array's ring and
+Rz's ring; every PMOS ring (its n-well) is on VDD.
+
+The schematic is written one instance a drawn finger (Magic extracts one device a finger and the
+models' thresholds follow a finger's W), so the schematic and the extracted core have the same
+operating point: `tia_op` gives 97.435 mV (ss_cold) and 79.84 mV (ff_hot) on both.
+
+Extracted capacitance (`parasitics = "c"`): 1.25 pF of wiring in all, most of it the MIMs' own
+fringe (X to ZC 188 fF beside Cc's 4.1 pF, OUT to K1 118 fF beside Cf1's 2 pF); SUM 30 fF,
+SNS 11 fF, SNSN 23 fF, X 244 fF in all.
+
+## Sign-off of the block alone
+
+`signoff run signoff/filam_tia.toml -j 2 --out build/tia/signoff_run`, 2026-12-22 23:52 UTC,
+**extracted**: `SIGNOFF PASS filam_tia: 5 passed; not applicable: lef, rebuilt, goals, faults`
+(DRC clean in KLayout and Magic, LVS match, extraction, the row met at every corner).
+
+Row `r23_ratio` (bench `benches/tia_gain.sp`: the core alone, bench bias 2 uA and 1 uA, VREF
+through 10 kOhm, each range's resistance as the slope of OUT between two currents drawn from
+SUM, OUT 0.56 to 1.1 V on every range):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| R1, kOhm | 1504.05 | 1677.32 | 1323.14 |
+| R2, kOhm | 150.404 | 167.730 | 132.312 |
+| R3, kOhm | 15.0397 | 16.772 | 13.2305 |
+| R1/R2 | 10.0001 | 10.0001 | 10.0002 |
+| R2/R3 (row: 9.9 to 10.1) | 10.0005 | 10.0006 | 10.0005 |
+
+## The extracted core in the channel
+
+All through a scratch configuration that includes `signoff/filam.toml` and gives the core its
+layout (`[[cell]] name = "filam_tia_core"`, `layout = "build/gds/filam_tia_core.gds"`,
+`parasitics = "c"`); every other block is its schematic. 2026-12-22, 23:46 to 23:55 UTC.
+
+| Bench, command | Corner | Figures (extracted core) |
+|---|---|---|
+| channel, `signoff sim build/tia/try.toml channel --corner tt --at iph=1u -j 1` | tt, 1 uA | gain 601.67 kOhm (gain_typ 582 to 618), first calibrated sample 859.0 us, power 47.35 uW, trim code 31 |
+| channel, same with `--corner ss_cold` / `ff_hot` | ss_cold, ff_hot, 1 uA | gain 670.27 / 528.68 kOhm (gain_corners 480 to 720; gain_typ holds at tt alone), first sample 859.0 us at both, power 42.45 / 52.41 uW, trim code 32 / 32 |
+| loop_tia, `signoff sim build/tia/try.toml loop_tia --corner tt -j 1` | tt | phase margin R1 79.3, R2 68.8, R3 79.6 deg; crossover 0.83 to 1.16 MHz |
+| loop_tia, same with `--corner ss_cold` | ss_cold | R1 92.9, R2 83.1, R3 91.5 deg; 0.85 to 1.08 MHz |
+| loop_tia, same with `--corner ff_hot` | ff_hot | R1 72.5, R2 61.4, R3 73.1 deg; 0.89 to 1.22 MHz |
+| tia_op, `signoff sim build/tia/try.toml tia_op --corner tt -j 1` | tt | smallest headroom 106.9 mV |
+| tia_op, same with `--corner ss_cold` / `ff_hot` | ss_cold, ff_hot | 97.4 mV (folding cascode MCA at 11 uA), 79.8 mV (MKD) |
+| rarray_mc, `signoff sim build/tia/try.toml rarray_mc --corner tt -j 2` | tt, 30 samples | sigma of R2/R3 error 0.218 % (row 0.5 %) |
+
+Each phase margin is the worse of the range's two ends; the worst, R2 at 100 nA at ff_hot,
+was 66.6 deg on the first cut's schematic with estimated wire loads. The gain at 1 uA was 598.2
+kOhm on the first cut (units of 14.94 kOhm; 667.8 and 526.2 at ss_cold and ff_hot); the drawn
+unit is 15.0 kOhm.
+
+`rarray_mc` reads `filam_r10` and `filam_runit` from this block's netlist: with the core drawn
+the sign-off drops `filam_tia_core` from that include and keeps the units, which are the drawn
+device and size.
+
+## Not run
+
+The channel's other benches with the extracted core (slope, offset, droop, noise, dark,
+loop_input); `channel` at 10 nA and 10 uA; mismatch of the drawn core;
+resistance extraction (`rc`); the crossings outside the three corners.
