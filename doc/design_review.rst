@@ -52,9 +52,10 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - A range change from the asynchronous pins lands at any CLK_S phase and leaves up to
        7 % of error in the next hold.
      - breaks the slope row
-     - RANGE passes two flops on CLK_S falls; the range register changes just after a hold
-       and settles a whole period.
-     - ``slope`` (pins move 1 us before a CLK_S fall); RTL test
+     - RANGE passes two flops on CLK_S falls; a code is taken at a hold edge and reaches RSEL
+       at the CLK_S rise after it (B4), so a new range settles for the 100 us of tracking
+       before the next hold.
+     - ``slope`` (pins move 1 us before a CLK_S fall); ``rangehold``; RTL test
    * - R6
      - Release steers MN_out's drain back to SUM and kicks G by 6 to 11 mV, 16 to 29 % of the
        mirror current at 10 nA.
