@@ -40,6 +40,8 @@ def render(gds, png, size):
         raise ValueError(f"{gds}: the top cell has no shapes")
     px_w, px_h = image_size(box.width(), box.height(), size)
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
     if os.path.isfile(LYP):
         view.load_layer_props(LYP)

@@ -21,6 +21,9 @@ The device sizes and their reasons are beside the devices in the netlist.
 
 ![layout](tia_layout.png)
 
+(Generated: `$PYTHON_EXE scripts/layout_png.py build/gds/filam_tia_core.gds
+doc/datasheet/tia_layout.png --size 1000`, from the GDS that `make layout` writes.)
+
 378 x 111 um (41,813 um2). From the top:
 
 - One row of the 41 generated transistors (54 fingers), every guard ring's lower edge on one
