@@ -3,7 +3,7 @@
 * the two ends of the output swing: 10 nA on R1 (OUT ~0.56 V) and 11 uA on R3 (OUT ~1.16 V,
 * the output device at its largest current). Each device meant to be saturated prints
 * V_DS, V_DSsat and the headroom |V_DS| - |V_DSsat|; min_headroom_mv is the smallest of all.
-* The op-amp's devices are read through replicas (below), which hold with the core extracted.
+* Every device is read through a replica (below), which holds with the cores extracted.
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
@@ -33,6 +33,28 @@ Ec_ys c_ys 0 xch.xtia.xcore.YS 0 1
 Ec_xs c_xs 0 xch.xtia.xcore.XS 0 1
 Ec_vcn c_vcn 0 xch.xtia.xcore.VCN 0 1
 Ec_vcp c_vcp 0 xch.xtia.xcore.VCP 0 1
+* the input mirror's devices the same way (spice/filam_aicm_core.spice, one finger each);
+* of each series keep-alive stack the drain-side device, the one that can leave saturation
+Ec_iba c_iba 0 xch.IB_A 0 1
+Ec_in c_in 0 IN 0 1
+Ec_atl c_atl 0 xch.xaicm.xcore.TAIL 0 1
+Ec_n1 c_n1 0 xch.xaicm.xcore.N1 0 1
+Ec_n2 c_n2 0 xch.xaicm.xcore.N2 0 1
+Ec_p3 c_p3 0 xch.xaicm.xcore.P3 0 1
+Ec_g c_g 0 xch.xaicm.xcore.G 0 1
+Ec_d4 c_d4 0 xch.xaicm.xcore.D4 0 1
+Ec_k0 c_k0 0 xch.xaicm.xcore.K0 0 1
+Ec_k1 c_k1 0 xch.xaicm.xcore.K1 0 1
+Xr_xmpt c_atl c_iba c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16
+Xr_xma1 c_n1 c_in c_atl c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+Xr_xma2 c_n2 c_vref c_atl c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+Xr_xmna3 c_p3 c_n2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2
+Xr_xmna4 c_g c_n1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2
+Xr_xmpa4 c_g c_p3 c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=1 l=2
+Xr_xmnin c_in c_g 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8
+Xr_xmno1 c_d4 c_g 0 0 sky130_fd_pr__nfet_01v8 w=16 l=8
+Xr_xmpk0 c_in c_iba c_k0 c_vdd sky130_fd_pr__pfet_01v8 w=8 l=16
+Xr_xmpk1 c_d4 c_iba c_k1 c_vdd sky130_fd_pr__pfet_01v8 w=8 l=16
 Xr_xmt c_tl c_ib1 c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xr_xm1 c_fb c_sns c_tl c_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
 Xr_xm2 c_fa c_vref c_tl c_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1
@@ -62,53 +84,53 @@ foreach pt 10n 11u
   reset
   op
   echo "IPH $pt: IN $&v(IN) SUM $&v(xch.SUM) OUT $&v(xch.OUT) FA $&v(xch.FA) FB $&v(xch.FB) X $&v(xch.xtia.xcore.X) G $&v(xch.xaicm.xcore.G)"
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmpt (OTA tail): V_DS $&@m.xch.xaicm.xcore.xmpt.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmpt.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmpt (OTA tail): V_DS $&@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xaicm.xcore.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xaicm.xcore.xma1 (OTA pair, IN side): V_DS $&@m.xch.xaicm.xcore.xma1.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xaicm.xcore.xma1 (OTA pair, IN side): V_DS $&@m.xr_xma1.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xch.xaicm.xcore.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    echo "  xaicm.xcore.xma2 (OTA pair, VREF side): V_DS $&@m.xch.xaicm.xcore.xma2.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "  xaicm.xcore.xma2 (OTA pair, VREF side): V_DS $&@m.xr_xma2.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmna3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmna3.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmna3 (OTA mirror): V_DS $&@m.xch.xaicm.xcore.xmna3.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmna3.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmna3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmna3.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmna3 (OTA mirror): V_DS $&@m.xr_xmna3.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmna3.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmna4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmna4.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmna4 (OTA output sink): V_DS $&@m.xch.xaicm.xcore.xmna4.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmna4.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmna4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmna4.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmna4 (OTA output sink): V_DS $&@m.xr_xmna4.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmna4.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmpa4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmpa4.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmpa4 (OTA output source): V_DS $&@m.xch.xaicm.xcore.xmpa4.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmpa4.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpa4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpa4.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmpa4 (OTA output source): V_DS $&@m.xr_xmpa4.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpa4.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmnin.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmnin (mirror input): V_DS $&@m.xch.xaicm.xcore.xmnin.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmnin.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmnin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmnin.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmnin (mirror input): V_DS $&@m.xr_xmnin.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmnin.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmno1.msky130_fd_pr__nfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmno1 (mirror output): V_DS $&@m.xch.xaicm.xcore.xmno1.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmno1.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmno1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xr_xmno1.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmno1 (mirror output): V_DS $&@m.xr_xmno1.msky130_fd_pr__nfet_01v8[vds] V, V_DSsat $&@m.xr_xmno1.msky130_fd_pr__nfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmpk0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmpk0.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmpk0 (keep-alive into IN): V_DS $&@m.xch.xaicm.xcore.xmpk0.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmpk0.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpk0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpk0.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmpk0 (keep-alive into IN): V_DS $&@m.xr_xmpk0.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpk0.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end
-    let hr = 1000*(abs(@m.xch.xaicm.xcore.xmpk1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xaicm.xcore.xmpk1.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmpk1 (keep-alive into D4): V_DS $&@m.xch.xaicm.xcore.xmpk1.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xch.xaicm.xcore.xmpk1.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpk1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpk1.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmpk1 (keep-alive into D4): V_DS $&@m.xr_xmpk1.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpk1.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end

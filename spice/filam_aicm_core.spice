@@ -3,18 +3,31 @@
 * ING: the gate of MA1 (the OTA's input), otherwise IN
 .subckt filam_aicm_core VDD VSS IN VREF SUM CAL IB_A ING
 
-* ---- bias: IB_A (100 nA sunk by filam_bias) into a 20-unit PMOS diode ------------------------
-* unit W = 2, L = 16: long, 32 um2, so the 5 nA keep-alive units match to ~2% (moderate inversion)
-XMPb IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* OTA tail: W/L = 0.6/16, ~0.3 of a unit (~1.5 nA), sets g_ma for the 4.5 kHz loop (L <= 20 in the kit)
+* ---- bias and keep-alive: one PMOS unit, W = 8, L = 16 (128 um2), 15 of them in one array ----
+* IB_A (100 nA sunk by filam_bias) into a diode of 5 units: 20 nA a unit
+XMPb1 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPb2 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPb3 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPb4 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPb5 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OTA tail: W/L = 0.6/16, narrow, ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot), sets g_ma for the
+* ~4.5 kHz loop (L <= 20 in the kit's bins)
 XMPt TAIL IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* keep-alive into IN: 1 unit, 5 nA
-XMPk0 IN IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* keep-alive into D4: 4 units, 20 nA, matched to the mirror ratio (separate instances)
-XMPk1 D4 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPk2 D4 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPk3 D4 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPk4 D4 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keep-alive: each source is two units in series (XMPkNt at VDD, XMPkN at the drain): W/L = 8/32,
+* ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot), 256 um2 of gate, so the sources match to ~1 %; the
+* current keeps g_m5 ~2.5 x g_ma in the dark (the loop's zero and second pole above GBW)
+* into IN: 1 source
+XMPk0t K0 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk0 IN IB_A K0 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* into D4: 4 sources, matched to the mirror ratio, so the keep-alive cancels at SUM
+XMPk1t K1 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk1 D4 IB_A K1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk2t K2 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk2 D4 IB_A K2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk3t K3 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk3 D4 IB_A K3 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk4t K4 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPk4 D4 IB_A K4 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- OTA: symmetrical (three-mirror) so G swings to ~VDD - 0.2 V at every corner ------------
 * lvt pair: 0.5 V common mode leaves tail headroom at ss, 0 C, 1.62 V; W/L = 2, weak inversion
@@ -30,14 +43,18 @@ XMNa4 G N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMPa3 P3 P3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPa4 G P3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- mirror: unit W = 8, L = 4 (IC ~0.005 at 10 nA, ~10 at 10 uA); V_DS = 0.5 V on both sides
-XMNin IN G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNo1 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNo2 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNo3 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNo4 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Miller capacitor G-IN, 38.7 x 38.7 um MIM ~ 3 pF: 62 deg at 10 nA, ff_hot (loop_input)
-XCc G IN sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* ---- mirror: unit W = 16, L = 8 (128 um2: the dark residual's NMOS share, keep-alive x ratio
+* error, ~0.05 nA sigma at the input); W/L = 2 keeps IC ~0.005 at 10 nA, ~10 at 10 uA;
+* V_DS = 0.5 V on both sides
+XMNin IN G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNo1 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNo2 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNo3 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNo4 D4 G VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Miller capacitor G-IN, ~3 pF: two 27.4 um MIM squares in parallel (the generator's largest
+* side is 30 um); 62 deg at 10 nA, ff_hot, with the first mirror (loop_input)
+XCc1 G IN sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+XCc2 G IN sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * ---- steering pair -------------------------------------------------------------------------
 * run: W/L = 10/0.15, ~100 Ohm at V_GS = 1.1 V: 44 uA costs MN_out ~4 mV of its V_DS
@@ -50,13 +67,5 @@ XMI1n RUN CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMI2p CALT RUN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2n CALT RUN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-Cw_G G VSS 20f
-Cw_D4 D4 VSS 20f
-Cw_TAIL TAIL VSS 5f
-Cw_N1 N1 VSS 3f
-Cw_N2 N2 VSS 3f
-Cw_P3 P3 VSS 3f
-Cw_RUN RUN VSS 3f
-Cw_CALT CALT VSS 3f
+* no estimated wire loads: the cell is drawn (layout/filam_aicm_core.tcl) and extracted
 .ends filam_aicm_core

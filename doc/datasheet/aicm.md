@@ -1,0 +1,90 @@
+# filam_aicm — active input mirror
+
+The input mirror holds the photodiode node IN at VREF and hands 4 x the photocurrent to the
+transimpedance stage at SUM. Netlists: `spice/filam_aicm_core.spice` (the drawn cell) and its
+wrapper `spice/filam_aicm.spice` (ties the OTA's input gate ING to IN). Layout:
+`layout/filam_aicm_core.tcl`. Sign-off of the cell alone: `signoff/filam_aicm.toml`.
+
+## How it works
+
+An OTA (lvt PMOS pair, NMOS diodes, a PMOS mirror: three mirrors, so G swings to about
+VDD - 0.2 V) compares IN with VREF and drives the gate G of an NMOS mirror: MN_in (1 unit)
+sinks the photocurrent at IN, MN_out (4 units) sinks 4 x that from D4. A steering pair sends D4
+to SUM while CAL = 0 and to VDD while CAL = 1, so calibration runs with the input loop closed
+and settled under light. The Miller capacitor Cc from G to IN closes a two-stage loop:
+GBW = g_ma/Cc, second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)), right-half-plane zero
+g_m5/Cc.
+
+Keep-alive: in the dark the mirror would starve (g_m5 < g_ma puts the zero below crossover and
+the loop bursts). One PMOS source feeds IN and four matched sources feed D4, so g_m5 stays about
+2.5 x g_ma in the dark, and the four cancel MN_out's copy of the first at SUM. Their mismatch
+does not cancel, and calibration cannot see it (D4 is at VDD then): it is the residual that
+`benches/aicm_mc.sp` measures (design review B2).
+
+## Sizes and their reasons
+
+| Device | Size | Reason |
+|---|---|---|
+| PMOS unit (diode MPb1..5, keep-alive) | W/L = 8/16 | one unit for the bias and every keep-alive device, in one array |
+| bias diode | 5 units, 20 nA each from IB_A (100 nA) | the keep-alive copies it |
+| keep-alive source (MPk0t+MPk0 ... MPk4t+MPk4) | two units in series, W/L = 8/32, 256 um2 | ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot); the PMOS share of the residual ~0.06 nA sigma |
+| OTA tail MPt | W/L = 0.6/16 | ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot): g_ma ~83 nS, GBW ~4 kHz with Cc |
+| lvt pair MA1, MA2 | W/L = 4/2, drawn as 2 x 2/2 each, A B B A | weak inversion; lvt for tail headroom at ss, 0 C, 1.62 V |
+| OTA NMOS and PMOS mirrors | W/L = 1/2 | their poles (~50 kHz) far above GBW |
+| mirror unit MN_in, MN_out (4) | W/L = 16/8, 128 um2 | the ratio error at the keep-alive current, the NMOS share of the residual, ~0.05 nA sigma; W/L = 2 keeps IC ~0.005 at 10 nA and ~10 at 10 uA |
+| Cc | two 27.4 um MIM squares, ~3 pF | GBW below the second pole at 10 nA; the generator's side is at most 30 um |
+| steering MSr, MSc | 10/0.15, 2/0.15 | 44 uA costs MN_out ~4 mV of V_DS; VDD - V_T on D4 during CAL halves the release kick |
+
+Operating points above: scratch `.op` of the core with the real bias at the three corners,
+schematic, 2026-12-22: g_m5 in the dark 212 / 194 / 220 nS against g_ma 83 / 74 / 91 nS
+(tt / ss_cold / ff_hot).
+
+## Figures
+
+Corners as in `signoff/filam.limits.toml`: tt (27 C, 1.8 V); ss_cold (ss, 0 C, 1.62 V, res and
+cap high); ff_hot (ff, 70 C, 1.98 V, res and cap low). All runs on 2026-12-22.
+
+| Figure | tt | ss_cold | ff_hot | Netlist | Command |
+|---|---|---|---|---|---|
+| dark residual resid_na, 30 samples: mean / sigma | 0.024 / 0.086 nA | | | schematic | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --schematic --samples 30 -j 2` |
+| the same, sigma (row aicm_resid_sigma, at most 0.13 nA) | 0.098 nA | | | extracted | `signoff run signoff/filam_aicm.toml -j 2` |
+| resid_na without mismatch | 0.009 nA | 0.006 nA | 0.014 nA | schematic | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt,ss_cold,ff_hot --schematic` |
+| ratio error at 1 uA, 30 samples: mean / sigma | 0.22 / 0.51 % | | | schematic | as the first row |
+| pm_input_10n | 61.6 deg | 66.6 deg | 55.5 deg | schematic | `signoff sim signoff/filam.toml loop_input --corner tt,ss_cold,ff_hot --schematic -j 2` |
+| pm_input_10u | 89.3 deg | 89.4 deg | 89.1 deg | schematic | as above |
+| pm_input_10n / 10u | 58.3 / 85.8 deg | 63.7 / 86.4 deg | 51.7 / 85.1 deg | extracted core in the channel | `signoff sim build/aicm/try.toml loop_input --corner tt` (then `ss_cold,ff_hot`) `-j 2` |
+| dark_pkpk_na (row dark_stable, at most 0.1) | 1.7e-5 nA | 1.7e-5 nA | 1.7e-5 nA | schematic | `signoff sim signoff/filam.toml dark --corner tt,ss_cold,ff_hot --schematic -j 2` |
+| dark_pkpk_na | 5e-5 nA | | | extracted core in the channel | `signoff sim build/aicm/try.toml dark --corner tt -j 2` |
+| tia_headroom (the mirror's and op-amp's devices) | 78.9 mV | 84.9 mV | 73.0 mV | schematic | `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot --schematic -j 2` |
+| offset r1_na, 10 samples: largest; signed mean / sigma | 0.366 nA; 0.042 / 0.185 nA | | | schematic | `signoff sim signoff/filam.toml offset --corner tt --schematic --samples 10 -j 2` |
+| offset r1_na, samples 1 to 10: largest; signed mean / sigma | 0.465 nA; 0.008 / 0.308 nA | | | extracted core in the channel | `signoff sim build/aicm/try.toml offset --corner tt -j 2` (stopped after sample 10) |
+| start-up at 10 uA: t_first_us; first hold against settled | | 859 us; -0.5 % | | schematic | `signoff sim signoff/filam.toml channel --corner ss_cold --at iph=10u --schematic` |
+
+The 10-sample offset run puts offset_r1 at |mean| + 3 sigma = 0.60 nA (signed held values);
+with the mirror's share at 0.086 nA sigma, the rest (about 0.16 nA sigma) is the calibrated
+voltage offset, which the comparator's offset (design review B1) dominates. With the extracted
+core the same seeds gave a wider spread (0.308 nA sigma, |mean| + 3 sigma = 0.93 nA; every
+sample within the 1 nA row): the extracted netlist's devices draw their mismatch in another
+order, and 10 samples bound a sigma only to about +-25 %. The 0.5 nA at mean + 3 sigma is not
+shown by these runs; a 30-sample offset run with the comparator's B1 fix is the open check.
+
+The larger mirror gate slows the start-up slew at 10 uA: at ss_cold the first calibrated hold
+is 0.5 % from the settled value (0.0 % with the first mirror), inside the start-up row's 1 %.
+
+## Layout
+
+![layout](aicm_layout.png)
+
+(Generated: `$PYTHON_EXE scripts/layout_png.py build/gds/filam_aicm_core.gds
+doc/datasheet/aicm_layout.png --size 1000`, from the GDS that `make layout` writes.)
+
+`make layout` runs the script; it places the kit's generated single-finger devices, each with
+its own tap ring, in five rows: the NMOS mirror common-centroid with dummies (d o1 o2 in o3 o4 d),
+the small NMOS, the small PMOS with the lvt pair as A B B A, and the 17-unit PMOS array in two
+rows (d k1 k2 b3 k0 b4 k3 k4 b5 over d k1t k2t b1 k0t b2 k3t k4t d: k0 at the centroid of
+k1..k4, each series stack in one column). Metal2 runs vertically from each terminal to its
+net's metal3 track; metal2 risers at the right join a net's tracks; the MIM sits at the left.
+Ports are labelled on metal3 in the schematic's order. Cell area 22,098 um2 (241.7 x 91.4 um),
+extracted wiring 1,638 fF (`signoff run signoff/filam_aicm.toml`, 2026-12-22: SIGNOFF PASS, DRC
+clean in KLayout and Magic, LVS match). The planted fault
+`tests/faults/layout_mirror_unit_open.patch` (one MN_out unit left unwired) is caught by LVS.
