@@ -220,6 +220,10 @@ foreach n {MPk1t MPk2t MPk0t MPk3t MPk4t} {
     set xw [con $n w $yJ]; con $n e $t(C4,VDD); con $n gt $t(C4,IB_A); con $n rt $t(C4,VDD)
     set nb [string range $n 0 end-1]
     trk $yJ $xw $J($nb)
+    # the stack's middle node keeps its schematic name (K0..K4), so benches probe it there
+    set xm [expr {($xw+$J($nb))/2.0}]
+    box values ${xm}um ${yJ}um ${xm}um ${yJ}um
+    label K[string index $nb end] c metal3
 }
 foreach n {MPb1 MPb2} {
     con $n w $t(C4,IB_A); con $n gt $t(C4,IB_A); con $n e $t(C4,VDD); con $n rt $t(C4,VDD)
