@@ -267,6 +267,16 @@ module tb_filam_ctrl;
         check(t_smp_dn1 - t_rel <= T_FIRST_HOLD_MAX,
               $sformatf("%s: first calibrated hold %0.1f us after RST_N", tag, (t_smp_dn1 - t_rel) / 1000.0));
         check(follow_bad == 0, $sformatf("%s: SAMPLE = CLK_S after the first hold (%0d misses)", tag, follow_bad));
+        // The pre-READY range register stops loading one CLK_CAL period before READY, so RSEL
+        // is still for at least that long before the first calibrated hold, whatever its phase.
+        ok = 1;
+        s = "";
+        for (i = 0; i < n_rsel; i++)
+            if (t_rsel[i] > t_smp_dn1 - T_CAL + 0.5 && t_rsel[i] < t_smp_dn1 + 0.5) begin
+                ok = 0;
+                s = $sformatf(" (moved at %0.3f us)", t_rsel[i] / 1000.0);
+            end
+        check(ok, {tag, ": RSEL still for a CLK_CAL period before the first calibrated hold", s});
 
         // Range: R1 while CAL = 1.
         ok = 1;
@@ -315,10 +325,12 @@ module tb_filam_ctrl;
         for (e = 0; e < n_rsel; e++) begin
             on_rise = 0;
             for (int i = 0; i < n_spos; i++) if (same_t(t_rsel[e], t_spos[i])) on_rise = 1;
-            check(on_rise, $sformatf("%s: RSEL changed at %0.3f us, on a CLK_S rising edge",
+            check(on_rise, $sformatf("%s: RSEL change at %0.3f us falls on a CLK_S rising edge",
                                      tag, t_rsel[e] / 1000.0));
             for (int i = 0; i < n_sneg; i++)
-                check(!same_t(t_rsel[e], t_sneg[i]), {tag, ": RSEL does not move on a hold edge"});
+                check(!same_t(t_rsel[e], t_sneg[i]),
+                      $sformatf("%s: RSEL does not move on a hold edge (moved at %0.3f us)",
+                                tag, t_rsel[e] / 1000.0));
         end
         if (to_rng == from_rng) begin
             check(changes == 0 && rsel === onehot(from_rng),
@@ -432,6 +444,30 @@ module tb_filam_ctrl;
         join
         check(n_rsel == 1 && v_rsel[0] === 3'b010 && same_t(t_rsel[0], tk[14]),
               "R1 to R2 during release: lands at k = 14, before READY");
+
+        //    Pins changing just before the pre-READY range register stops loading, with the
+        //    first hold 1 ns after READY: between the 11th and 12th CLK_CAL rises the code is
+        //    taken at the 14th (one period before READY); between the 12th and 13th it is left
+        //    to the CLK_S side, and the first hold is still on R1.
+        fork
+            power_up(2'b01, 3.1, 38, 40_001.0, 50_000.0, 2'b10, "R1 to R2 between k = 11 and 12, hold 1 ns after READY");
+            begin
+                wait (logging === 1'b1 && nk == 11);
+                #(T_CAL / 2) range_pins = 2'b10;
+            end
+        join
+        check(n_rsel >= 1 && v_rsel[0] === 3'b010 && same_t(t_rsel[0], tk[14]),
+              "R1 to R2 between k = 11 and 12: RSEL moves at k = 14, one period before READY");
+        range_pins = 2'b01;
+        fork
+            power_up(2'b01, 3.1, 38, 40_001.0, 50_000.0, 2'b01, "R1 to R2 between k = 12 and 13, hold 1 ns after READY");
+            begin
+                wait (logging === 1'b1 && nk == 12);
+                #(T_CAL / 2) range_pins = 2'b10;
+            end
+        join
+        check(n_rsel >= 1 && v_rsel[0] === 3'b010 && t_rsel[0] > t_smp_dn1,
+              "R1 to R2 between k = 12 and 13: RSEL moves only after the first calibrated hold");
 
         // 7. Changes after READY, pins 30 us apart (through 11 and 00), near and far from a
         //    hold edge, single-pin changes, and 00 keeping the range.
