@@ -2,7 +2,10 @@ Filam design review record
 ==========================
 
 The plan was reviewed before any circuit (findings R1 to R10), and a second reading of the plan
-against the specification added cases C1 to C4; nothing was simulated in either review. Each
+against the specification added cases C1 to C4; nothing was simulated in either review. The
+first circuit's review (B1 to B5, with 30-sample runs, runs at the crossings and a channel with
+randomly timed range changes) and the review of the range-timing change that fixed B4 (T1, T2)
+follow in the same table. Each
 row says what the first circuit does about the case and which bench, row or test covers it. A
 "row" is a row of ``signoff/filam.toml`` or its locked limits; every figure quoted is from the
 schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
@@ -121,3 +124,46 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - During CAL, RANGE is synchronised on CLK_CAL and the range register is loaded before CAL
        falls.
      - RTL test (RANGE = 11 from power-up, 16 CLK_S phases); ``channel`` at 10 uA on R3
+   * - B3
+     - The channel bench printed the start-up figure from fixed times and never looked at
+       READY: with RST_N released at 250 us the first calibrated hold came at 1059 us and the
+       bench still printed 859.
+     - start-up row passes or fails for the wrong reason
+     - ``channel`` measures READY's rising edge and the holds after it; t_first_us is the first
+       hold within 1 % of the settled one, from the start of the supply ramp. The reset release
+       is the fixture's parameter; the 1 ms assumes RST_N released within 180 us of the ramp
+       (``doc/interfaces.md``).
+     - row ``startup`` (every corner, 10 nA, 1 uA, 10 uA); late-reset case recorded in
+       ``doc/runs/startup.md`` (1059 us, a miss, as it must be)
+   * - B4
+     - RSEL and SAMPLE changed on the same CLK_S fall, so OUT moved while the hold switch was
+       still turning off: the value held at the edge that took a new range was 0.66 to 2.58 %
+       off its own range's value (``rangehold`` at tt, first-cut logic).
+     - wrong samples in the product
+     - A code is still taken at a hold edge, but reaches RSEL at the next CLK_S rise, half a
+       period after the hold; the new range settles for the 100 us of tracking.
+     - row ``range_edge_hold`` (``rangehold``: R2 to R3, R3 to R2 at 1 uA, R2 to R1, R1 to R2
+       at 100 nA, every corner; 0.0052 % worst, ``doc/runs/rangehold.md``); RTL test (RSEL moves
+       only on a CLK_S rise, never on a hold edge; 18 checks fail on the first-cut logic)
+   * - T1
+     - Review of the B4 change: nothing in the RTL test guarded the one-period gap between the
+       pre-READY range register's last load and READY, which keeps RSEL still before the first
+       calibrated hold; loading one period later (a mutant) passed every check, and then moved
+       RSEL 1 ns before that hold.
+     - a B4-like fault on the first sample could pass the test
+     - Every power-up checks that RSEL was still for a CLK_CAL period before the first
+       calibrated hold; two cases move the pins just before the register's last load with the
+       hold 1 ns after READY.
+     - RTL test (the mutant now fails 5 checks)
+   * - T2
+     - Review of the B4 change: a failed check printed "RSEL changed ... on a CLK_S rising
+       edge", the opposite of the fault.
+     - misleading test output
+     - Messages say what was checked and when RSEL moved.
+     - RTL test
+
+Observation from the review of the B4 change, older than it and not a fault of the bench
+timing: in Icarus, RST_N low from time 0 and released before the first CLK_CAL fall (40 us)
+leaves every flop unknown for good, because the edge-sensitive clears see no edge (silicon's
+clears act on the level). The benches release RST_N at 50 us. The logic's reset test is the
+pending row ``logic_reset``, which this case must pass.
