@@ -3,9 +3,12 @@ filam_comp: decisions at +-0.1 mV, systematic offset, supply current on and off
 * 200 Ohm (the transimpedance output); STROBE is the 25 kHz calibration clock through
 * 1 kOhm with 5 ns edges, high for the second half of each 40 us period, so the preamplifier
 * has 20 us to settle after each input step (steps come 0.1 us after each falling edge).
+* PRE_EN rises at 5 us and the first strobe comes 180 us later, as in the calibration
+* sequence (rtl/filam_ctrl.sv: four settle periods, then half a period): the block's
+* start-up auto-zero runs in between. Period k starts at 165 us + 40 us k.
 * IB_CMP is sunk by a bench nfet mirror of the bias block's unit (1 uA); COMP drives 10 fF.
 * The block has its own supply source VDDC, so its current is measured alone.
-* Sequence of INP - INN per period (strobe at 20 us + 40 us k):
+* Sequence of INP - INN per period (strobe at 185 us + 40 us k):
 *   k = 0: -10 mV; k = 1: +0.1 mV (dec_pos); k = 2: +10 mV; k = 3: -0.1 mV (dec_neg);
 *   k = 4..14: -100 uV to +100 uV in 20 uV steps (offset); k = 15..17: -10 mV with
 *   PRE_EN = 0 (no current, COMP must keep the last decision, 1).
@@ -24,18 +27,20 @@ XMBo ibc nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.
 VREF vref 0 0.5
 RREF vref inn 10k
 VINP0 inp0 0 0.5
-VDEL inps inp0 pwl(0 -10000u 40.1u -10000u 40.105u 100u 80.1u 100u 80.105u 10000u
-+ 120.1u 10000u 120.105u -100u 160.1u -100u 160.105u -100u 200.1u -100u 200.105u -80u
-+ 240.1u -80u 240.105u -60u 280.1u -60u 280.105u -40u 320.1u -40u 320.105u -20u
-+ 360.1u -20u 360.105u 0u 400.1u 0u 400.105u 20u 440.1u 20u 440.105u 40u
-+ 480.1u 40u 480.105u 60u 520.1u 60u 520.105u 80u 560.1u 80u 560.105u 100u
-+ 600.1u 100u 600.105u -10000u)
+VDEL inps inp0 pwl(0 -10000u 205.1u -10000u 205.105u 100u
++ 245.1u 100u 245.105u 10000u 285.1u 10000u 285.105u -100u
++ 325.1u -100u 325.105u -100u 365.1u -100u 365.105u -80u
++ 405.1u -80u 405.105u -60u 445.1u -60u 445.105u -40u
++ 485.1u -40u 485.105u -20u 525.1u -20u 525.105u 0u
++ 565.1u 0u 565.105u 20u 605.1u 20u 605.105u 40u
++ 645.1u 40u 645.105u 60u 685.1u 60u 685.105u 80u
++ 725.1u 80u 725.105u 100u 765.1u 100u 765.105u -10000u)
 RINP inps inp 200
 
 * clocks and enable through 1 kOhm, 5 ns edges
-VSTR strs 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
+VSTR strs 0 pulse(0 {vdd} 185u 5n 5n 19.995u 40u)
 RSTR strs strobe 1k
-VPEN pens 0 pwl(0 {vdd} 600u {vdd} 600.005u 0)
+VPEN pens 0 pwl(0 0 5u 0 5.005u {vdd} 765u {vdd} 765.005u 0)
 RPEN pens pre_en 1k
 
 Xdut vddc 0 inp inn comp strobe pre_en ibc filam_comp
@@ -48,7 +53,7 @@ CL comp 0 10f
 
 .control
 set num_threads=1
-tran 10n 720u 0 10n
+tran 10n 885u 0 10n
 let ok = 1
 let vh = v(vddc)[0]/2
 
@@ -57,10 +62,10 @@ let cneg10 = -99
 let cpos = -99
 let cneg = -99
 let coff = -99
-meas tran cneg10 find v(comp) at=39.9u
-meas tran cpos find v(comp) at=79.9u
-meas tran cneg find v(comp) at=159.9u
-meas tran coff find v(comp) at=719.9u
+meas tran cneg10 find v(comp) at=204.9u
+meas tran cpos find v(comp) at=244.9u
+meas tran cneg find v(comp) at=324.9u
+meas tran coff find v(comp) at=884.9u
 if cneg10 lt -9 or cpos lt -9 or cneg lt -9 or coff lt -9
   let ok = 0
 end
@@ -72,7 +77,7 @@ let n0 = 0
 let nbad = 0
 let j = 0
 while j lt 11
-  let tread = 160u + 40u*j + 39.9u
+  let tread = 325u + 40u*j + 39.9u
   let tmp = -99
   meas tran tmp find v(comp) at=$&tread
   if tmp lt -9
@@ -89,25 +94,26 @@ if nbad gt 0 or n0 eq 0 or n0 eq 11
 end
 let vos = -100u + 20u*n0 - 10u
 
-* preamplifier gain from its outputs at the ends of the staircase (+-100 uV)
+* preamplifier gain from its outputs at the ends of the staircase (+-100 uV), read 0.1 us
+* before the strobe rises (after the decision, auto-zero shorts the preamplifier's input)
 let dlo = -99
 let dhi = -99
 let dplo = -99
 let dphi = -99
-meas tran dlo find v(xdut.dn) at=199.9u
-meas tran dplo find v(xdut.dp) at=199.9u
-meas tran dhi find v(xdut.dn) at=599.9u
-meas tran dphi find v(xdut.dp) at=599.9u
+meas tran dlo find v(xdut.dn) at=344.9u
+meas tran dplo find v(xdut.dp) at=344.9u
+meas tran dhi find v(xdut.dn) at=744.9u
+meas tran dphi find v(xdut.dp) at=744.9u
 if dlo lt -9 or dhi lt -9 or dplo lt -9 or dphi lt -9
   let ok = 0
 end
 
-* supply current with PRE_EN = 1 over one strobe period (120-160 us), and with PRE_EN = 0
-* (640-720 us, strobes still running)
+* supply current with PRE_EN = 1 over one strobe period (285-325 us), and with PRE_EN = 0
+* (805-885 us, strobes still running)
 let ion = -99
 let ioff = -99
-meas tran ion avg i(vddc) from=120u to=160u
-meas tran ioff avg i(vddc) from=640u to=720u
+meas tran ion avg i(vddc) from=285u to=325u
+meas tran ioff avg i(vddc) from=805u to=885u
 if ion lt -9 or ioff lt -9
   let ok = 0
 end

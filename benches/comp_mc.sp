@@ -1,0 +1,102 @@
+filam_comp under mismatch: input-referred offset of the whole comparator, latch included
+* One run is one mismatch sample (the sign-off tool sets the seed; the sample is kept across
+* alterparam and reset). Fixture as in benches/comp.sp: INN = V_REF (0.5 V) through the chip's
+* 10 kOhm, INP = 0.5 V + x through 200 Ohm, STROBE and PRE_EN through 1 kOhm with 5 ns edges,
+* IB_CMP sunk by a bench nfet mirror (1 uA), COMP loaded by 10 fF.
+* Each trial is one transient in the calibration's order (rtl/filam_ctrl.sv): PRE_EN rises at
+* 5 us, the first strobe comes 180 us later (four settle periods and half a period of the
+* 25 kHz CLK_CAL), the input then steps and the second strobe follows 40 us after the first:
+*   decision A: strobe 185-205 us, INP - INN = xa (the first decision after PRE_EN rises)
+*   decision B: strobe 225-245 us, INP - INN = xb from 205.1 us (a decision that follows
+*               another one, as the five later decisions of the search do)
+* Two bisections, one for each decision, run side by side over 9 trials from +-2 mV (15
+* sigma of the row's limit; resolution 7.8 uV). COMP is read 0.1 us before each strobe ends.
+* Figures (schematic, one mismatch sample):
+*   vos_mv        offset of decision B: the INP - INN at which COMP changes
+*   vos_first_mv  offset of decision A
+* reltol = 1e-5, as in benches/comp.sp: decisions a few uV apart differ by tens of uV at the
+* latch's inputs. The largest time step is 0.5 us (the print step): the solver's own error
+* control takes nanosecond steps through each strobe, and 5 samples gave the same thresholds,
+* to the resolution, as a 10 ns largest step at a twelfth of the time.
+
+.param xa = 0 xb = 0
+
+VDDC vddc 0 {vdd}
+VDDB vddb 0 {vdd}
+
+* bias sink: the bias block's 1 uA unit, mirrored 1:1 onto IB_CMP
+IREF vddb nref 1u
+XMBr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBo ibc nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* inputs
+VREF vref 0 0.5
+RREF vref inn 10k
+VINP inps 0 pwl(0 {0.5 + xa} 205.1u {0.5 + xa} 205.105u {0.5 + xb})
+RINP inps inp 200
+
+* PRE_EN at 5 us; two strobes, 20 us high each, 40 us apart
+VPEN pens 0 pwl(0 0 5u 0 5.005u {vdd})
+RPEN pens pre_en 1k
+VSTR strs 0 pulse(0 {vdd} 185u 5n 5n 19.995u 40u)
+RSTR strs strobe 1k
+
+Xdut vddc 0 inp inn comp strobe pre_en ibc filam_comp
+CL comp 0 10f
+
+.save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(vddc)
+
+.options reltol=1e-5
+
+.control
+set num_threads=1
+let ok = 1
+let alo = -2m
+let ahi = 2m
+let blo = -2m
+let bhi = 2m
+let n = 0
+while n lt 9
+  let xam = (alo + ahi)/2
+  let xbm = (blo + bhi)/2
+  alterparam xa = $&xam
+  alterparam xb = $&xbm
+  reset
+  tran 0.5u 245u
+  let vh = v(vddc)[0]/2
+  let ca = -99
+  let cb = -99
+  meas tran ca find v(comp) at=204.9u
+  meas tran cb find v(comp) at=244.9u
+  if ca lt -9 or cb lt -9
+    let ok = 0
+  end
+* COMP = 1: the input is above the threshold
+  if ca gt vh
+    let ahi = xam
+  else
+    let alo = xam
+  end
+  if cb gt vh
+    let bhi = xbm
+  else
+    let blo = xbm
+  end
+  destroy all
+  let n = n + 1
+end
+* a threshold at either end of the range is no threshold found
+if alo lt -1.99m or ahi gt 1.99m or blo lt -1.99m or bhi gt 1.99m
+  echo "comp_mc: a threshold outside +-2 mV"
+  let ok = 0
+end
+if ok = 1
+  let vos_mv = 1e3*(blo + bhi)/2
+  let vos_first_mv = 1e3*(alo + ahi)/2
+  echo "vos_mv = $&vos_mv"
+  echo "vos_first_mv = $&vos_first_mv"
+else
+  echo "comp_mc: a measurement failed; no figure printed"
+end
+.endc
+.end
