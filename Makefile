@@ -4,6 +4,8 @@
 #   make layout    the drawn cells' GDS from their Magic Tcl scripts (layout/CELL.tcl)
 #   make crossings each block's shortest bench at the crossings beyond the three corners
 #                  (outside CI; figures recorded in doc/runs/crossings.md)
+#   make mismatch  the offset over 30 and the slope over 10 mismatch samples at tt
+#                  (outside CI; figures recorded in doc/runs/offset_mc.md)
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -11,7 +13,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel layout crossings signoff test clean
+.PHONY: all rtl rtl-test py-test channel layout crossings mismatch signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -54,6 +56,10 @@ crossings: rtl layout
 	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossings/blocks
 	signoff sim benches/crossings.toml channel --corner $(CROSSINGS) --at iph=1u \
 	  -j $$(nproc) --out build/crossings/channel
+
+# benches/mismatch.toml's rows: offset_r1_30, offset_r3_30 and slope_mc
+mismatch: rtl layout
+	signoff sim benches/mismatch.toml offset slope --corner tt -j $$(nproc) --out build/mismatch
 
 signoff: rtl layout
 	for c in $(CONFIGS); do signoff run $$c; done

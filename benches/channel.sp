@@ -27,7 +27,7 @@ Voth VOTH 0 {voth}
 
 .control
 set num_threads=1
-tran 100n $&tstop
+tran $&tmax $&tstop
 let vddv = v(VDD)[length(v(VDD))-1]
 let vhalf = vddv/2
 * every figure is preset, so a failed measure leaves -1, never an older value

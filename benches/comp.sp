@@ -12,6 +12,10 @@ filam_comp: decisions at +-0.1 mV, systematic offset, supply current on and off
 *   k = 0: -10 mV; k = 1: +0.1 mV (dec_pos); k = 2: +10 mV; k = 3: -0.1 mV (dec_neg);
 *   k = 4..14: -100 uV to +100 uV in 20 uV steps (offset); k = 15..17: -10 mV with
 *   PRE_EN = 0 (no current, COMP must keep the last decision, 1).
+* Start-up: t_az_us, PRE_EN's rise to the end of the block's start-up auto-zero (TDN falls).
+* Recovery: az_resid_uv, half the difference of the preamplifier's output at the end of the
+* auto-zero after the -10 mV decision (204.9 us) and after the +10 mV one (284.9 us), over
+* its gain: the offset that a decision leaves stored for the next, input-referred.
 * reltol = 1e-5: a 2 mV difference at the latch's 0.6 V inputs is 0.3 %, inside the default
 * reltol's error, and decisions near the threshold then follow the time step.
 
@@ -46,7 +50,7 @@ RPEN pens pre_en 1k
 Xdut vddc 0 inp inn comp strobe pre_en ibc filam_comp
 CL comp 0 10f
 
-.save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(xdut.dn) v(xdut.dp) v(xdut.sn) v(xdut.rn)
+.save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(xdut.dn) v(xdut.dp) v(xdut.sn) v(xdut.rn) v(xdut.tdn)
 + i(vddc) v(ibc) v(vddc) v(xdut.cs)
 
 .options reltol=1e-5
@@ -108,6 +112,19 @@ if dlo lt -9 or dhi lt -9 or dplo lt -9 or dphi lt -9
   let ok = 0
 end
 
+* start-up auto-zero: ends when TDN falls; PRE_EN rises at 5 us
+let ttdn = -99
+meas tran ttdn when v(xdut.tdn)=vh fall=1
+* preamplifier outputs at the end of the auto-zero after the -10 mV and +10 mV decisions
+let vdpn = v(xdut.dp) - v(xdut.dn)
+let rza = -99
+let rzb = -99
+meas tran rza find vdpn at=204.9u
+meas tran rzb find vdpn at=284.9u
+if ttdn lt 0 or rza lt -9 or rzb lt -9
+  let ok = 0
+end
+
 * supply current with PRE_EN = 1 over one strobe period (285-325 us), and with PRE_EN = 0
 * (805-885 us, strobes still running)
 let ion = -99
@@ -138,6 +155,8 @@ if ok = 1
   let preamp_gain = ((dphi - dhi) - (dplo - dlo))/200u
   let vos_mv = 1e3*vos
   let i_on_ua = -1e6*ion
+  let t_az_us = 1e6*(ttdn - 5u)
+  let az_resid_uv = 1e6*abs(rza - rzb)/2/preamp_gain
   let i_off_na = -1e9*ioff
   echo "dec_neg10 = $&dec_neg10"
   echo "dec_pos = $&dec_pos"
@@ -147,6 +166,8 @@ if ok = 1
   echo "comp_off = $&comp_off"
   echo "i_on_ua = $&i_on_ua"
   echo "i_off_na = $&i_off_na"
+  echo "t_az_us = $&t_az_us"
+  echo "az_resid_uv = $&az_resid_uv"
 else
   echo "comp: a measurement failed; no figure printed"
 end

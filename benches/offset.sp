@@ -22,7 +22,7 @@ Voth VOTH 0 1.16
 
 .control
 set num_threads=1
-tran 100n 1.67m
+tran $&tmax 1.67m
 let vddv = v(VDD)[length(v(VDD))-1]
 let vo_raw = -10
 let vr_raw = -10

@@ -27,7 +27,7 @@ Xpd IN VDD filam_pd iph=0
 
 .control
 set num_threads=1
-tran 100n 3.67m
+tran $&tmax 3.67m
 let vddv = v(VDD)[length(v(VDD))-1]
 let hr = 2*v(HRANGE1)/vddv + v(HRANGE0)/vddv
 let vr = -1

@@ -34,7 +34,7 @@ Xpd IN VDD filam_pd iph=0
 
 .control
 set num_threads=1
-tran 100n 5.07m
+tran $&tmax 5.07m
 let vddv = v(VDD)[length(v(VDD))-1]
 let vr = -1
 meas tran vr find v(VREF) at=5069u

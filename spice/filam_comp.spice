@@ -117,8 +117,9 @@ XMSz GP AZ INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * ---- offset storage ----
 * Cc: 16 um x 16 um MIM, 0.51 pF; top plate (first terminal) on the held node LP/LN, bottom
 * plate on the driven preamplifier output. Against ~60 fF at LP/LN it passes ~0.9 of the
-* preamplifier's output change; with the preamplifier's ~1 MOhm output it settles in
-* ~0.6 us, 30 time constants inside the 20 us phases.
+* preamplifier's output change. After a +-10 mV decision the preamplifier leaves saturation
+* with a ~2.2 us time constant: the offset left stored is 7 to 20 uV (input) after 15 us of AZ and
+* 0.7 to 2.4 uV after the logic's 20 us (comp.sp az_resid_uv), so STROBE stays high >= 15 us.
 XCc1 LP DP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCc2 LN DN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * MRz1/MRz2: LP/LN to INN during AZ; minimum nfets, so the channel charge they leave on

@@ -12,6 +12,10 @@
 * gear integration: the trapezoidal rule leaves a slow numerical error current in the trim
 * DAC after its code edges (doc/failures/trimdac_trap_ringing.md)
 .option method=gear
+* the transient's largest step, tmax = 1 us: against 100 ns, offset's held values moved by at most
+* 0.0005 nA on R1 and 0 on R3 (4 mismatch samples, tt) and slope's dev_pct by 0.0007 %, in 30 to 60 %
+* of the CPU time (2026-12-23); the edges still cut the step
+.csparam tmax = 1u
 .include spice/filam_channel.spice
 .include benches/lib/filam_ctrl_cosim.inc
 .include benches/lib/photodiode.inc

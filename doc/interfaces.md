@@ -75,8 +75,9 @@ the value now on HOLD, coded as RANGE: 01 = R1, 10 = R2, 11 = R3, 00 = no calibr
   agree and it is not 00 (the third CLK_S fall after the pins settle), and reaches RSEL at the
   CLK_S rise after that edge, never on a hold edge. The hold at the taking edge is still on the
   old range (HRANGE says so); the next hold is on the new range, after 100 us of tracking.
-- Comparator: after PRE_EN rises the comparator stores its offset for a start-up time of
-  32 to 51 us over the corners, then the preamplifier settles; the first STROBE must come at
-  least 71 us after PRE_EN rises (the logic gives 180 us: four settle periods and half a
-  period of CLK_CAL). After each decision it stores its offset again until STROBE has fallen
-  (`doc/datasheet/comp.md`).
+- Comparator: after PRE_EN rises the comparator stores its offset for its start-up time
+  (row `comp_az_start`, at most 120 us), then the preamplifier settles for ~20 us; the first
+  STROBE must come after both (the logic gives 180 us: four settle periods and half a period
+  of CLK_CAL). After each decision it stores its offset again until STROBE falls, so STROBE
+  must stay high at least 15 us (the logic gives 20 us, CLK_CAL's high half); figures in
+  `doc/datasheet/comp.md`.

@@ -27,28 +27,44 @@ held at INN, so each coupling capacitor stores its preamplifier output's offset;
 the StrongARM sees only the change of the preamplifier's outputs since then. AZ comes from
 the block's own signals:
 
-- after PRE_EN rises, for a start-up time of 41 us (tt; 51 us at ss_cold, 32 us at ff_hot),
-  a ~10 nA current into 0.5 pF;
+- after PRE_EN rises, for a start-up time `t_az_us` of 40.8 us (tt; 51.1 us at ss_cold,
+  32.0 us at ff_hot; row `comp_az_start`, at most 120 us), a ~10 nA current into 0.5 pF;
 - after every decision, from the rise of S or R (the StrongARM has regenerated and the SR
   latch has the result; 14 ns after STROBE rises at tt) to 34 ns after STROBE falls (60 ns
   at ss_cold, 20 ns at ff_hot), once the StrongARM's reset is over (within 5 ns at tt), so its
   reset charge lands on held nodes.
 
-These times are from the `comp` fixture with every node saved and the edges measured (a
-scratch copy of the bench at the three corners, 2026-12-22 23:57 to 23:59 UTC, schematic; not a
-project bench).
+The start-up time is the `comp` bench's figure (below); the edges after a decision are from
+the `comp` fixture with every node saved (a scratch copy of the bench at the three corners,
+2026-12-22 23:57 to 23:59 UTC, schematic; not a project bench).
+
+After a +-10 mV decision the preamplifier comes out of saturation with a time constant of
+about 2.2 us, so what the auto-zero stores depends on how long STROBE stays high: referred to
+the input, about 1 to 1.5 mV after 5 us, 83 to 174 uV after 10 us, 7 to 20 uV after 15 us
+(scratch runs of the review of this block at the three corners, 2026-12-23, schematic). The
+stored residual has the sign opposite to the last decision, so a short STROBE high acts as
+hysteresis. With the logic's 20 us the bench's `az_resid_uv` is 0.7 to 2.4 uV (row
+`comp_az_resid`, at most 40 uV).
 
 Timing this relies on (the calibration sequence of `rtl/filam_ctrl.sv` meets it): the first
-strobe comes at least the start-up time plus the input's settling after PRE_EN rises (180 us
-in the sequence), and INP settles during STROBE = 0 (20 us). The channel's INN (V_REF)
-takes the auto-zero switches' charge once per strobe period, 20 us before the next decision
-(estimated at a few tens of fC from the sizes, not simulated on its own).
+strobe comes after the start-up time plus ~20 us of the preamplifier's settling (180 us after
+PRE_EN in the sequence); STROBE stays high at least 15 us (20 us, CLK_CAL's high half); INP
+settles during STROBE = 0 (20 us). At the crossings the start-up time ran 27.1 us (ff, 1.62 V,
+70 C) to 60.7 us (ss, 1.98 V, 0 C) in the review's scratch runs; `make crossings` prints it
+too (`doc/runs/crossings.md`).
+
+Charge into INN (the channel's V_REF) in the `comp` fixture (the review's scratch runs, three
+corners): two edges a strobe period, +15 to +36 fC 10 to 40 ns after each decision (mostly
+the StrongARM's common-mode kickback, which the LP/LN switches pass to INN during auto-zero)
+and -19 to -25 fC when the auto-zero ends, 20 us before the next decision; once, -70 to
+-180 fC when PRE_EN rises, as LP/LN go from about 0 V to V_REF. Onto INP (OUT): at most 2 fC an
+edge. All of it falls within CAL, whose last edge comes before the release cycles; no held
+value sees it. Not probed in the channel itself.
 
 ## Figures per corner (`benches/comp.sp`, no mismatch)
 
-Run: `signoff sim build/comp/try.toml comp --corner tt,ss_cold,ff_hot -j 2 --out
-build/comp/run_comp` (`build/comp/try.toml` is `signoff/filam.toml` plus the comp_mc bench
-and its row), 2026-12-23 00:44 UTC, schematic; the table's figures are this run's.
+Run: `signoff sim signoff/filam.toml comp --corner tt,ss_cold,ff_hot --schematic -j 3 --out
+build/signoff/exp_comp`, 2026-12-23 01:55 UTC, schematic; the table's figures are this run's.
 
 | Figure | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) |
 |---|---|---|---|
@@ -60,37 +76,38 @@ and its row), 2026-12-23 00:44 UTC, schematic; the table's figures are this run'
 | `preamp_gain` (preamplifier outputs, before the coupling capacitors) | 21.7 | 21.3 | 20.4 |
 | `i_on_ua` PRE_EN = 1, one strobe period, 1 uA bias included | 2.42 | 2.34 | 2.49 |
 | `i_off_na` PRE_EN = 0, strobes running | 0.39 | 0.29 | 3.6 |
+| `t_az_us` start-up auto-zero from PRE_EN's rise (row `comp_az_start`, at most 120) | 40.8 | 51.1 | 32.0 |
+| `az_resid_uv` offset left stored by a +-10 mV decision, input-referred (row `comp_az_resid`, at most 40) | 1.66 | 2.42 | 0.66 |
 
 Each decision is taken 20 us after the input step, and each small input follows a large one
 of the other sign, so the figures include the preamplifier's recovery and any memory.
 
 ## Offset under mismatch (`benches/comp_mc.sp`, row `comp_offset_sigma`)
 
-The bench bisects INP - INN in 13 transients (2 uV resolution) for two decisions of the
+The bench bisects INP - INN from +-2 mV in 9 transients (7.8 uV resolution) for two decisions of the
 calibration's order: the first strobe 180 us after PRE_EN rises (`vos_first_mv`) and the
 next one 40 us later (`vos_mv`, the row's figure). Latch included.
 
-Run: `signoff sim build/comp/try.toml comp_mc --corner tt --samples 30 -j 2 --out
-build/comp/run_mc1`, 2026-12-23 00:33 UTC, schematic, mismatch models (signoff's fixed
+Run: `signoff sim signoff/filam.toml comp_mc --corner tt -j 2 --out
+build/signoff/rec_comp_mc`, 2026-12-23 01:57 UTC, schematic, mismatch models (signoff's fixed
 seeds, samples 1 to 30).
 
-| Figure, 30 samples at tt | sigma | mean |
+| Figure, 30 samples at tt | sigma | range |
 |---|---|---|
-| `vos_mv` | 0.130 mV | -0.018 mV |
-| `vos_first_mv` | 0.129 mV | -0.018 mV |
+| `vos_mv` | 0.131 mV | -0.215 to 0.293 mV |
+| `vos_first_mv` | 0.129 mV | -0.215 to 0.285 mV |
 
-The two decisions agree within 8 uV in every sample. The first cut without offset storage
-gave 1.45 mV sigma (mean -0.09 mV) on the same bench over 10 samples (`--samples 10 --out
-build/comp/run_mc_base`, 2026-12-22 23:55 UTC).
+The two decisions agree within one bisection step (7.8 uV) in every sample; the mean of
+`vos_mv` is -0.017 mV. The first cut without offset storage gave 1.45 mV sigma (mean
+-0.09 mV) on the same bench over 10 samples (`--samples 10 --out build/comp/run_mc_base`, a
+scratch configuration with the first cut's netlist, 2026-12-22 23:55 UTC).
 
-In the channel, calibration at tt over 10 mismatch samples (`signoff sim signoff/filam.toml
-offset --corner tt --samples 10 -j 2 --out build/comp/run_offset`, 2026-12-23 00:40 UTC,
-schematic): `r1_na` 0.006 to 0.156 nA, `r3_na` 0.37 to 9.36 nA; `channel` at 1 uA, tt
-(`--at iph=1u --out build/comp/run_channel`, 2026-12-23 00:42 UTC): `gain_kohm` 601.06, `t_first_us` 859.01,
-`power_uw` 47.35, `trim_code` 32.
+In the channel (extracted input mirror and transimpedance cores), calibration at tt over 30
+mismatch samples leaves `r3_na` at most 10.6 nA and `r1_na` at most 0.193 nA
+(`doc/runs/offset_mc.md`).
 
 ## Not yet done
 
 Offset under mismatch at ss_cold and ff_hot (the row draws mismatch at tt, as the offset rows
-do); the charge that auto-zero puts on the channel's V_REF, on its own; plots, the crossing
-corners, layout (Cc and the StrongARM's inputs common-centroid, with dummies).
+do); the charge that auto-zero puts on V_REF and OUT probed in the channel itself; plots;
+layout (Cc and the StrongARM's inputs common-centroid, with dummies).
