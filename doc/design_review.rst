@@ -4,11 +4,14 @@ Filam design review record
 The plan was reviewed before any circuit (findings R1 to R10), and a second reading of the plan
 against the specification added cases C1 to C4; nothing was simulated in either review. The
 first circuit's review (B1 to B5, with 30-sample runs, runs at the crossings and a channel with
-randomly timed range changes) and the review of the range-timing change that fixed B4 (T1, T2)
-follow in the same table. Each
-row says what the first circuit does about the case and which bench, row or test covers it. A
-"row" is a row of ``signoff/filam.toml`` or its locked limits; every figure quoted is from the
-schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
+randomly timed range changes), the review of the range-timing change that fixed B4 (T1, T2)
+and the review of the comparator's offset storage that fixed B1 (T3 to T7, with runs of the
+comparator's benches and scratch decks at the three corners and two crossings) follow in the
+same table. Each row says what the circuit does about the case and which bench, row or test
+covers it. A "row" is a row of ``signoff/filam.toml``, its locked limits or
+``benches/mismatch.toml``. Figures of R1 to C4 are from the schematic; figures of B1 to T7
+say whether they come from the schematic or from the channel with the extracted input mirror
+and transimpedance cores, and name their record in ``doc/runs/`` or a block datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +127,29 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - During CAL, RANGE is synchronised on CLK_CAL and the range register is loaded before CAL
        falls.
      - RTL test (RANGE = 11 from power-up, 16 CLK_S phases); ``channel`` at 10 uA on R3
+   * - B1
+     - The comparator's input-referred offset was 1.24 mV sigma (30 samples, tt), which put
+       ``offset_r3`` at 59 to 66 nA at 3 sigma against 60 nA. The first diagnosis (the
+       weak-inversion loads) was wrong: ``m =`` on a kit device shares one mismatch draw, so
+       enlarging the pair that way changed nothing; the lvt pair itself (10.9 mV um) has
+       1.26 mV sigma (``doc/failures/comp_offset_mismatch.md``).
+     - breaks offset_r3 at 3 sigma
+     - Offset storage: MIM coupling capacitors between the preamplifier and the StrongARM,
+       auto-zeroed for a self-timed start-up after PRE_EN and after every decision; larger
+       StrongARM inputs. 0.131 mV sigma, latch included (schematic, 30 samples).
+     - row ``comp_offset_sigma`` (``comp_mc``, 30 samples, sigma at most 0.4 mV);
+       ``offset_r3_30`` (``make mismatch``): 10.6 nA largest, abs(mean) + 3 sigma 16.2 nA,
+       extracted cores (``doc/runs/offset_mc.md``)
+   * - B2
+     - With CAL steering the mirror output to VDD, the keep-alive's and the mirror's current
+       mismatch reach SUM only after release: 0.19 nA sigma input-referred in the dark;
+       ``offset_r1`` 0.8 to 0.94 nA at 3 sigma.
+     - no margin on offset_r1
+     - Larger matched units: keep-alive PMOS two 8/16 units in series, mirror units 16/8;
+       dark residual 0.086 nA sigma (schematic), 0.098 nA (extracted); ``dark_stable`` kept.
+     - row ``aicm_resid_sigma`` (``signoff/filam_aicm.toml``, at most 0.13 nA);
+       ``offset_r1_30`` (``make mismatch``): abs(mean) + 3 sigma 0.265 nA, largest 0.193 nA,
+       extracted cores (``doc/runs/offset_mc.md``); row ``dark_stable``
    * - B3
      - The channel bench printed the start-up figure from fixed times and never looked at
        READY: with RST_N released at 250 us the first calibrated hold came at 1059 us and the
@@ -145,6 +171,13 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - row ``range_edge_hold`` (``rangehold``: R2 to R3, R3 to R2 at 1 uA, R2 to R1, R1 to R2
        at 100 nA, every corner; 0.0052 % worst, ``doc/runs/rangehold.md``); RTL test (RSEL moves
        only on a CLK_S rise, never on a hold edge; 18 checks fail on the first-cut logic)
+   * - B5
+     - The slope row was judged without mismatch, though the offsets the offset rows allow
+       move the pairs at the bottom of each range: 1 nA at 10 nA moves AB by 5.6 to 6.4 %.
+     - slope could fail on channels that pass every row
+     - The offset margins of B1 and B2; the slope judged over 10 mismatch samples.
+     - ``slope_mc`` (``make mismatch``, 10 samples at tt): 0.06 to 0.84 %, mean 0.45 %,
+       extracted cores (``doc/runs/offset_mc.md``)
    * - T1
      - Review of the B4 change: nothing in the RTL test guarded the one-period gap between the
        pre-READY range register's last load and READY, which keeps RSEL still before the first
@@ -161,6 +194,43 @@ schematic (no layout is drawn yet), from the runs recorded in ``doc/runs/``.
      - misleading test output
      - Messages say what was checked and when RSEL moved.
      - RTL test
+   * - T3
+     - Review of the B1 change: after a +-10 mV decision the preamplifier leaves saturation
+       with a ~2.2 us time constant, so the offset stored depends on STROBE's high time
+       (about 1 mV input-referred after 5 us, 7 to 20 uV after 15 us); nothing stated it, and
+       the capacitor's comment claimed 0.6 us.
+     - a clock with a short high half would add hysteresis to the search
+     - ``doc/interfaces.md``: STROBE high at least 15 us (the logic gives 20 us); comment
+       corrected; ``comp`` prints ``az_resid_uv`` (0.66 to 2.42 uV, schematic).
+     - row ``comp_az_resid`` (at most 40 uV, every corner)
+   * - T4
+     - Review of the B1 change: the start-up auto-zero's length was stated from a scratch
+       deck, only at the three corners (27.1 us and 60.7 us at two crossings), and no row
+       would see the timer creep toward the first strobe.
+     - misleading record
+     - ``comp`` prints ``t_az_us`` (32.0 to 51.1 us, schematic); the interface states the
+       requirement and the datasheet the figures.
+     - row ``comp_az_start`` (at most 120 us, every corner); ``make crossings``
+   * - T5
+     - Review of the B1 change: the datasheet gave ``comp_mc`` 13 transients and 2 uV
+       resolution; the bench bisects 9 times from +-2 mV (7.8 uV).
+     - misleading record
+     - Datasheet corrected; runs re-cited through ``signoff/filam.toml``.
+     - ``doc/datasheet/comp.md``
+   * - T6
+     - Review of the B1 change: the charge into V_REF was stated as one edge a period, a few
+       tens of fC; there are two (+15 to +36 fC after each decision, -19 to -25 fC when the
+       auto-zero ends) and a -70 to -180 fC step when PRE_EN rises, all within CAL.
+     - misleading record (no held value sees it)
+     - Datasheet states the review's figures; probing V_REF and OUT in the channel is left
+       open (datasheet, "Not yet done").
+     - ``doc/datasheet/comp.md``
+   * - T7
+     - Review of the B1 change: no B1 row here, the 30-sample offset record missing, runs
+       cited through a scratch configuration.
+     - misleading record
+     - B1, B2 and B5 rows; ``doc/runs/offset_mc.md``; runs re-cited.
+     - this table
 
 Observation from the review of the B4 change, older than it and not a fault of the bench
 timing: in Icarus, RST_N low from time 0 and released before the first CLK_CAL fall (40 us)
