@@ -21,7 +21,7 @@ while the offset is trimmed.
  +-- filam_aicm -------------------------------------------------+
  | OTA (lvt PMOS pair, ~1.5 nA) --G--> MN_in (1) sinks IPH at IN   |
  |   Cc = 3 pF G-IN           MN_out (4) --4 IPH--> steering pair |
- | keep-alive 5 nA into IN, 20 nA into MN_out      RUN: SUM       |
+ | keep-alive ~8 nA into IN, 4 x that into MN_out   RUN: SUM       |
  |                                                  CAL: VDD       |
  +-------------------------------------------------|--------------+
                                                    v SUM
@@ -44,41 +44,69 @@ Blocks, ports and signal conventions: `doc/interfaces.md`. Top netlist (wires on
 
 ## Results
 
-All figures are from the **schematic** (no block is drawn yet), simulated in ngspice by
-`signoff run signoff/filam.toml` on 2026-12-22 (21:47 to 21:52 UTC), at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low);
-offset rows over 10 fixed-seed mismatch samples at tt. "Worst" is the worst over the corners
-and currents that the row names.
+Run: `signoff run signoff/filam.toml` (and the two block configurations) in `.ci/run` on a
+clean clone, 2026-12-23 02:26 to 02:42 UTC, at the corners tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low); the mismatch rows
+draw fixed-seed samples at tt. "Worst" is the worst over the corners, currents and samples
+that the row names. Source: **extracted** means the channel (or the block) simulated with the
+input mirror and transimpedance cores extracted from their drawn layout (Magic, capacitance
+only) and the bias, trim DAC, S/H and comparator from their schematic (signoff prints "on the
+schematic" for these runs, since those four blocks are not drawn); **schematic** means a
+bench of an undrawn block alone.
 
-| Row | Limit | Worst (schematic) | Where |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Log-log slope, half-decade pairs, 10 nA to 10 uA, range changes included | within 4 % | 0.81 % | ff_hot, pair BD | extracted |
+| Gain at 1 uA on 150 kOhm, typical (gain_typ) | 582 to 618 kOhm | 601.1 kOhm | tt | extracted |
+| Gain at 1 uA on 150 kOhm, every corner | 480 to 720 kOhm | 528.7 to 670.3 kOhm | ff_hot, ss_cold | extracted |
+| Offset after calibration, 1.5 MOhm range, 10 samples | within 1 nA | 0.156 nA | tt, sample 2 | extracted |
+| Offset after calibration, 15 kOhm range, 10 samples | within 60 nA | 9.36 nA | tt, sample 1 | extracted |
+| Offset before calibration (reported) | none | 0.83 nA (R1), 82.9 nA (R3) | tt, sample 8 | extracted |
+| Phase margin, input loop at 10 nA / 10 uA | at least 45 deg | 51.7 / 85.1 deg | ff_hot | extracted |
+| Phase margin, transimpedance loop R1 / R2 / R3 | at least 45 deg | 72.9 / 59.2 / 71.9 deg | ff_hot | extracted |
+| Held-value droop over 100 us, both ends | at most 1 mV | 0.088 mV | ss_cold | schematic (S/H) |
+| Supply ramp to first calibrated sample, 10 nA, 1 uA, 10 uA | within 1000 us | 859.0 us (measured) | every corner and current | extracted |
+| Power, typical, 1.8 V, 1 uA, photodiode included | at most 90 uW | 47.3 uW | tt | extracted |
+| Noise 10 Hz to 2.5 kHz at 10 nA on R1 (stretch, .noise) | 6 pA | 8.6 pA, **missed** | ff_hot | extracted |
+
+The project's own rows, same run:
+
+| Row | Limit | Worst | Source |
 |---|---|---|---|
-| Log-log slope, half-decade pairs, 10 nA to 10 uA, range changes included | within 4 % | 0.93 % | ff_hot |
-| Gain at 1 uA on 150 kOhm, typical (gain_typ) | 582 to 618 kOhm | 598.2 kOhm | tt |
-| Gain at 1 uA on 150 kOhm, every corner | 480 to 720 kOhm | 526.2 to 667.8 kOhm | ff_hot, ss_cold |
-| Offset after calibration, 1.5 MOhm range | within 1 nA | 0.58 nA | tt, sample 10 of 10 |
-| Offset after calibration, 15 kOhm range | within 60 nA | 39.9 nA | tt, sample 7 of 10 |
-| Offset before calibration (reported) | none | 0.80 nA (R1), 80.3 nA (R3) | tt, sample 2 |
-| Phase margin, input loop at 10 nA / 10 uA | at least 45 deg | 62.1 / 89.2 deg | ff_hot |
-| Phase margin, transimpedance loop R1 / R2 / R3 | at least 45 deg | 75.9 / 66.6 / 77.5 deg | ff_hot |
-| Held-value droop over 100 us, both ends | at most 1 mV | 0.088 mV | ss_cold |
-| Supply ramp to first calibrated sample, 10 nA, 1 uA, 10 uA | within 1000 us | 859 us | every corner and current |
-| Power, typical, 1.8 V, 1 uA, photodiode included | at most 90 uW | 49.0 uW | tt |
-| Noise 10 Hz to 2.5 kHz at 10 nA on R1 (stretch, .noise) | 6 pA | 10.4 pA, **missed** | ff_hot |
+| comp_offset_sigma: comparator offset, latch included, 30 samples | sigma at most 0.4 mV | 0.131 mV | schematic |
+| comp_az_start: comparator's start-up auto-zero after PRE_EN | at most 120 us | 51.1 us (ss_cold) | schematic |
+| comp_az_resid: offset a +-10 mV decision leaves stored | at most 40 uV | 2.4 uV (ss_cold) | schematic |
+| trim_dnl: trim DAC DNL under mismatch, 30 samples | at most 0.5 LSB | 0.17 LSB | schematic |
+| tia_headroom: every saturated device of the mirror and op-amp | at least 50 mV | 79.8 mV (ff_hot) | extracted |
+| r_ratio_sigma: R2/R3 ratio of the array alone, 30 samples | sigma at most 0.5 % | 0.22 % | schematic (array) |
+| dark_stable: input loop in the dark, peak-to-peak | at most 0.1 nA | 0.0002 nA (ss_cold) | extracted |
+| range_edge_hold: the hold at the edge that takes a range change | at most 0.5 % | 0.0056 % (ss_cold) | extracted |
+| aicm_resid_sigma (`signoff/filam_aicm.toml`): mirror core's dark residual, 30 samples | sigma at most 0.13 nA | 0.098 nA | extracted |
+| r23_ratio (`signoff/filam_tia.toml`): R2/R3 of the core | 9.9 to 10.1 | 10.001 | extracted |
+
+Both drawn cores pass DRC (KLayout and Magic) and LVS: `signoff/filam_aicm.toml` and
+`signoff/filam_tia.toml` end SIGNOFF PASS. `signoff/filam.toml` ends SIGNOFF OPEN: the rows of
+the model, the logic bench, the reset test and the logic's flow are not built yet and stand
+in `signoff/pending` with the stretch noise row.
+
+Outside CI (its CPU budget), recorded: `make mismatch` runs the offset over 30 and the slope
+over 10 mismatch samples at tt (`benches/mismatch.toml`, rows offset_r1_30, offset_r3_30,
+slope_mc; every sample met: R1 at most 0.193 nA, abs(mean) + 3 sigma 0.265 nA; R3 at most
+10.6 nA; slope at most 0.84 %; extracted; `doc/runs/offset_mc.md`). `make crossings` runs each
+block's shortest bench and the channel at the four crossings beyond the corners; every row
+for those corners holds (`doc/runs/crossings.md`).
 
 The noise row is a stretch row: it gates nothing and stays listed in `signoff/pending`. Its bench
-also prints an estimate of one held sample's noise (tracking band plus kT/C_H): 38 to 57 pA
+also prints an estimate of one held sample's noise (tracking band plus kT/C_H): 31 to 48 pA
 over the corners; ngspice has no periodic noise analysis, so that figure is an estimate.
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its agreement row, the
-self-checking logic bench, the reset test as a sign-off bench, the logic's OpenROAD flow, the
-layout of the input mirror and the transimpedance stage, and the planted faults that wait on
-those parts. Two planted circuit faults are in (`tests/faults/`): the mirror drawn 1:3 (caught
-by gain_typ) and the op-amp's Miller capacitor drawn 100 times too small (caught by pm_tia_r2).
-
-The project's own rows (design-review runs, same run): trim DAC DNL under mismatch 0.17 LSB
-(at most 0.5, 30 samples); every saturated device of the input mirror and op-amp keeps at least
-73 mV above V_DSsat (at least 50, ff_hot); R2/R3 ratio sigma 0.22 % (at most 0.5, 30 samples);
-the input loop in the dark settles with no burst (0 nA peak-to-peak, at most 0.1).
+Planted faults (`tests/faults/`), each a patch applied to a copy and caught in the same run: the
+trim DAC's MSB group one stack short (caught by trim_dnl), the op-amp sinks' bias reference
+drawn as one unit instead of ten (tia_headroom), the op-amp's Miller capacitor drawn as 47 fF
+instead of 4.1 pF in the layout script (pm_tia_r2, on the extracted core), and one unit of the
+input mirror left unconnected in the layout script (LVS, `signoff/filam_aicm.toml`). Not written
+yet: the logic fault and the model fault (they wait for the logic bench and the model) and the
+Kelvin-sense fault (no row would catch it; `signoff/pending`).
 
 ## Two commands
 
@@ -101,13 +129,16 @@ verdict, and only **SIGNOFF PASS** is signed off. Until then the run ends SIGNOF
 `signoff/pending` lists every row, block and planted fault that is not met or not built yet,
 each with its reason; CI prints that list.
 
-Other tools the checks run: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3 with
+Other tools the checks run: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, Netgen,
+KLayout (and its Python module in `$PYTHON_EXE`, for the layout pictures), Python 3 with
 pytest, numpy and matplotlib, the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs what is
 missing and fails on any tool it cannot find.
 
 ## Layout of the repository
 
 - `spice/`: one block a file, hand-written subcircuits with the reasons for their sizes.
+- `layout/`: the drawn cores, one Magic Tcl script a cell (`make layout` writes their GDS).
+- `scripts/`: the measurement and plot scripts of the datasheets.
 - `rtl/filam_ctrl.sv`: the power-up sequence, trim search and range logic.
 - `benches/`: ngspice decks, one a bench; `benches/lib/`: the shared bench pieces (the channel's
   bench fixture, the logic through d_cosim, the photodiode and ADC models).

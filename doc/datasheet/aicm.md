@@ -60,13 +60,14 @@ cap high); ff_hot (ff, 70 C, 1.98 V, res and cap low). All runs on 2026-12-22.
 | offset r1_na, samples 1 to 10: largest; signed mean / sigma | 0.465 nA; 0.008 / 0.308 nA | | | extracted core in the channel | `signoff sim build/aicm/try.toml offset --corner tt -j 2` (stopped after sample 10) |
 | start-up at 10 uA: t_first_us; first hold against settled | | 859 us; -0.5 % | | schematic | `signoff sim signoff/filam.toml channel --corner ss_cold --at iph=10u --schematic` |
 
-The 10-sample offset run puts offset_r1 at |mean| + 3 sigma = 0.60 nA (signed held values);
-with the mirror's share at 0.086 nA sigma, the rest (about 0.16 nA sigma) is the calibrated
-voltage offset, which the comparator's offset (design review B1) dominates. With the extracted
-core the same seeds gave a wider spread (0.308 nA sigma, |mean| + 3 sigma = 0.93 nA; every
-sample within the 1 nA row): the extracted netlist's devices draw their mismatch in another
-order, and 10 samples bound a sigma only to about +-25 %. The 0.5 nA at mean + 3 sigma is not
-shown by these runs; a 30-sample offset run with the comparator's B1 fix is the open check.
+The 10-sample offset runs above were made before the comparator stored its offset (design
+review B1): they put offset_r1 at |mean| + 3 sigma = 0.60 nA (schematic) and 0.93 nA (extracted
+core; every sample within the 1 nA row, the extracted netlist's devices draw their mismatch in
+another order). With the comparator's fix, over 30 samples with the extracted core
+(`make mismatch`, 2026-12-23, `doc/runs/offset_mc.md`): signed mean -0.012 nA, sigma
+0.084 nA, |mean| + 3 sigma 0.265 nA, largest 0.193 nA, inside the 0.5 nA that design review
+B2 asked. The mirror core alone reads 0.098 nA sigma on its own bench (aicm_resid_sigma); the
+channel run draws its samples separately, and 30 samples bound a sigma only to about +-13 %.
 
 The larger mirror gate slows the start-up slew at 10 uA: at ss_cold the first calibrated hold
 is 0.5 % from the settled value (0.0 % with the first mirror), inside the start-up row's 1 %.

@@ -27,3 +27,7 @@
   (`--samples 10 --out build/comp/run_mc_base`): 1.45 mV sigma. In the channel, `offset`
   at tt over 10 samples (`--out build/comp/run_offset`): `r3_na` at most 9.36 nA (the first
   cut's 10-sample row saw 39.9 nA), `r1_na` at most 0.156 nA.
+- Re-run through the project's configuration: `signoff sim signoff/filam.toml comp_mc --corner
+  tt -j 2 --out build/signoff/rec_comp_mc` (2026-12-23 01:57 UTC, schematic): 0.131 mV sigma,
+  mean -0.017 mV over 30 samples; the offset over 30 samples in the channel is in
+  `doc/runs/offset_mc.md`.
