@@ -45,7 +45,7 @@ Supply ramp 20 us, RST_N released at 50 us; the timing of calibration, READY and
 hold is stated in `benches/lib/channel_fixture.inc`. `benches/channel.sp` measures READY's
 rising edge and the holds after it: the first calibrated sample, within 1 % of the settled
 value, is held 859.0 us after the supply ramp starts, at 10 nA, 1 uA and 10 uA at every
-corner and crossing (limit 1000 us).
+corner, and at 1 uA (the only current run there) at the four crossings (limit 1000 us).
 
 **Reset timing that the 1 ms assumes:** RST_N released at most 180 us after the supply ramp
 starts (`doc/interfaces.md`, "Timing the channel assumes"). Released at 250 us, the first
