@@ -1,11 +1,7 @@
 * aicm_mc: the input mirror core's uncalibrated residual and ratio, under mismatch
-* The core alone (cell filam_aicm_core, ING tied to IN as the product's wrapper does) with the
-* real bias (filam_bias from the 1 uA reference), the bench photodiode on IN, VREF through its
-* 10 kOhm, CAL = 0, and SUM held at 0.5 V by a source, as the transimpedance stage holds it.
-* Under mismatch the tool draws one sample per run, kept across alterparam.
-* resid_na: current sunk from SUM in the dark, referred to the input (/ 4), signed; positive
-*   reads as light. Calibration steers D4 to VDD and cannot see it (design review B2).
-* ratio_err_pct: current sunk from SUM at IPH = 1 uA against 4 x 1 uA, in %.
+* The core with the real bias and CAL = 0 (doc/datasheet/aicm.md, Benches).
+* resid_na: current sunk from SUM in the dark over 4 (input-referred), signed; + reads as light
+* ratio_err_pct: current sunk from SUM at IPH = 1 uA against 4 x 1 uA, %
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 .include spice/filam_bias.spice
@@ -17,7 +13,9 @@ Vdac IB_DAC VDD 0
 Vcmp IB_CMP VDD 0
 Vop2 IB_OP2 0 0
 Xpd IN VDD filam_pd iph={iph}
+* ING tied to IN, as the product's wrapper does
 Xa VDD 0 IN VREF SUM 0 IB_A IN filam_aicm_core
+* SUM at 0.5 V, as the transimpedance stage holds it
 Vsum SUM 0 0.5
 .control
 set num_threads=1

@@ -1,11 +1,9 @@
 * channel: supply ramp, power-on reset, calibration and the first calibrated samples
-* The whole channel with its logic in the bench fixture (benches/lib/channel_fixture.inc, which
-* gives the timing), at IPH on the range that covers it. The run goes on to the third hold after
-* READY; that held value is the settled one.
-* Prints: t_first_us (from the start of the supply ramp to the first SAMPLE fall after READY
-* whose held value agrees with the settled one within 1 %, both taken from V_REF; -1 if READY
-* never rises), gain_kohm ((V_HOLD - V_REF)/IPH, settled), power_uw (mean over the sample period
-* before the settled hold of every bench source's power), trim_code.
+* The channel in benches/lib/channel_fixture.inc (its timing) at IPH, on the range that covers it.
+* t_first_us: ramp start to the first hold after READY within 1 % of the third (settled), or -1
+* gain_kohm: (V_HOLD - V_REF)/IPH, settled
+* power_uw: every bench source's power, mean over the sample period before the settled hold
+* trim_code: the calibrated code
 .include benches/lib/channel_fixture.inc
 .param iph=1u
 * the range the user selects for this current, and the ADC's precharge: the far end of the swing
@@ -17,8 +15,8 @@ Xpd IN VDD filam_pd iph={iph}
 Vrg1 NRG1 0 {rg1*vdd}
 Vrg0 NRG0 0 {rg0*vdd}
 Voth VOTH 0 {voth}
-* run length: READY comes 610 us after the reset release at the latest, then three holds
-.csparam tstop = {trst + 1.22m}
+* run length: READY within 15.5 CLK_CAL periods of the reset release, then three holds
+.csparam tstop = {trst + 15.5*tcal + 3*ts}
 .csparam iphv = {iph}
 
 .save v(HOLD) v(SAMPLE) v(READY) v(VREF) v(VDD) v(VREF0) v(NCAL) v(NS) v(NRST) v(NRG1) v(NRG0)

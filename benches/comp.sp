@@ -1,24 +1,14 @@
 filam_comp: decisions at +-0.1 mV, systematic offset, supply current on and off
-* INN = V_REF (0.5 V) through the chip's 10 kOhm; INP = 0.5 V + a step source through
-* 200 Ohm (the transimpedance output); STROBE is the 25 kHz calibration clock through
-* 1 kOhm with 5 ns edges, high for the second half of each 40 us period, so the preamplifier
-* has 20 us to settle after each input step (steps come 0.1 us after each falling edge).
-* PRE_EN rises at 5 us and the first strobe comes 180 us later, as in the calibration
-* sequence (rtl/filam_ctrl.sv: four settle periods, then half a period): the block's
-* start-up auto-zero runs in between. Period k starts at 165 us + 40 us k.
-* IB_CMP is sunk by a bench nfet mirror of the bias block's unit (1 uA); COMP drives 10 fF.
-* The block has its own supply source VDDC, so its current is measured alone.
-* Sequence of INP - INN per period (strobe at 185 us + 40 us k):
-*   k = 0: -10 mV; k = 1: +0.1 mV (dec_pos); k = 2: +10 mV; k = 3: -0.1 mV (dec_neg);
-*   k = 4..14: -100 uV to +100 uV in 20 uV steps (offset); k = 15..17: -10 mV with
-*   PRE_EN = 0 (no current, COMP must keep the last decision, 1).
-* Start-up: t_az_us, PRE_EN's rise to the end of the block's start-up auto-zero (TDN falls).
-* Recovery: az_resid_uv, half the difference of the preamplifier's output at the end of the
-* auto-zero after the -10 mV decision (204.9 us) and after the +10 mV one (284.9 us), over
-* its gain: the offset that a decision leaves stored for the next, input-referred.
-* reltol = 1e-5: a 2 mV difference at the latch's 0.6 V inputs is 0.3 %, inside the default
-* reltol's error, and decisions near the threshold then follow the time step.
+* The fixture and the input sequence by strobe period k: doc/datasheet/comp.md, The bench.
+* dec_neg10, dec_pos, dec_neg: COMP after -10 mV, +0.1 mV, -0.1 mV (expect 0, 1, 0)
+* vos_mv: systematic offset from the -100 to +100 uV staircase (20 uV steps)
+* preamp_gain: the preamplifier's differential gain at its outputs
+* comp_off: COMP with PRE_EN = 0 and -10 mV, last decision 1 (expect 1)
+* i_on_ua, i_off_na: supply current with PRE_EN = 1 (one strobe period) and PRE_EN = 0
+* t_az_us: PRE_EN's rise to the end of the start-up auto-zero (TDN falls)
+* az_resid_uv: offset a +-10 mV decision leaves stored for the next, input-referred
 
+* the block's own supply, so that its current is measured alone
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 
@@ -53,6 +43,8 @@ CL comp 0 10f
 .save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(xdut.dn) v(xdut.dp) v(xdut.sn) v(xdut.rn) v(xdut.tdn)
 + i(vddc) v(ibc) v(vddc) v(xdut.cs)
 
+* a 2 mV difference at the latch's 0.6 V inputs is 0.3 %, inside the default reltol's error,
+* and decisions near the threshold then follow the time step
 .options reltol=1e-5
 
 .control

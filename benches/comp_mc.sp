@@ -1,23 +1,8 @@
 filam_comp under mismatch: input-referred offset of the whole comparator, latch included
-* One run is one mismatch sample (the sign-off tool sets the seed; the sample is kept across
-* alterparam and reset). Fixture as in benches/comp.sp: INN = V_REF (0.5 V) through the chip's
-* 10 kOhm, INP = 0.5 V + x through 200 Ohm, STROBE and PRE_EN through 1 kOhm with 5 ns edges,
-* IB_CMP sunk by a bench nfet mirror (1 uA), COMP loaded by 10 fF.
-* Each trial is one transient in the calibration's order (rtl/filam_ctrl.sv): PRE_EN rises at
-* 5 us, the first strobe comes 180 us later (four settle periods and half a period of the
-* 25 kHz CLK_CAL), the input then steps and the second strobe follows 40 us after the first:
-*   decision A: strobe 185-205 us, INP - INN = xa (the first decision after PRE_EN rises)
-*   decision B: strobe 225-245 us, INP - INN = xb from 205.1 us (a decision that follows
-*               another one, as the five later decisions of the search do)
-* Two bisections, one for each decision, run side by side over 9 trials from +-2 mV (15
-* sigma of the row's limit; resolution 7.8 uV). COMP is read 0.1 us before each strobe ends.
-* Figures (schematic, one mismatch sample):
-*   vos_mv        offset of decision B: the INP - INN at which COMP changes
-*   vos_first_mv  offset of decision A
-* reltol = 1e-5, as in benches/comp.sp: decisions a few uV apart differ by tens of uV at the
-* latch's inputs. The largest time step is 0.5 us (the print step): the solver's own error
-* control takes nanosecond steps through each strobe, and 5 samples gave the same thresholds,
-* to the resolution, as a 10 ns largest step at a twelfth of the time.
+* The fixture of benches/comp.sp, two strobes in the calibration's order, each bisected over 9
+* transients from +-2 mV (doc/datasheet/comp.md, Offset under mismatch).
+* vos_mv: offset of decision B, the strobe 40 us after the first, INP - INN = xb
+* vos_first_mv: offset of decision A, the first strobe 180 us after PRE_EN rises, INP - INN = xa
 
 .param xa = 0 xb = 0
 
@@ -46,6 +31,7 @@ CL comp 0 10f
 
 .save v(comp) v(inp) v(inn) v(strobe) v(pre_en) v(vddc)
 
+* as in benches/comp.sp: decisions a few uV apart differ by tens of uV at the latch's inputs
 .options reltol=1e-5
 
 .control
@@ -62,6 +48,8 @@ while n lt 9
   alterparam xa = $&xam
   alterparam xb = $&xbm
   reset
+* a 0.5 us largest step: the solver takes ns steps through each strobe, and 5 samples gave
+* the thresholds of a 10 ns largest step, to the resolution, in a twelfth of the time
   tran 0.5u 245u
   let vh = v(vddc)[0]/2
   let ca = -99

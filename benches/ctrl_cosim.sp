@@ -1,19 +1,17 @@
 Filam control logic in Icarus through d_cosim: start-up smoke bench
-* rtl/filam_ctrl.sv runs inside ngspice (benches/lib/filam_ctrl_cosim.inc) from supply-up
-* through calibration to the first calibrated holds. Clocks and reset come from pulse
-* sources through 1 kOhm with 5 ns edges. COMP comes from a bench comparator model of a
-* code-dependent output (a B-source, this bench only: no analog block is in it):
-* OUT - VREF = 0.5 mV x (37.7 - effective code), effective code = TRIM - 0.5 while CAL = 1.
-* Expected: trim_code = 38; RST_N at 50 us is released on the CLK_CAL fall at 80 us, so
-* CAL rises at 100 us and READY at 100 + 14 x 40 = 660 us; the first CLK_S fall after
-* READY is at 730 us.
-* Needs build/rtl/filam_ctrl.vvp (make rtl); run it through signoff, which resolves $ROOT.
+* rtl/filam_ctrl.sv alone (benches/lib/filam_ctrl_cosim.inc) from supply-up to the first
+* calibrated hold, with a bench comparator on COMP (doc/datasheet/ctrl.md). Needs
+* build/rtl/filam_ctrl.vvp (make rtl); run it through signoff, which resolves $ROOT.
+* trim_code: the code the search ends on, 38 expected
+* ready_us: READY's rise, 660 expected (RST_N released at 50 us)
+* first_hold_us: the first SAMPLE fall, the first CLK_S fall after READY, 730 expected
 
 .include benches/lib/filam_ctrl_cosim.inc
 
 VDD vdd 0 {vdd}
 
-* Clocks and reset: 1 kOhm source impedance into 10 fF of logic input.
+* Clocks and reset: 1 kOhm source impedance into 10 fF of logic input. This bench has its own
+* CLK_S phase (first rise at 30 us) and no channel, so it keeps its own times.
 Vcal  ncal 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
 Rcal  ncal clk_cal 1k
 Ccal  clk_cal 0 10f
@@ -32,7 +30,8 @@ Rr0   nr0 range0 1k
 xctrl vdd 0 clk_cal clk_s rst_n range1 range0 comp cal rsel1 rsel2 rsel3
 +     t0 t1 t2 t3 t4 t5 strobe pre_en sample ready hrange1 hrange0 filam_ctrl_a
 
-* Bench comparator: the latch answers only while STROBE is high.
+* Bench comparator (this bench only): OUT - VREF = 0.5 mV x (37.7 - effective code), the
+* effective code TRIM - 0.5 while CAL = 1; the latch answers only while STROBE is high.
 Bcode code  0 V = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5)) / {vdd}
 Bout  out   0 V = 0.5 + 0.5m * (37.7 - (v(code) - 0.5 * v(cal) / {vdd}))
 Bcmp  ncmp  0 V = {vdd} * u(v(strobe) - {vdd/2}) * u(v(out) - 0.5)

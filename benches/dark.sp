@@ -1,16 +1,15 @@
 * dark: the input loop in the dark, started with IN below VREF
-* Without a keep-alive the mirror starves in the dark (g_m5 < g_ma) and the loop can burst
-* (positive feedback through Cc). The channel with static logic (CAL = 0, R1, trim at mid-code,
-* S/H tracking), IPH = 0 (the photodiode model's junction alone), static supply. IN starts
-* 50 mV below VREF; 3 ms of transient. Prints dark_settle_us (time for OUT to come within
-* 0.3 mV, 0.05 nA at the input, of its final value) and dark_pkpk_na (OUT's peak-to-peak over
-* the last 1.5 ms, referred to the input through 4 x R1).
+* The channel with static logic on R1 at IPH = 0 (doc/datasheet/aicm.md, Benches).
+* dark_settle_us: time for OUT to come within 0.3 mV (0.05 nA at the input) of its final value
+* dark_pkpk_na: OUT's peak-to-peak over the last 1.5 ms, over 4 x R1
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 Xpd IN VDD filam_pd iph=0
+* CAL = 0, R1, trim at mid-code, comparator off, S/H tracking into the ADC's 0.3 pF
 Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* IN 50 mV below VREF, where a starved mirror would burst
 .ic v(IN)=0.45
 .save v(IN) v(xch.OUT) v(xch.xaicm.xcore.G)
 .control

@@ -1,19 +1,18 @@
 filam_sh: held-value droop over 100 us at both ends of the swing, pedestal and track settling
-* Two copies of the S/H run side by side from one SAMPLE clock:
-*   A samples 0.50 V, then its OUT moves to 1.16 V during the hold;
-*   B samples 1.16 V, then its OUT moves to 0.50 V during the hold.
-* OUT is a bench source through 200 Ohm with 5 ns edges (the transimpedance output's
-* impedance). Each HOLD carries the shared ADC (benches/lib/adc_load.inc), precharged to the
-* other end of the swing, connected 20 us before the hold edge and through the hold.
-* The supply ramps from 0 in 5 us with SAMPLE low, so each booster starts uncharged.
-* Timeline (us): track 10-20, hold 20-30 (OUT steps 0.66 V at 25), track 30-60 (settling
-* from that step), ADC precharge until 39.9, connected from 40, hold edge th = 60, OUT
-* moves at th + 5, droop from th + 1 to th + 101.
+* Copies A (samples 0.5 V) and B (samples 1.16 V), OUT moving to the other end during the hold;
+* the fixture and its timeline: doc/datasheet/sh.md, The bench.
+* droop_lo_mv, droop_hi_mv, droop_mv: HOLD's change from th + 1 to th + 101 us, A, B, the worse
+* ped_lo_mv, ped_hi_mv, pedestal_mv: held value 1 us after the hold edge less the tracked value
+* settle_us: track settling to 0.1 mV after the 0.66 V step
+* vgs_first_track_v, vgs_track_v: the switch's V_GS on the first track and later, B
+* vgs_sag_mv_100us: the booster's V_GS loss per 100 us of tracking
+* i_track_na, i_hold_na: supply current of one S/H, tracking and holding
 
 .param th = 60u
 .param vlo = 0.5
 .param vhi = 1.16
 
+* the supply ramps with SAMPLE low, so each booster starts uncharged
 VDD vdd 0 pwl(0 0 5u {vdd})
 
 * SAMPLE: bench pulse through 1 kOhm, 5 ns edges

@@ -1,7 +1,6 @@
 * loop_input: input (active mirror) loop gain at 10 nA and 10 uA
-* Double injection (series voltage, shunt current) at the one wire between the photodiode node
-* IN and the OTA's input gate; T = (Tv Ti - 1)/(Tv + Ti + 2). Real loads: the photodiode's
-* 2 pF and junction, the transimpedance stage at SUM on the range that covers the current.
+* Double injection at the wire from IN to the OTA's input gate (doc/datasheet/aicm.md, Benches).
+* pm_10n_deg, pm_10u_deg: phase margin at IPH = 10 nA (R1) and 10 uA (R3)
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 * the core (the cell filam_aicm_core) with its input wire open; the stage wrapper
@@ -10,6 +9,7 @@
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
 Xpd IN VDD filam_pd iph={iph}
 Xa VDD 0 IN VREF SUM 0 IB_A ING filam_aicm_core
+* series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz ING IN dc 0 ac 1
 Iz 0 IN dc 0 ac 0
 Xt VDD 0 SUM VREF OUT FA FB R1 0 R3 IB_OP1 IB_OP2 filam_tia

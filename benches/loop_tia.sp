@@ -1,8 +1,6 @@
 * loop_tia: transimpedance loop gain on each range at both ends of the range
-* Double injection (series voltage, shunt current) at the one wire between the Kelvin sense
-* network (SNSN) and the op-amp's inverting input (SNS); T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Real loads: the S/H tracking with the ADC's 0.3 pF connected, the comparator's input, the
-* trim DAC at mid-code, the input mirror carrying 4 x IPH into SUM.
+* Double injection at the wire from SNSN to SNS, real loads (doc/datasheet/tia.md, Benches).
+* pm_r1_deg, pm_r2_deg, pm_r3_deg: each range's phase margin, the worse of its two ends
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 * the core (the cell filam_tia_core) with its SNS wire open; the input mirror's wrapper
@@ -12,6 +10,7 @@ Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
 Xpd IN VDD filam_pd iph={iph}
 Xa VDD 0 IN VREF SUM 0 IB_A filam_aicm
 Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS filam_tia_core
+* series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz SNS SNSN dc 0 ac 1
 Iz 0 SNSN dc 0 ac 0
 Vr1 R1 0 {r1v*vdd}

@@ -1,17 +1,15 @@
 * noise: input noise of the tracking core at 10 nA on R1 (.noise)
-* The channel with static logic levels: CAL = 0, R1 selected, trim at mid-code, SAMPLE = 1
-* (the S/H tracking into HOLD with the ADC's 0.3 pF), comparator powered down. Static supply,
-* reference and bias. The photocurrent is the ideal, noiseless source Iph, so the photodiode's
-* own shot noise is excluded (the kit junction's dark-current noise stays in).
-* in_rms_pa: the input-referred current noise integrated from 10 Hz to 2.5 kHz (the row).
-* sampled_pa: an estimate of one held sample's noise, which ngspice cannot simulate (no periodic
-* noise analysis, silent devices in transient): the output noise integrated over the whole
-* tracking band (10 Hz to 100 MHz) plus kT/C_H on 4.3 pF, referred to the input through 4 x R1.
+* in_rms_pa: the input-referred current noise from 10 Hz to 2.5 kHz (the row)
+* sampled_pa: a held sample's noise, estimated: the output noise over 10 Hz to 100 MHz plus
+*   kT/C_H on 4.3 pF, over 4 x R1 (ngspice has no periodic noise analysis)
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
+* the photocurrent ideal and noiseless: the photodiode's shot noise is excluded, the kit
+* junction's dark-current noise stays in
 Iph VDD IN dc 10n ac 1
 Xpd IN VDD filam_pd iph=0
+* CAL = 0, R1, trim at mid-code, comparator off, S/H tracking into the ADC's 0.3 pF
 Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * the simulation temperature in kelvin, as a vector for .control

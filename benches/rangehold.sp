@@ -1,51 +1,57 @@
 * rangehold: the held value at the hold edge that takes a range change, both directions
-* The whole channel with its logic (benches/lib/channel_fixture.inc: READY at 660 us, holds
-* at 859 + 200 k us). A range code is taken at a hold edge and reaches RSEL at the CLK_S rise
-* after it (rtl/filam_ctrl.sv), so the value held at that edge must still be the old range's,
-* equal to the hold before it. RANGE pins move 1 us before a CLK_S fall, the synchronisers'
-* nearest phase, which puts the taking edge on the third fall (400 us later).
-*   case  IPH    change    pins at (us)   hold before, taking hold, first new hold (us)
-*   a     1u     R2 -> R3  1058           1259  1459  1659
-*   b     1u     R3 -> R2  1658           1859  2059  2259
-*   c     100n   R2 -> R1  2458 (both)    2659  2859  3059
-*   d     100n   R1 -> R2  3058 (both)    3259  3459  3659
-* IPH steps from 1 uA to 100 nA just after the 2259 us hold. Values are read 10 us after each
-* hold edge. Prints err_a..err_d_pct (taking hold against the hold before it, % of that
-* value's signal above V_REF) and edge_err_pct (the worst); a hold whose HRANGE is not the
-* expected range voids the figure.
+* The channel in benches/lib/channel_fixture.inc; hold k falls at ts0 + k*ts, each value is read
+* 10 us after its edge. A range is taken at a hold edge and reaches RSEL at the next CLK_S rise,
+* so the taking hold must equal the hold before it:
+* err_a_pct .. err_d_pct: taking hold against the hold before it, % of that value's signal
+* edge_err_pct: the worst of the four; 1000 when a hold's HRANGE is not the range planned
 .include benches/lib/channel_fixture.inc
-Vrg1 NRG1 0 pwl(0 {vdd} 2458u {vdd} 2458.005u 0 3058u 0 3058.005u {vdd})
-Vrg0 NRG0 0 pwl(0 0 1058u 0 1058.005u {vdd} 1658u {vdd} 1658.005u 0 2458u 0 2458.005u {vdd}
-+ 3058u {vdd} 3058.005u 0)
+* RANGE pins move 1 us before a CLK_S fall, the synchronisers' nearest phase, so the taking
+* edge is the third fall. Cases (IPH, change, pins before hold; hold before, taking, first new):
+*   a  1u    R2 -> R3  5          6   7   8
+*   b  1u    R3 -> R2  8          9   10  11
+*   c  100n  R2 -> R1  12 (both)  13  14  15
+*   d  100n  R1 -> R2  15 (both)  16  17  18
+Vrg1 NRG1 0 pwl(0 {vdd} {ts0+12*ts-1u} {vdd} {ts0+12*ts-1u+tedge} 0 {ts0+15*ts-1u} 0
++ {ts0+15*ts-1u+tedge} {vdd})
+Vrg0 NRG0 0 pwl(0 0 {ts0+5*ts-1u} 0 {ts0+5*ts-1u+tedge} {vdd} {ts0+8*ts-1u} {vdd}
++ {ts0+8*ts-1u+tedge} 0 {ts0+12*ts-1u} 0 {ts0+12*ts-1u+tedge} {vdd} {ts0+15*ts-1u} {vdd}
++ {ts0+15*ts-1u+tedge} 0)
 * the ADC's precharge: the far end of the swing from each held value (1.1 V or 0.56 V)
-Voth VOTH 0 pwl(0 0.5 1461u 0.5 1461.1u 1.16 2061u 1.16 2061.1u 0.5 2261u 0.5 2261.1u 1.16
-+ 2861u 1.16 2861.1u 0.5 3461u 0.5 3461.1u 1.16)
-Iph VDD IN pwl(0 1u 2261u 1u 2262u 100n)
+Voth VOTH 0 pwl(0 0.5 {ts0+7*ts+2u} 0.5 {ts0+7*ts+2.1u} 1.16 {ts0+10*ts+2u} 1.16
++ {ts0+10*ts+2.1u} 0.5 {ts0+11*ts+2u} 0.5 {ts0+11*ts+2.1u} 1.16 {ts0+14*ts+2u} 1.16
++ {ts0+14*ts+2.1u} 0.5 {ts0+17*ts+2u} 0.5 {ts0+17*ts+2.1u} 1.16)
+* IPH steps from 1 uA to 100 nA 2 us after hold 11
+Iph VDD IN pwl(0 1u {ts0+11*ts+2u} 1u {ts0+11*ts+3u} 100n)
 Xpd IN VDD filam_pd iph=0
+* run to 1 us after the last read; the fixture's hold timing into .control
+.csparam tstop = {ts0 + 18*ts + 11u}
+.csparam ts0 = {ts0}
+.csparam ts = {ts}
 
 .save v(HOLD) v(VREF) v(VDD) v(HRANGE1) v(HRANGE0) v(SAMPLE) v(xch.OUT)
 
 .control
 set num_threads=1
-tran $&tmax 3.67m
+tran $&tmax $&tstop
 let vddv = v(VDD)[length(v(VDD))-1]
 let hr = 2*v(HRANGE1)/vddv + v(HRANGE0)/vddv
 let vr = -1
-meas tran vr find v(VREF) at=3669u
+let tlast = ts0 + 18*ts + 10u
+meas tran vr find v(VREF) at=$&tlast
 * hold before, taking hold and first new hold of each case, and their ranges
 let tread = vector(12)
-let tread[0] = 1269u
-let tread[1] = 1469u
-let tread[2] = 1669u
-let tread[3] = 1869u
-let tread[4] = 2069u
-let tread[5] = 2269u
-let tread[6] = 2669u
-let tread[7] = 2869u
-let tread[8] = 3069u
-let tread[9] = 3269u
-let tread[10] = 3469u
-let tread[11] = 3669u
+let tread[0] = ts0 + 6*ts + 10u
+let tread[1] = ts0 + 7*ts + 10u
+let tread[2] = ts0 + 8*ts + 10u
+let tread[3] = ts0 + 9*ts + 10u
+let tread[4] = ts0 + 10*ts + 10u
+let tread[5] = ts0 + 11*ts + 10u
+let tread[6] = ts0 + 13*ts + 10u
+let tread[7] = ts0 + 14*ts + 10u
+let tread[8] = ts0 + 15*ts + 10u
+let tread[9] = ts0 + 16*ts + 10u
+let tread[10] = ts0 + 17*ts + 10u
+let tread[11] = ts0 + 18*ts + 10u
 let rexp = vector(12)
 let rexp[0] = 2
 let rexp[1] = 2

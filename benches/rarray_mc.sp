@@ -1,13 +1,9 @@
 * rarray_mc: ratio spread of the feedback resistor array alone (design review R9)
-* The array's own unit subcircuits (spice/filam_tia_core.spice), the drawn device and size
-* (res_high_po_1p41, l = 64.1 as extracted from layout/filam_tia_core.tcl). Where the core is
-* drawn the sign-off drops filam_tia_core from this include and keeps filam_r10 and filam_runit,
-* so the bench reads the same units either way. R1 = 10 decades, R2 = 1 decade, R3 = 1 unit,
-* each carrying 1 uA from a bench source into its far end, the common end held at 0.5 V as SUM
-* is (body on VSS). Under mismatch the tool draws one sample per run; the row takes the spread
-* of the figures over the samples.
-* Prints r12_err_pct = (R1/R2)/10 - 1 and r23_err_pct = (R2/R3)/10 - 1, in %.
+* The array's own units, 1 uA into each range's far end (doc/datasheet/tia.md, Benches).
+* r12_err_pct: (R1/R2)/10 - 1, %
+* r23_err_pct: (R2/R3)/10 - 1, %
 .include spice/filam_tia_core.spice
+* the common end at 0.5 V, as SUM is
 Vc C 0 0.5
 I1 C A1 1u
 I2 C A2 1u

@@ -1,43 +1,54 @@
 * slope: log-log slope between adjacent half-decade points, each change of range included
-* The whole channel with its logic, as the channel bench: calibrate (READY at 660 us), then hold
-* nine points in turn. Holds fall at t_k = 859 + 200 k us. The photocurrent steps just after a
-* hold and is read two holds later; RANGE pins change 1 us before a CLK_S fall (the phase
-* nearest the synchronisers' edge), R1 -> R2 with the two pins 20 us apart (passing through
-* 11). The logic takes a code on the third CLK_S fall after the pins settle, and the point is
-* read one whole period after that.
-*   point   IPH     range  read at hold k (us)
-*   A       10n     R1     1   (1059)
-*   B       31.6n   R1     3   (1459)
-*   C       100n    R1     5   (1859)
-*   D       100n    R2     10  (2859)   pins 01 -> 10 at 2058 / 2078 us
-*   E       316n    R2     12  (3259)
-*   F       1u      R2     14  (3659)
-*   G       1u      R3     17  (4259)   pins 10 -> 11 at 3658 us
-*   H       3.16u   R3     19  (4659)
-*   I       10u     R3     21  (5059)
-* Slope of a pair a, b: ln((V_b - V_REF)/(V_a - V_REF) * R_a/R_b) / ln(I_b/I_a), nominal
-* R ratios (10 per range). Pairs: AB BC BD CE DE EF EG FH GH HI. Held values are read 10 us
-* after each hold edge; HRANGE (the logic's record of the held value's range) is printed
-* with each. Prints dev_pct (worst |slope - 1|, %) and slope_XY for each pair.
+* The channel in benches/lib/channel_fixture.inc; hold k falls at ts0 + k*ts, each held value is
+* read 10 us after its edge, with HRANGE (the logic's record of its range).
+* slope_XY: ln((V_Y - V_REF)/(V_X - V_REF) x R_X/R_Y) / ln(I_Y/I_X), nominal range ratios, for
+*   the pairs AB BC BD CE DE EF EG FH GH HI
+* dev_pct: the worst |slope - 1|, %; 1000 when a point was held on another range than planned
 .include benches/lib/channel_fixture.inc
-Vrg1 NRG1 0 pwl(0 0 2058u 0 2058.005u {vdd})
-Vrg0 NRG0 0 pwl(0 {vdd} 2078u {vdd} 2078.005u 0 3658u 0 3658.005u {vdd})
-Voth VOTH 0 pwl(0 1.16 1661u 1.16 1661.1u 0.5 2061u 0.5 2061.1u 1.16 3461u 1.16 3461.1u 0.5
-+ 3661u 0.5 3661.1u 1.16 4861u 1.16 4861.1u 0.5)
+* RANGE pins move 1 us before a CLK_S fall, the synchronisers' nearest phase; the logic takes a
+* code at the third fall after the pins settle. R1 -> R2 before hold 10, the pins 20 us apart
+* (passing through 11); R2 -> R3 before hold 18.
+Vrg1 NRG1 0 pwl(0 0 {ts0+10*ts-1u} 0 {ts0+10*ts-1u+tedge} {vdd})
+Vrg0 NRG0 0 pwl(0 {vdd} {ts0+10*ts+19u} {vdd} {ts0+10*ts+19u+tedge} 0 {ts0+18*ts-1u} 0
++ {ts0+18*ts-1u+tedge} {vdd})
+* the ADC's precharge, the far end of the swing from the next value held, changed 2 us after a hold
+Voth VOTH 0 pwl(0 1.16 {ts0+8*ts+2u} 1.16 {ts0+8*ts+2.1u} 0.5 {ts0+10*ts+2u} 0.5
++ {ts0+10*ts+2.1u} 1.16 {ts0+17*ts+2u} 1.16 {ts0+17*ts+2.1u} 0.5 {ts0+18*ts+2u} 0.5
++ {ts0+18*ts+2.1u} 1.16 {ts0+24*ts+2u} 1.16 {ts0+24*ts+2.1u} 0.5)
 
-* the photocurrent steps (1 us edges), as a photodiode current source with the bench model
-Iph VDD IN pwl(0 10n 1061u 10n 1062u 31.6n 1461u 31.6n 1462u 100n 2861u 100n 2862u 316n
-+ 3261u 316n 3262u 1u 4261u 1u 4262u 3.16u 4661u 3.16u 4662u 10u)
+* the photocurrent (the bench photodiode Xpd adds its capacitance and junction) steps with
+* 1 us edges 2 us after a hold and is read two holds later:
+*   point  A    B     C     D     E     F    G    H      I
+*   IPH    10n  31.6n 100n  100n  316n  1u   1u   3.16u  10u
+*   range  R1   R1    R1    R2    R2    R2   R3   R3     R3
+*   hold   5    7     9     14    16    18   21   23     25
+Iph VDD IN pwl(0 10n {ts0+5*ts+2u} 10n {ts0+5*ts+3u} 31.6n {ts0+7*ts+2u} 31.6n {ts0+7*ts+3u} 100n
++ {ts0+14*ts+2u} 100n {ts0+14*ts+3u} 316n {ts0+16*ts+2u} 316n {ts0+16*ts+3u} 1u
++ {ts0+21*ts+2u} 1u {ts0+21*ts+3u} 3.16u {ts0+23*ts+2u} 3.16u {ts0+23*ts+3u} 10u)
 Xpd IN VDD filam_pd iph=0
+* run to 1 us after the last read; the fixture's hold timing into .control
+.csparam tstop = {ts0 + 25*ts + 11u}
+.csparam ts0 = {ts0}
+.csparam ts = {ts}
 
 .save v(HOLD) v(VREF) v(VDD) v(HRANGE1) v(HRANGE0) v(SAMPLE) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
 
 .control
 set num_threads=1
-tran $&tmax 5.07m
+tran $&tmax $&tstop
 let vddv = v(VDD)[length(v(VDD))-1]
+* read times, 10 us after the holds of A..I
+let ta = ts0 + 5*ts + 10u
+let tb = ts0 + 7*ts + 10u
+let tc = ts0 + 9*ts + 10u
+let td = ts0 + 14*ts + 10u
+let te = ts0 + 16*ts + 10u
+let tf = ts0 + 18*ts + 10u
+let tg = ts0 + 21*ts + 10u
+let th = ts0 + 23*ts + 10u
+let ti = ts0 + 25*ts + 10u
 let vr = -1
-meas tran vr find v(VREF) at=5069u
+meas tran vr find v(VREF) at=$&ti
 * held values
 let va = -1
 let vb = -1
@@ -48,23 +59,23 @@ let vf = -1
 let vg = -1
 let vh = -1
 let vi = -1
-meas tran va find v(HOLD) at=1069u
-meas tran vb find v(HOLD) at=1469u
-meas tran vc find v(HOLD) at=1869u
-meas tran vd find v(HOLD) at=2869u
-meas tran ve find v(HOLD) at=3269u
-meas tran vf find v(HOLD) at=3669u
-meas tran vg find v(HOLD) at=4269u
-meas tran vh find v(HOLD) at=4669u
-meas tran vi find v(HOLD) at=5069u
+meas tran va find v(HOLD) at=$&ta
+meas tran vb find v(HOLD) at=$&tb
+meas tran vc find v(HOLD) at=$&tc
+meas tran vd find v(HOLD) at=$&td
+meas tran ve find v(HOLD) at=$&te
+meas tran vf find v(HOLD) at=$&tf
+meas tran vg find v(HOLD) at=$&tg
+meas tran vh find v(HOLD) at=$&th
+meas tran vi find v(HOLD) at=$&ti
 * the range each held value was taken on (1, 2, 3)
 let hr = 2*v(HRANGE1)/vddv + v(HRANGE0)/vddv
 let ra = -1
 let rd = -1
 let rg = -1
-meas tran ra find hr at=1069u
-meas tran rd find hr at=2869u
-meas tran rg find hr at=4269u
+meas tran ra find hr at=$&ta
+meas tran rd find hr at=$&td
+meas tran rg find hr at=$&tg
 echo "held ranges at A, D, G: $&ra $&rd $&rg (expected 1 2 3)"
 let s_ab = ln((vb-vr)/(va-vr))/ln(3.16)
 let s_bc = ln((vc-vr)/(vb-vr))/ln(100/31.6)

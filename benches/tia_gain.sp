@@ -1,11 +1,7 @@
 * tia_gain: range ratios of the transimpedance core alone (the drawn cell filam_tia_core)
-* Bias as filam_bias delivers it (2 uA sunk from IB_OP1, 1 uA sourced into IB_OP2), VREF through
-* the chip's 10 kOhm, SNSN tied to SNS by the product's wrapper, FA and FB left to the core (no
-* trim). A bench current I drawn from SUM (the input mirror's 4 x IPH) sets OUT = VREF + I R_k;
-* each range's resistance is the slope between two currents, which takes the op-amp's offset out:
-*   R1: 40 nA and 400 nA; R2: 0.4 and 4 uA; R3: 4 and 40 uA (OUT ~0.56 to 1.1 V on every range).
-* Prints r1_kohm, r2_kohm, r3_kohm, r12_ratio = R1/R2 and r23_ratio = R2/R3 (one unit repeated:
-* 10 each by count).
+* The stage with bench bias, no trim (doc/datasheet/tia.md, Sign-off of the block alone).
+* r1_kohm, r2_kohm, r3_kohm: each range's resistance, the slope of OUT between two currents
+* r12_ratio, r23_ratio: R1/R2 and R2/R3, 10 each by count
 .include spice/filam_tia.spice
 Vdd VDD 0 {vdd}
 Vref VREF0 0 0.5
@@ -13,6 +9,7 @@ Rref VREF0 VREF 10k
 Iop1 IB_OP1 0 2u
 Iop2 VDD IB_OP2 1u
 Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 filam_tia
+* the input mirror's 4 x IPH; two currents a range take the op-amp's offset out
 Iin SUM 0 0
 Vr1 R1 0 0
 Vr2 R2 0 0

@@ -1,9 +1,6 @@
 * tia_op: operating point of the input mirror and the transimpedance stage, every device's headroom
-* The channel with static logic (CAL = 0, trim at mid-code, S/H tracking, comparator off) at
-* the two ends of the output swing: 10 nA on R1 (OUT ~0.56 V) and 11 uA on R3 (OUT ~1.16 V,
-* the output device at its largest current). Each device meant to be saturated prints
-* V_DS, V_DSsat and the headroom |V_DS| - |V_DSsat|; min_headroom_mv is the smallest of all.
-* Every device is read through a replica (below), which holds with the cores extracted.
+* The channel with static logic at 10 nA on R1 and 11 uA on R3 (doc/datasheet/tia.md, Benches).
+* min_headroom_mv: the smallest |V_DS| - |V_DSsat| of every device meant to be saturated
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
@@ -11,13 +8,11 @@
 Xpd IN VDD filam_pd iph={iph}
 Vr1 R1 0 {r1v*vdd}
 Vr3 R3 0 {r3v*vdd}
+* CAL = 0, trim at mid-code, comparator off, S/H tracking
 Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* The op-amp's devices are read through replicas: each is one finger of the original (the kit
-* device of the same model, W and L as one finger in spice/filam_tia_core.spice), held by
-* voltage-controlled sources at the original's four terminal voltages, so its V_DS and V_DSsat
-* are the original's. The sources only sense (no current is taken from the channel), and the
-* replicas hold where the core is extracted (its devices are renumbered there; its nets are not).
+* each device is read through a replica, one finger of it held at its four terminal voltages by
+* sensing sources: extraction renumbers the cores' devices, not their nets
 Ec_vdd c_vdd 0 VDD 0 1
 Ec_ib1 c_ib1 0 xch.IB_OP1 0 1
 Ec_ib2 c_ib2 0 xch.IB_OP2 0 1

@@ -1,8 +1,5 @@
 filam_trimdac: code sweep of the 6-bit trim DAC into held folding nodes
-* The bias block is a 0.5 uA sink on IB_DAC. FA and FB are held at 0.3 V by bench
-* sources whose currents are the DAC's outputs; the code bits and CAL come from bench
-* sources through 1 kOhm. One operating point per code, 0 to 63, CAL = 0.
-* Figures (schematic, this corner, no mismatch):
+* The DAC alone (doc/datasheet/trimdac.md); one operating point per code, 0 to 63, CAL = 0.
 *   lsb_na         mean code step of I(FA) - I(FB) (one step moves one unit from FB to FA)
 *   i_unit_na      (I(FA) + I(FB)) / 63 at code 0
 *   span_na        I(FA) - I(FB) at code 63 minus at code 0
@@ -14,6 +11,7 @@ filam_trimdac: code sweep of the 6-bit trim DAC into held folding nodes
 
 VDD vdd 0 {vdd}
 IBD ib_dac 0 0.5u
+* FA and FB held at 0.3 V: the sources' currents are the DAC's outputs
 VFA fa 0 0.3
 VFB fb 0 0.3
 VT0 t0s 0 0

@@ -1,12 +1,10 @@
 filam_trimdac: major carry 31 -> 32 in a transient, settling and net charge into FA
-* Bias 0.5 uA sink; FA and FB held at 0.3 V by bench sources; all six bits change at
-* 20 us with 5 ns edges through 1 kOhm. Gear integration: with the default trapezoidal
-* rule this circuit shows a slowly decaying numerical tail of ~100 nA on the held nodes
-* (doc/failures/trimdac_trap_ringing.md).
-* Figures (schematic, this corner):
+* The fixture of benches/trimdac.sp; all six bits change at 20 us (doc/datasheet/trimdac.md).
 *   step_na       I(FA) - I(FB) at 60 us minus at 19 us (one LSB, ~20 nA)
 *   t_settle_ns   from the edge to the last crossing of 0.1 LSB from the final value
 *   q_fa_fc       charge into FA from 19.9 us to 59.9 us beyond the final current
+* gear: the trapezoidal rule leaves a slowly decaying numerical tail of ~100 nA on the held
+* nodes (doc/failures/trimdac_trap_ringing.md)
 .option method=gear
 VDD vdd 0 {vdd}
 IBD ib_dac 0 0.5u

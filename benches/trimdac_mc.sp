@@ -1,8 +1,6 @@
 filam_trimdac under mismatch: DNL and INL over all 64 codes
-* One run is one mismatch sample (the sign-off tool sets the seed). Same bias, loads
-* and code drive as benches/trimdac.sp; every code 0 to 63 is swept, so the major
-* carries 15->16, 31->32 and 47->48 are all among the steps judged.
-* Figures (schematic, one mismatch sample):
+* The fixture of benches/trimdac.sp; every code is swept, so the major carries 15->16, 31->32
+* and 47->48 are all among the steps judged.
 *   dnl_lsb   worst |code step / mean step - 1| over the 63 steps
 *   inl_lsb   worst |endpoint INL| over the 64 codes
 *   dnl_msb_lsb  the 31->32 step's DNL, signed

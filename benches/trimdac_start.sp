@@ -1,9 +1,9 @@
 filam_trimdac: start-up with the supply, unit current settling on the large IB_DAC gate
-* VDD and the 0.5 uA bias sink ramp together from 0 in 20 us (the channel's supply ramp);
-* code 32, CAL = 1 (the first calibration state). FA and FB held at 0.3 V.
-* Figures (schematic, this corner):
+* VDD and the bias ramp together in 20 us (the channel's supply ramp), code 32 and CAL = 1, the
+* first calibration state (doc/datasheet/trimdac.md).
 *   i_out_na      I(FA) + I(FB) at 400 us (64 units)
 *   t_start_us    time from the start of the ramp until I(FA) + I(FB) last crosses 99%
+* gear, as benches/trimdac_glitch.sp
 .option method=gear
 VDD vdd 0 pwl(0 0 20u {vdd})
 IBD ib_dac 0 pwl(0 0 20u 0.5u)

@@ -1,25 +1,4 @@
-// filam_ctrl: start-up calibration, range selection and sample timing of the Filam channel.
-//
-// Clocks: CLK_CAL (25 kHz) runs the sequence and the trim search; CLK_S (5 kHz) is the sample
-// clock, asynchronous to CLK_CAL. RST_N is the chip's power-on reset (asynchronous, active low).
-//
-// Sequence, counted in CLK_CAL rising edges k after the synchronised release:
-//   k = 1        CAL = PRE_EN = SAMPLE = 1, RSEL = R1, TRIM = 100000
-//   k = 1..5     settle (4 cycles)
-//   k = 5..11    6-bit search, MSB first: a trial bit is set at k, STROBE is 1 from the next
-//                falling edge to k+1, and at k+1 COMP decides (1 = keep, 0 = clear)
-//   k = 11       CAL = PRE_EN = 0 (last decision at the same edge)
-//   k = 11..15   release (4 cycles), SAMPLE still 1
-//   k = 15       READY = 1
-// From the first CLK_S falling edge after READY (the first calibrated hold) SAMPLE = CLK_S.
-//
-// RANGE (01 = R1, 10 = R2, 11 = R3, 00 = keep): before READY it passes two CLK_CAL flops and
-// is taken when both hold the same code; RSEL shows R1 while CAL = 1. From the first
-// calibrated hold it passes two CLK_S falling-edge flops and is taken at a hold edge (the third
-// CLK_S fall after the pins settle, 400 to 600 us), then applied to RSEL at the next CLK_S
-// rise, when tracking restarts: RSEL never moves on the edge that holds, and the new range
-// settles for the 100 us of tracking before the next hold. HRANGE is the range on which the
-// value now on HOLD was taken.
+// filam_ctrl: calibration, range and sample timing of the Filam channel (doc/datasheet/ctrl.md)
 `timescale 1ns/1ps
 
 module filam_ctrl (

@@ -1,6 +1,5 @@
-* filam_aicm_core: the active input mirror's core (the drawn cell); the product's wrapper
-* spice/filam_aicm.spice ties ING to IN, the loop bench opens that wire.
-* ING: the gate of MA1 (the OTA's input), otherwise IN
+* filam_aicm_core: active input mirror core, the drawn cell (doc/datasheet/aicm.md)
+* ING: the gate of MA1, the OTA's input; the wrapper spice/filam_aicm.spice ties it to IN
 .subckt filam_aicm_core VDD VSS IN VREF SUM CAL IB_A ING
 
 * ---- bias and keep-alive: one PMOS unit, W = 8, L = 16 (128 um2), 15 of them in one array ----
@@ -11,7 +10,7 @@ XMPb3 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.5
 XMPb4 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb5 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * OTA tail: W/L = 0.6/16, narrow, ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot), sets g_ma for the
-* ~4.5 kHz loop (L <= 20 in the kit's bins)
+* ~4.4 kHz loop (L <= 20 in the kit's bins)
 XMPt TAIL IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * keep-alive: each source is two units in series (XMPkNt at VDD, XMPkN at the drain): W/L = 8/32,
 * ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot), 256 um2 of gate, so the sources match to ~1 %; the

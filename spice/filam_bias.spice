@@ -1,10 +1,5 @@
-* filam_bias: one mirrored current per block from the chip's 1 uA reference.
-* IBIAS: the bench (chip) feeds 1 uA into this port.
-* Every mirror is built from one NMOS unit, W = 1 um, L = 4 um, carrying 100 nA when the
-* 1 uA reference sits in 10 of them: long L for output resistance and matching, the same unit
-* everywhere so every ratio is a count.
-* IB_A, IB_OP1, IB_DAC, IB_CMP: this block sinks current from a PMOS diode in the block served.
-* IB_OP2: this block sources 1 uA into an NMOS diode in filam_tia (through a PMOS mirror).
+* filam_bias: one mirrored current a block from the chip's 1 uA reference (doc/datasheet/bias.md)
+* IBIAS: 1 uA in; IB_OP2 sources into its block, every other output sinks from its block
 .subckt filam_bias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP
 * reference diode: 10 units, 1 uA; gate at about 0.62 V (tt)
 XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,10 +1,7 @@
-* filam_channel: the whole receive-power channel, wires only.
-* IN: photodiode anode (cathode on VDD). VREF: the chip's 0.5 V reference. IBIAS: 1 uA in.
-* HOLD: the held voltage for the chip's shared ADC. The logic (rtl/filam_ctrl.sv) drives CAL,
-* RSEL1..3, T0..T5, STROBE, PRE_EN and SAMPLE, and reads COMP; each logic input enters its
-* block through that block's own inverter.
-* The input mirror and the transimpedance stage are wrappers around drawn cores (the cells
-* filam_aicm_core and filam_tia_core); their wrappers are part of this netlist.
+* filam_channel: the received-optical-power channel, wires only (doc/datasheet/filam.md)
+* IN: photodiode anode (cathode on VDD); HOLD: the held voltage for the chip's shared ADC;
+* CAL .. SAMPLE come from and COMP goes to the logic rtl/filam_ctrl.sv
+* the wrappers around the drawn cores filam_aicm_core and filam_tia_core
 .include spice/filam_aicm.spice
 .include spice/filam_tia.spice
 .subckt filam_channel VDD VSS IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5

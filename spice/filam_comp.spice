@@ -1,35 +1,6 @@
-* filam_comp: static preamplifier with offset storage on its outputs, StrongARM latch and SR
-* latch. COMP = 1 when INP > INN at the strobe's rising edge. STROBE = 1 evaluates, 0 resets.
-* PRE_EN = 1 powers the block; PRE_EN = 0 opens the bias diode's branch (no static current),
-* keeps the StrongARM in reset, and the SR latch holds COMP at its last value.
-* IB_CMP: the bias block sinks 1 uA from the diode MPd here.
-*
-* Offset: the preamplifier's own offset (pfet_01v8_lvt pair, A_VT = 10.9 mV um in the kit's
-* mismatch model, 1.26 mV sigma for the 50 um x 3 um pair, and its nfet loads) is stored on
-* the coupling capacitors Cc between its outputs DP/DN and the StrongARM's inputs LP/LN.
-* Auto-zero (AZ = 1): the pair's INP-side gate GP is switched from INP to INN, and LP/LN are
-* held at INN, so each Cc stores (output offset - INN). AZ runs
-*   - once after PRE_EN rises, for T_AZ (~40 us: a current of ~10 nA into 0.5 pF), which ends
-*     long before the first strobe (180 us after PRE_EN in the calibration sequence), and
-*   - after each decision: from the moment S or R rises (the StrongARM has regenerated and the
-*     SR latch has taken the result) to 20 to 60 ns after STROBE falls (the StrongARM's reset has
-*     finished, so its reset kick lands on held nodes, not on the stored offset).
-* The input settles for the 20 us of STROBE = 0 with GP on INP; the StrongARM then sees the
-* preamplifier's output change since AZ, so its offset divides by the preamplifier's gain
-* times Cc/(Cc + C_LP) (~21 x 0.9), and the preamplifier's offset is gone up to the charge
-* that the LP/LN switches inject unequally.
-*
-* Preamplifier: pfet_01v8_lvt pair (own n-well on its source) at 0.5 V common mode, 1 uA
-* tail. Each output carries a fixed nfet sink of 0.3 uA (of the side's 0.5 uA) and,
-* for the rest, an nfet_01v8 diode (8 units) with a cross-coupled nfet_01v8 (7 units) of one
-* length: the cross device cancels 7/8 of the diode's conductance and the sink leaves it
-* 2/5 of the current, so gain ~ (gm/I)_pair/(gm/I)_load x 15 x 2.5, set by ratios of like
-* devices; the output common mode is one weak-inversion V_GS (0.51 to 0.59 V over corners).
-* StrongARM: nfet inputs (lvt, gates held at INN = 0.5 V by AZ), NMOS tail switch, PMOS
-* resets to VDD; its outputs SN/RN are high in reset and one falls on evaluation: SN falls
-* when LP is above LN, that is when INP > INN. Equal inverters turn SN/RN into S/R for an SR
-* latch of two NOR gates, which sets on S = 1.
-* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+* filam_comp: auto-zeroed preamplifier, StrongARM latch and SR latch (doc/datasheet/comp.md)
+* COMP = 1 when INP > INN at STROBE's rise; PRE_EN = 0 powers it down and COMP keeps its value
+* IB_CMP: the bias block sinks 1 uA from the diode MPd here
 .subckt filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP
 
 * ---- logic inputs: one inverter each ----
@@ -117,25 +88,19 @@ XMSz GP AZ INN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * ---- offset storage ----
 * Cc: 16 um x 16 um MIM, 0.51 pF; top plate (first terminal) on the held node LP/LN, bottom
 * plate on the driven preamplifier output. Against ~60 fF at LP/LN it passes ~0.9 of the
-* preamplifier's output change. After a +-10 mV decision the preamplifier leaves saturation
-* with a ~2.2 us time constant: the offset left stored is 7 to 20 uV (input) after 15 us of AZ and
-* 0.7 to 2.4 uV after the logic's 20 us (comp.sp az_resid_uv), so STROBE stays high >= 15 us.
+* preamplifier's output change; its recovery after a decision sets STROBE's high time
 XCc1 LP DP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCc2 LN DN sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* MRz1/MRz2: LP/LN to INN during AZ; minimum nfets, so the channel charge they leave on
-* 0.57 pF when AZ ends is ~0.3 mV and its difference between the sides a few tens of uV
-* at the latch (a few uV at the input). Off, they see only the few mV between LP/LN and INN,
-* so they leak nothing that matters over the ~140 us of the longest hold (timer end to the
-* first strobe).
+* MRz1/MRz2: LP/LN to INN during AZ; minimum nfets: ~0.3 mV of channel charge on 0.57 pF,
+* a few uV at the input between the sides; off across a few mV, they leak nothing that
+* matters over the longest hold (~140 us, timer end to the first strobe)
 XMRz1 LP AZ INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRz2 LN AZ INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- AZ timing ----
-* Start-up timer: MPtd (pfet_01v8_lvt W = 0.5 um, L = 20 um on PB: ~1/10 of a unit, ~10 nA)
-* charges CTd (0.5 pF) from 0 V once PRE_EN rises; the long-L inverter MTd1 flips at
-* ~0.7 V, ~40 us later, and MPtdf then pulls TD to VDD (regenerative, so the slow ramp
-* draws no lasting crowbar current). MNtdr empties CTd while PRE_EN = 0 (it overrides the
-* weak MPtdf). TDN = 1 during the timer.
+* Start-up timer, TDN = 1 while it runs: MPtd (~1/10 of a unit, ~10 nA) charges CTd (0.5 pF)
+* to the long-L inverter MTd1's ~0.7 V in ~40 us; MPtdf then pulls TD to VDD (regenerative: no
+* lasting crowbar current on the slow ramp); MNtdr empties CTd while PRE_EN = 0
 XMPtd TD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCtd TD VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XMTd1n TDN TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

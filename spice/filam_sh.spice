@@ -1,23 +1,9 @@
-* filam_sh: bootstrapped NMOS sample-and-hold, OUT (0.5 to 1.16 V) onto C_H = 4 pF at HOLD.
-* SAMPLE = 1 tracks, 0 holds. SAMPLE enters through an inverter pair on this block's VDD:
-* SB = not SAMPLE, S = SAMPLE buffered.
-*
-* Booster (one capacitor CBST from CT to CB):
-*   hold  (S = 0): CB to VSS (MNcb), CT to VDD (MPct, gate on G = 0), G to VSS through the
-*                  cascode MNg1/MNg2, P to VDD (MPp) so MPg is off.
-*   track (S = 1): P falls to CB (MNpb, then MNpa), MPg joins CT to G, MNin joins OUT to CB,
-*                  so G = OUT + VDD * CBST/(CBST + C_G): the switch sees one V_GS at every input.
-* Steady-state stress: every gate-source, gate-drain and drain-source pair is at most VDD
-* (MNg1's drain-source reaches OUT + V_T, about VDD at OUT = 1.16 V). G reaches OUT + VDD
-* against the substrate only while the channels of MNsw and MNin are inverted at OUT.
-* Start-up: MPct charges CT from VDD whenever G is low, so an uncharged booster fills in the
-* first hold (or, if SAMPLE is high from power-up, through MPct and its well diode until G
-* passes VDD).
-* Junction areas: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
+* filam_sh: bootstrapped sample-and-hold of OUT onto C_H = 4 pF at HOLD (doc/datasheet/sh.md)
+* SAMPLE = 1 tracks, 0 holds
 .subckt filam_sh VDD VSS OUT HOLD SAMPLE
 
-* ---- input inverters on this block's VDD; pfets at L = 0.35 um, since a 0.15 um pfet leaks
-* ~25 nA per um off at ff, 70 C, 1.98 V ----
+* ---- input inverters on this block's VDD: SB = not SAMPLE, S = SAMPLE buffered; pfets at
+* L = 0.35 um, since a 0.15 um pfet leaks ~25 nA per um off at ff, 70 C, 1.98 V ----
 XMi1n SB SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi1p SB SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMi2n S SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
-* filam_tia_core: the transimpedance stage's core (the drawn cell), with its feedback units;
-* the product's wrapper spice/filam_tia.spice ties SNSN to SNS, the loop bench opens that wire.
+* filam_tia_core: transimpedance stage core, the drawn cell, with its feedback units
+* (doc/datasheet/tia.md)
 
 * one 15 kOhm unit, named as drawn (layout/filam_tia_core.tcl): the 1.41 um res_high_po whose
 * drawn body of 63.94 um extracts as l = 64.1; 254.8 Ohm of heads + 230.05 Ohm/um = 15.0 kOhm (tt)
@@ -21,11 +21,12 @@ XU9 n8 n9 VSS filam_runit
 XU10 n9 B VSS filam_runit
 .ends filam_r10
 
-* SNSN: the Kelvin sense switches' common node; SNS: the gate of M1
+* SNSN: the Kelvin sense switches' common node; SNS: the gate of M1 (the wrapper
+* spice/filam_tia.spice ties them, the loop bench opens that wire)
 .subckt filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS
 
-* Every device is written as drawn in layout/filam_tia_core.tcl, one instance a finger: Magic
-* extracts one device a finger, and the models' threshold and bins follow a finger's W.
+* one instance a drawn finger (layout/filam_tia_core.tcl): Magic extracts one device a
+* finger, and the models' threshold and bins follow a finger's W
 
 * ---- bias references ----------------------------------------------------------------------
 * IB_OP1: filam_bias sinks 2 uA from this PMOS diode; W/L = 2, L = 2 for matching

@@ -1,47 +1,12 @@
 * filam_trimdac: 6-bit current-steering trim DAC into the op-amp's folding nodes FA, FB
-*
-* Code k (T5..T0, offset binary) steers k units of 10 nA into FA and 63 - k into FB, so one
-* code step moves I(FA) - I(FB) by 20 nA (0.5 mV at the op-amp input). Current into FA
-* lowers OUT. While CAL = 1 one more unit goes to FB (half a step down, so that the
-* keep-or-clear search rounds); while CAL = 0 it goes to VSS, so the supply current and
-* the unit array's operating point do not change with CAL.
-*
-* Unit: two series pfet_01v8 of W/L = 1.5/20 (a composite 1.5/40, 60 um2 of gate). The
-* kit's long-channel bin ends at L = 20 um, so the length is made by stacking. At 10 nA
-* the unit runs in moderate inversion (gm/I ~ 13 /V): with the kit's Vt mismatch of
-* 5.86 mV um over 60 um2 that is ~1% sigma a unit, and the 31 -> 32 step (32 units
-* against 31) has sigma ~ sqrt(63) x 1% ~ 0.08 LSB (design review R8; 30 samples gave
-* 0.079 LSB, doc/runs/dac_dnl.md).
-* L = 40 um also gives the output resistance: moving FA and FB from 0.15 V to 0.5 V changes
-* the unit current by < 0.05% at every corner, so no cascode is needed.
-*
-* Reference: the bias block sinks 0.5 uA from IB_DAC; 50 diode-connected stacks identical to
-* the units set IB_DAC, so a unit is exactly 1/50 of it and tracks the op-amp's own bias.
-* (A reference of wider devices falls in another model bin; the narrow-width effect then
-* doubled the unit current: doc/failures/trimdac_reference_bin.md.)
-*
-* Switches: pfet_01v8_lvt pairs, one pair a group, W scaled with the group's units (0.42 um
-* a unit) so every group's drain node D sits at the same voltage and the units see no
-* code-dependent drain voltage. lvt keeps D at FA + 0.2..0.35 V: at ss, 0 C, 1.62 V and
-* FA = 0.5 V the unit stack still has ~1 V across it. The off switch has V_GS = D - VDD
-* < -1.3 V. L = 0.5 um: short enough for small gate charge (the 31 -> 32 carry moves
-* ~1.3 fC net into FA and settles to 0.1 LSB in < 30 ns: benches/trimdac_glitch.sp).
-* Each pair always has one side on, so the group drain nodes never float.
-*
-* Logic: each input goes through two kit inverters on this block's VDD: the first makes
-* Tk_n (gate of the FA switch: on when Tk = 1), the second Tk_p (gate of the FB switch:
-* on when Tk = 0). A rising bit turns the FA side on before the FB side off; a falling
-* bit leaves the pair off for one inverter delay (ns), which a 10 nA unit cannot disturb.
-* L = 0.5 um in the inverters: minimum length leaked ~150 nA from 14 inverters at ff, 70 C;
-* the edges (a few ns into the largest switch) do not matter at 25 kHz.
-*
-* Area: 114 stacks x 60 um2 of gate = 6840 um2; IB_DAC carries ~55 pF of gate (estimate),
-* which the 0.5 uA reference settles in ~40 us after a 20 us supply ramp (benches/trimdac_start.sp).
-* Supply current: 0.5 uA reference + 64 units = 1.14 uA at every corner.
+* (doc/datasheet/trimdac.md)
+* T5..T0: code k steers k units of 10 nA into FA, 63 - k into FB; CAL = 1 adds one unit to FB
 
 .subckt filam_trimdac VDD VSS FA FB T0 T1 T2 T3 T4 T5 CAL IB_DAC
 
 * ---- reference: 50 diode-connected unit stacks (0.5 uA from the bias block) ----
+* stacks identical to the units: a unit is exactly 1/50 of IB_DAC, in the same model bin
+* (wider devices fell in another bin: doc/failures/trimdac_reference_bin.md)
 XMR01a mR01 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR01b IB_DAC IB_DAC mR01 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR02a mR02 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -142,6 +107,11 @@ XMR49a mR49 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 
 XMR49b IB_DAC IB_DAC mR49 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR50a mR50 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMR50b IB_DAC IB_DAC mR50 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* unit stack: two pfet_01v8 of 1.5/20 in series (1.5/40, 60 um2; the kit's bins end at L = 20):
+* ~1 % sigma a unit at 10 nA, and within 0.05 % for FA, FB from 0.15 to 0.5 V, so no cascode
+* switch pairs: pfet_01v8_lvt, W = 0.42 um a unit, so every group's D sits at one voltage; lvt
+* leaves ~1 V across the stack at ss_cold with FA = 0.5 V; L = 0.5 um for small gate charge
 
 * ---- bit 0: 1 unit stack into D0, switch pair W = 1 x 0.42 um ----
 XMU0_00a mU0_00 IB_DAC VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -300,6 +270,8 @@ XMSCB FB CAL_n DC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.12
 XMSCV VSS CAL_p DC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- input inverters: X -> X_n -> X_p, kit devices on this block's VDD ----
+* X_n drives the FA switch (on for X = 1), X_p the FB switch, so a rising bit turns FA on before
+* FB off; L = 0.5 um: minimum length leaked ~150 nA from the 14 inverters at ff, 70 C
 XMIT01p T0_n T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIT01n T0_n T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIT02p T0_p T0_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

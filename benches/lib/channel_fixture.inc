@@ -1,14 +1,8 @@
-* The whole channel in its bench: the top netlist, the logic in Icarus through d_cosim, the
-* photodiode model and the shared ADC's load, with the chip's supply, reference, bias, clocks
-* and reset. A deck that includes this adds: the photocurrent into IN (Xpd or Iph), the RANGE
-* pin sources NRG1 and NRG0, and the ADC's precharge voltage source VOTH.
-* VDD, VREF (through the chip's 10 kOhm) and IBIAS ramp up in 20 us; RST_N releases at trst
-* (50 us, the chip's power-on reset; a deck may set another); clocks come through 1 kOhm with
-* 5 ns edges. With trst = 50 us the logic releases reset on the CLK_CAL fall at 80 us,
-* calibrates from 100 us and raises READY at 660 us; CLK_S falls at 59 + 200 k us, so READY
-* lands 1 us after a hold edge (the worst phase) and the first calibrated sample is held at
-* 859 us. The ADC connects 20 us before each CLK_S fall and stays through a 30 us conversion;
-* between, it carries VOTH.
+* channel fixture: the top netlist, the logic in Icarus through d_cosim, the bench photodiode
+* and the shared ADC's load, with the chip's supply, reference, bias, clocks and reset.
+* A deck that includes it adds the photocurrent into IN (Xpd or Iph), the RANGE pin sources
+* NRG1 and NRG0, and the ADC's precharge source VOTH; its times derive from .param below.
+
 * gear integration: the trapezoidal rule leaves a slow numerical error current in the trim
 * DAC after its code edges (doc/failures/trimdac_trap_ringing.md)
 .option method=gear
@@ -21,19 +15,28 @@
 .include benches/lib/photodiode.inc
 .include benches/lib/adc_load.inc
 
-* supply, reference and bias ramp with the chip's supply
-Vdd VDD 0 pwl(0 0 20u {vdd})
-Vref VREF0 0 pwl(0 0 20u 0.5)
-Rref VREF0 VREF 10k
-Ibias VDD IBIAS pwl(0 0 20u 1u)
+* the channel's timing: supply ramp; CLK_CAL period (25 kHz, first rise at tcal/2); CLK_S
+* period (5 kHz) and its first falling (hold) edge, so hold k falls at ts0 + k*ts; clock and
+* reset edges; the shared ADC connects tadc before each CLK_S fall and stays through a
+* conversion of tconv. ts0 puts READY (660 us with trst = 50 us) 1 us after a hold edge, the
+* worst phase: the first calibrated sample is held at ts0 + 4*ts = 859 us.
+.param tramp=20u tcal=40u ts=200u ts0=59u tedge=5n tadc=20u tconv=30u
 
-* clocks, reset and range pins through 1 kOhm, 5 ns edges
-Vcal NCAL 0 pulse(0 {vdd} 20u 5n 5n 19.995u 40u)
+* supply, reference (through the chip's 10 kOhm) and bias ramp with the chip's supply
+Vdd VDD 0 pwl(0 0 {tramp} {vdd})
+Vref VREF0 0 pwl(0 0 {tramp} 0.5)
+Rref VREF0 VREF 10k
+Ibias VDD IBIAS pwl(0 0 {tramp} 1u)
+
+* clocks, reset and range pins through 1 kOhm, tedge edges
+Vcal NCAL 0 pulse(0 {vdd} {tcal/2} {tedge} {tedge} {tcal/2-tedge} {tcal})
 Rcal NCAL CLK_CAL 1k
-Vs NS 0 pulse({vdd} 0 59u 5n 5n 99.995u 200u)
+Vs NS 0 pulse({vdd} 0 {ts0} {tedge} {tedge} {ts/2-tedge} {ts})
 Rs NS CLK_S 1k
+* RST_N, the chip's power-on reset, releases at trst (a deck may set another); the logic
+* takes the release at the next CLK_CAL fall (80 us with trst = 50 us)
 .param trst=50u
-Vrst NRST 0 pwl(0 0 {trst} 0 {trst+5n} {vdd})
+Vrst NRST 0 pwl(0 0 {trst} 0 {trst+tedge} {vdd})
 Rrst NRST RST_N 1k
 Rrg1 NRG1 RANGE1 1k
 Rrg0 NRG0 RANGE0 1k
@@ -46,10 +49,11 @@ Xctrl VDD 0 CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP CAL RSEL1 RSEL2 RSEL3 T0 T1 T
 Xch VDD 0 IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE COMP
 + filam_channel
 
-* shared ADC: connected from 20 us before each CLK_S fall to 30 us after it
-Vadc NCONN 0 pulse(0 {vdd} 39u 5n 5n 49.995u 200u)
-Vadcb NCONNB 0 pulse({vdd} 0 39u 5n 5n 49.995u 200u)
-Vpre NPRE 0 pulse({vdd} 0 38u 5n 5n 51.995u 200u)
-Vpreb NPREB 0 pulse(0 {vdd} 38u 5n 5n 51.995u 200u)
+* shared ADC: connected from tadc before each CLK_S fall to tconv after it, precharged to VOTH between
+* (the precharge ends 1 us before the connection and restarts 1 us after it ends)
+Vadc NCONN 0 pulse(0 {vdd} {ts0-tadc} {tedge} {tedge} {tadc+tconv-tedge} {ts})
+Vadcb NCONNB 0 pulse({vdd} 0 {ts0-tadc} {tedge} {tedge} {tadc+tconv-tedge} {ts})
+Vpre NPRE 0 pulse({vdd} 0 {ts0-tadc-1u} {tedge} {tedge} {tadc+tconv+2u-tedge} {ts})
+Vpreb NPREB 0 pulse(0 {vdd} {ts0-tadc-1u} {tedge} {tedge} {tadc+tconv+2u-tedge} {ts})
 Xadc HOLD VDD 0 NCONN NCONNB NPRE NPREB VOTH filam_adc_load
 

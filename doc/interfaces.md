@@ -62,22 +62,23 @@ one) before it connects, plus 1 pA to VSS.
 Inputs CLK_CAL (25 kHz), CLK_S (5 kS/s), RST_N, RANGE[1:0], COMP. Outputs CAL, RSEL[3:1]
 (one-hot, RSEL1 = 1.5 MOhm), TRIM[5:0], STROBE, PRE_EN, SAMPLE, READY, HRANGE[1:0] (the range of
 the value now on HOLD, coded as RANGE: 01 = R1, 10 = R2, 11 = R3, 00 = no calibrated sample yet).
+The sequence in CLK_CAL edges, the range handling and the reset are in the logic's datasheet,
+`doc/datasheet/ctrl.md`.
 
 ## Timing the channel assumes
 
 - Reset: RST_N is the chip's power-on reset. From its release the logic reaches its first
-  calibrated hold in at most 820 us (at most 60 us to the first CLK_CAL rise, 14 periods of
-  40 us to READY, at most one CLK_S period of 200 us to the next hold; RTL test). The 1 ms from
+  calibrated hold in at most 820 us (`doc/datasheet/ctrl.md`, Reset; RTL test). The 1 ms from
   the start of the supply ramp to the first calibrated sample therefore holds when RST_N is
-  released at most 180 us after the ramp starts. The benches release it at 50 us; released at
+  released at most 180 us after the ramp starts. The channel fixture releases it at trst = 50 us; released at
   250 us the first calibrated sample came at 1059 us (`doc/runs/startup.md`).
-- Range: RANGE passes two CLK_S falling-edge flops; a code is taken at a hold edge when both
-  agree and it is not 00 (the third CLK_S fall after the pins settle), and reaches RSEL at the
-  CLK_S rise after that edge, never on a hold edge. The hold at the taking edge is still on the
-  old range (HRANGE says so); the next hold is on the new range, after 100 us of tracking.
+- Range: a code is taken at a hold edge (the third CLK_S fall after the pins settle) and
+  reaches RSEL at the CLK_S rise after it, never on a hold edge. The hold at the taking edge is
+  still on the old range (HRANGE says so); the next hold is on the new range, after 100 us of
+  tracking (`doc/datasheet/ctrl.md`, Range).
 - Comparator: after PRE_EN rises the comparator stores its offset for its start-up time
   (row `comp_az_start`, at most 120 us), then the preamplifier settles for ~20 us; the first
   STROBE must come after both (the logic gives 180 us: four settle periods and half a period
   of CLK_CAL). After each decision it stores its offset again until STROBE falls, so STROBE
-  must stay high at least 15 us (the logic gives 20 us, CLK_CAL's high half); figures in
+  must stay high at least 15 us (the logic gives 20 us, CLK_CAL's low half); figures in
   `doc/datasheet/comp.md`.

@@ -1,24 +1,47 @@
 # filam_aicm — active input mirror
 
 The input mirror holds the photodiode node IN at VREF and hands 4 x the photocurrent to the
-transimpedance stage at SUM. Netlists: `spice/filam_aicm_core.spice` (the drawn cell) and its
-wrapper `spice/filam_aicm.spice` (ties the OTA's input gate ING to IN). Layout:
+transimpedance stage at SUM; during calibration it keeps the input loop closed and settled under
+light while the stage sees no signal current. Netlists: `spice/filam_aicm_core.spice` (the drawn
+cell) and its wrapper `spice/filam_aicm.spice` (ties the OTA's input gate ING to IN). Layout:
 `layout/filam_aicm_core.tcl`. Sign-off of the cell alone: `signoff/filam_aicm.toml`.
+
+## Ports
+
+Subcircuits `filam_aicm VDD VSS IN VREF SUM CAL IB_A` and `filam_aicm_core VDD VSS IN VREF SUM
+CAL IB_A ING`.
+
+| Port | Role |
+|---|---|
+| VDD, VSS | supply, 1.62 to 1.98 V |
+| IN | photodiode anode (cathode on VDD), held at VREF by the loop; the photocurrent flows in here |
+| VREF | the chip's 0.5 V reference, the OTA's other input; draws no current |
+| SUM | the transimpedance stage's summing node (0.5 V): sinks 4 x IPH while CAL = 0 |
+| CAL | logic input: 1 steers the mirror output to VDD; enters through the block's own inverter |
+| IB_A | filam_bias sinks 100 nA from the bias diode here |
+| ING | core only: the gate of MA1, the OTA's input; the wrapper ties it to IN, the loop bench opens that wire |
 
 ## How it works
 
 An OTA (lvt PMOS pair, NMOS diodes, a PMOS mirror: three mirrors, so G swings to about
-VDD - 0.2 V) compares IN with VREF and drives the gate G of an NMOS mirror: MN_in (1 unit)
-sinks the photocurrent at IN, MN_out (4 units) sinks 4 x that from D4. A steering pair sends D4
-to SUM while CAL = 0 and to VDD while CAL = 1, so calibration runs with the input loop closed
-and settled under light. The Miller capacitor Cc from G to IN closes a two-stage loop:
-GBW = g_ma/Cc, second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)), right-half-plane zero
-g_m5/Cc.
+VDD - 0.2 V at every corner) compares IN with VREF and drives the gate G of an NMOS mirror:
+MN_in (1 unit) sinks the photocurrent and the keep-alive at IN, MN_out (4 units) sinks 4 x that
+from D4. IN rising makes MA2 carry more and MA1 less: G rises (the PMOS mirror sources more
+into it, MNa4 sinks less) and MN_in sinks more, which is the loop's negative feedback. A steering pair sends D4 to SUM while CAL = 0
+and to VDD while CAL = 1, so calibration runs with the input loop closed and settled under
+light; the CAL-side switch is an NMOS, which lifts D4 only to VDD - V_T and so halves the kick
+on G when calibration releases it.
+
+The Miller capacitor Cc from G to IN closes a two-stage loop: GBW = g_ma/(2 pi Cc), about
+4.4 kHz at tt with Cc = 3 pF; second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)), with C_IN the
+photodiode's 2 pF and wiring; right-half-plane zero g_m5/Cc. The second pole stays above GBW
+from 10 nA up (bench `loop_input`, figures below).
 
 Keep-alive: in the dark the mirror would starve (g_m5 < g_ma puts the zero below crossover and
-the loop bursts). One PMOS source feeds IN and four matched sources feed D4, so g_m5 stays about
-2.5 x g_ma in the dark, and the four cancel MN_out's copy of the first at SUM. Their mismatch
-does not cancel, and calibration cannot see it (D4 is at VDD then): it is the residual that
+the loop bursts through the positive feedback of Cc). One PMOS source (~8 nA at tt) feeds IN
+and four matched sources feed D4 ahead of the steering pair, so g_m5 stays about 2.5 x g_ma in
+the dark, and the four cancel MN_out's copy of the first at SUM. Their mismatch does not
+cancel, and calibration cannot see it (D4 is at VDD then): it is the residual that
 `benches/aicm_mc.sp` measures (design review B2).
 
 ## Sizes and their reasons
@@ -28,7 +51,7 @@ does not cancel, and calibration cannot see it (D4 is at VDD then): it is the re
 | PMOS unit (diode MPb1..5, keep-alive) | W/L = 8/16 | one unit for the bias and every keep-alive device, in one array |
 | bias diode | 5 units, 20 nA each from IB_A (100 nA) | the keep-alive copies it |
 | keep-alive source (MPk0t+MPk0 ... MPk4t+MPk4) | two units in series, W/L = 8/32, 256 um2 | ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot); the PMOS share of the residual ~0.06 nA sigma |
-| OTA tail MPt | W/L = 0.6/16 | ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot): g_ma ~83 nS, GBW ~4 kHz with Cc |
+| OTA tail MPt | W/L = 0.6/16 | ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot): g_ma ~83 nS, GBW ~4.4 kHz with Cc |
 | lvt pair MA1, MA2 | W/L = 4/2, drawn as 2 x 2/2 each, A B B A | weak inversion; lvt for tail headroom at ss, 0 C, 1.62 V |
 | OTA NMOS and PMOS mirrors | W/L = 1/2 | their poles (~50 kHz) far above GBW |
 | mirror unit MN_in, MN_out (4) | W/L = 16/8, 128 um2 | the ratio error at the keep-alive current, the NMOS share of the residual, ~0.05 nA sigma; W/L = 2 keeps IC ~0.005 at 10 nA and ~10 at 10 uA |
@@ -38,6 +61,23 @@ does not cancel, and calibration cannot see it (D4 is at VDD then): it is the re
 Operating points above: scratch `.op` of the core with the real bias at the three corners,
 schematic, 2026-12-22: g_m5 in the dark 212 / 194 / 220 nS against g_ma 83 / 74 / 91 nS
 (tt / ss_cold / ff_hot).
+
+## Benches
+
+- `benches/aicm_mc.sp`: the core alone (ING tied to IN, as the wrapper does) with the real
+  bias (`filam_bias` from the 1 uA reference), the bench photodiode on IN, VREF through the
+  chip's 10 kOhm, CAL = 0, and SUM held at 0.5 V by a source, as the transimpedance stage holds
+  it. An operating point in the dark gives `resid_na` (the current sunk from SUM over 4,
+  signed, + reading as light); one at 1 uA gives `ratio_err_pct`. Under mismatch one run is one
+  sample, kept across the alterparam between the two.
+- `benches/loop_input.sp`: the loop gain by double injection (a series voltage, then a shunt
+  current) at the one wire between IN and the OTA's input gate, T = (Tv Ti - 1)/(Tv + Ti + 2),
+  with the real loads: the photodiode's 2 pF and junction, and the transimpedance stage at SUM
+  on the range that covers the current (R1 at 10 nA, R3 at 10 uA).
+- `benches/dark.sp`: the channel with static logic (CAL = 0, R1, trim at mid-code, comparator
+  off, S/H tracking into the ADC's 0.3 pF), IPH = 0 (the photodiode model's junction alone),
+  static supply, IN started 50 mV below VREF, 3 ms of transient: a mirror that starved in the
+  dark would burst there; `dark_pkpk_na` is OUT's peak-to-peak over the last 1.5 ms.
 
 ## Figures
 

@@ -1,10 +1,10 @@
 # filam_comp — preamplifier with output offset storage, StrongARM latch and SR latch
 
-Subcircuit `filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP` in `spice/filam_comp.spice`.
+Subcircuit `filam_comp VDD VSS INP INN COMP STROBE PRE_EN IB_CMP` in `spice/filam_comp.spice`:
+the channel wires INP to the transimpedance output and INN to V_REF; STROBE = 1 evaluates and
+0 resets; PRE_EN = 1 powers the block; the bias block sinks 1 uA from the diode MPd at IB_CMP.
 All figures below are from the **schematic** (junction areas and estimated wire loads, no
-layout drawn). The fixture is the one of `benches/comp.sp` (its header states it): INN =
-0.5 V through 10 kOhm, INP through 200 Ohm, STROBE and PRE_EN through 1 kOhm with 5 ns edges,
-IB_CMP sunk by a bench nfet mirror (1 uA), COMP loaded by 10 fF.
+layout drawn), in the fixture of `benches/comp.sp` (below).
 
 ## Function
 
@@ -15,6 +15,26 @@ StrongARM in reset, so COMP keeps its last value. Preamplifier: pfet_01v8_lvt pa
 (8:7), gain about 21; MIM coupling capacitors (0.51 pF) carry its outputs to the StrongARM's
 inputs; StrongARM with nfet_01v8_lvt inputs (8 um x 1 um) and lvt cross-coupled PMOS; equal
 skewed inverters into an SR latch of NOR gates.
+
+## How it works
+
+Preamplifier: the pfet_01v8_lvt pair (its own n-well on its source) at 0.5 V common mode with
+a 1 uA tail. Each output carries a fixed nfet sink of 0.3 uA (of the side's 0.5 uA) and, for
+the rest, an nfet_01v8 diode (8 units) with a cross-coupled nfet_01v8 (7 units) of the same
+length: the cross device cancels 7/8 of the diode's conductance and the sink leaves the load
+2/5 of the current, so the gain is about (gm/I)_pair / (gm/I)_load x 15 x 2.5, set by ratios
+of like devices; the output common mode is one weak-inversion V_GS (0.51 to 0.59 V over the
+corners).
+
+StrongARM: nfet_01v8_lvt inputs (gates at LP/LN, held at INN = 0.5 V by the auto-zero), an
+NMOS tail switch and PMOS resets to VDD. Its outputs SN and RN are high in reset and one falls
+on evaluation: SN falls when LP is above LN, that is when INP > INN. Two equal inverters turn
+SN and RN into S and R for an SR latch of two NOR gates, which sets (COMP = 1) on S = 1.
+
+Start-up timer: a pfet_01v8_lvt of W = 0.5 um, L = 20 um on the bias gate PB (about a tenth
+of a unit, ~10 nA) charges 0.5 pF from 0 V once PRE_EN rises; a long-L inverter flips at about
+0.7 V, some 40 us later, and a feedback pfet then pulls the node to VDD, so the slow ramp draws
+no lasting crowbar current. While PRE_EN = 0 an nfet empties the capacitor.
 
 ## Offset storage (auto-zero)
 
@@ -34,6 +54,11 @@ the block's own signals:
   at ss_cold, 20 ns at ff_hot), once the StrongARM's reset is over (within 5 ns at tt), so its
   reset charge lands on held nodes.
 
+With AZ = 0 the input settles for the 20 us of STROBE = 0 with the pair's gate back on INP;
+the StrongARM then sees the preamplifier's output change since the auto-zero, so its own
+offset divides by the preamplifier's gain times Cc/(Cc + C_LP) (~21 x 0.9), and the
+preamplifier's offset is gone up to the charge that the LP/LN switches inject unequally.
+
 The start-up time is the `comp` bench's figure (below); the edges after a decision are from
 the `comp` fixture with every node saved (a scratch copy of the bench at the three corners,
 2026-12-22 23:57 to 23:59 UTC, schematic; not a project bench).
@@ -48,7 +73,7 @@ hysteresis. With the logic's 20 us the bench's `az_resid_uv` is 0.7 to 2.4 uV (r
 
 Timing this relies on (the calibration sequence of `rtl/filam_ctrl.sv` meets it): the first
 strobe comes after the start-up time plus ~20 us of the preamplifier's settling (180 us after
-PRE_EN in the sequence); STROBE stays high at least 15 us (20 us, CLK_CAL's high half); INP
+PRE_EN in the sequence); STROBE stays high at least 15 us (20 us, CLK_CAL's low half); INP
 settles during STROBE = 0 (20 us). At the crossings the start-up time ran 27.1 us (ff, 1.62 V,
 70 C) to 60.7 us (ss, 1.98 V, 0 C) in the review's scratch runs; `make crossings` prints it
 too (`doc/runs/crossings.md`).
@@ -60,6 +85,32 @@ and -19 to -25 fC when the auto-zero ends, 20 us before the next decision; once,
 -180 fC when PRE_EN rises, as LP/LN go from about 0 V to V_REF. Onto INP (OUT): at most 2 fC an
 edge. All of it falls within CAL, whose last edge comes before the release cycles; no held
 value sees it. Not probed in the channel itself.
+
+## The bench (`benches/comp.sp`)
+
+INN = V_REF (0.5 V) through the chip's 10 kOhm; INP = 0.5 V plus a step source through
+200 Ohm (the transimpedance output); STROBE is the 25 kHz calibration clock through 1 kOhm
+with 5 ns edges, high for the second half of each 40 us period, and each input step comes
+0.1 us after a falling edge, so the preamplifier has 20 us to settle. PRE_EN rises at 5 us
+and the first strobe comes 180 us later, as in the calibration sequence (four settle periods,
+then half a period; `doc/datasheet/ctrl.md`): the start-up auto-zero runs in between. Period k
+starts at 165 + 40 k us, its strobe at 185 + 40 k us. IB_CMP is sunk by a bench nfet mirror of
+the bias block's unit (1 uA); COMP drives 10 fF; the block has its own supply source, so its
+current is measured alone. INP - INN by period:
+
+| Period k | INP - INN | Figure |
+|---|---|---|
+| 0 | -10 mV | `dec_neg10` |
+| 1 | +0.1 mV | `dec_pos` |
+| 2 | +10 mV | |
+| 3 | -0.1 mV | `dec_neg` |
+| 4 to 14 | -100 to +100 uV in 20 uV steps | `vos_mv`, from the count of decisions at 0 |
+| 15 to 17 | -10 mV with PRE_EN = 0 | `comp_off`: COMP keeps the last decision, 1 |
+
+`t_az_us` runs from PRE_EN's rise to the end of the start-up auto-zero. `az_resid_uv` is half
+the difference of the preamplifier's output at the end of the auto-zero after the -10 mV
+decision (204.9 us) and after the +10 mV one (284.9 us), over its gain: the offset that a
+decision leaves stored for the next, referred to the input.
 
 ## Figures per corner (`benches/comp.sp`, no mismatch)
 
@@ -86,7 +137,12 @@ of the other sign, so the figures include the preamplifier's recovery and any me
 
 The bench bisects INP - INN from +-2 mV in 9 transients (7.8 uV resolution) for two decisions of the
 calibration's order: the first strobe 180 us after PRE_EN rises (`vos_first_mv`) and the
-next one 40 us later (`vos_mv`, the row's figure). Latch included.
+next one 40 us later (`vos_mv`, the row's figure). Latch included. The fixture is that of
+`benches/comp.sp`; PRE_EN rises at 5 us, decision A strobes from 185 to 205 us on INP - INN =
+xa, and decision B from 225 to 245 us on xb, applied from 205.1 us: a decision that follows
+another, as the five later decisions of the search do. The two bisections run side by side,
+and COMP is read 0.1 us before each strobe ends. One run is one mismatch sample, kept across
+the bisection's alterparam and reset.
 
 Run: `signoff sim signoff/filam.toml comp_mc --corner tt -j 2 --out
 build/signoff/rec_comp_mc`, 2026-12-23 01:57 UTC, schematic, mismatch models (signoff's fixed

@@ -1,21 +1,44 @@
 # filam_sh — bootstrapped sample-and-hold onto 4 pF
 
-Subcircuit `filam_sh VDD VSS OUT HOLD SAMPLE` in `spice/filam_sh.spice`. All figures below
-are from the **schematic** (junction areas and estimated wire loads, no layout drawn), S/H
-alone in `benches/droop.sp`: OUT from a bench source through 200 Ohm with 5 ns edges, SAMPLE
-through 1 kOhm with 5 ns edges, and on HOLD the shared ADC of `doc/interfaces.md` (kit
-transmission gate, 0.3 pF MIM precharged to the other end of the swing, connected 20 us
-before the hold edge, 1 pA). The supply ramps from 0 with SAMPLE low, so each booster starts
-uncharged.
+Subcircuit `filam_sh VDD VSS OUT HOLD SAMPLE` in `spice/filam_sh.spice`: OUT is the
+transimpedance output (0.5 to 1.16 V), HOLD carries C_H, SAMPLE = 1 tracks and 0 holds
+(through an inverter pair on the block's VDD). All figures below are from the **schematic**
+(junction areas and estimated wire loads, no layout drawn), S/H alone in `benches/droop.sp`.
+
+## The bench
+
+Two copies of the S/H run side by side from one SAMPLE clock: A samples 0.50 V and its OUT
+then moves to 1.16 V during the hold; B samples 1.16 V and its OUT then moves to 0.50 V. OUT
+comes from a bench source through 200 Ohm (the transimpedance output's impedance) with 5 ns
+edges, SAMPLE through 1 kOhm with 5 ns edges, and on HOLD sits the shared ADC of
+`doc/interfaces.md` (kit transmission gate, 0.3 pF MIM precharged to the other end of the
+swing, connected 20 us before the hold edge, 1 pA). The supply ramps from 0 in 5 us with SAMPLE
+low, so each booster starts uncharged. Timeline (us): track 10 to 20; hold 20 to 30, OUT steps
+0.66 V at 25; track 30 to 60, settling from that step; the ADC precharges until 39.9 and is
+connected from 40; hold edge at th = 60; OUT moves at th + 5; the droop is read from th + 1 to
+th + 101.
 
 ## Function
 
 SAMPLE = 1 tracks, 0 holds. The switch (nfet_01v8, W = 0.5 um, L = 0.3 um) takes its gate from
 a 0.2 pF MIM booster charged to VDD in hold and placed across OUT and the gate in track, so
 V_GS stays ~VDD at every input from 0.5 to 1.16 V; in hold the gate is at VSS (V_GS <= -0.5 V).
-C_H is four 1 pF MIM squares. No gate-source, gate-drain or drain-source pair sees more than
-VDD in steady state; the gate reaches OUT + VDD against the substrate only while the channel
-is inverted.
+C_H is four 1 pF MIM squares.
+
+The booster is one capacitor CBST from CT to CB:
+
+- hold (S = 0): CB to VSS (MNcb), CT to VDD (MPct, its gate on G = 0), G to VSS through the
+  cascode MNg1/MNg2, P to VDD (MPp), so MPg is off;
+- track (S = 1): P falls to CB (MNpb, then MNpa), MPg joins CT to G, MNin joins OUT to CB, so
+  G = OUT + VDD x CBST/(CBST + C_G): the switch sees one V_GS at every input.
+
+Stress: in steady state no gate-source, gate-drain or drain-source pair sees more than VDD
+(MNg1's drain-source reaches OUT + V_T, about VDD at OUT = 1.16 V). G reaches OUT + VDD
+against the substrate only while the channels of MNsw and MNin are inverted at OUT.
+
+Start-up: MPct charges CT from VDD whenever G is low, so an uncharged booster fills in the
+first hold (or, if SAMPLE is high from power-up, through MPct and its well diode until G
+passes VDD; see the conditions below).
 
 ## Figures per corner (`benches/droop.sp`)
 

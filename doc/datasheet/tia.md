@@ -1,21 +1,69 @@
-# filam_tia_core — transimpedance stage core (drawn)
+# filam_tia — transimpedance stage
 
-Subcircuit `filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS`
-in `spice/filam_tia_core.spice`, with its feedback units `filam_runit` (one 15 kOhm
-res_high_po_1p41, l = 64.1) and `filam_r10`; the product's wrapper `spice/filam_tia.spice`
-ties SNSN to SNS. Layout: `layout/filam_tia_core.tcl` (Magic, the kit's device generators),
-`make layout` writes `build/gds/filam_tia_core.gds`. Sign-off of the block alone:
-`signoff/filam_tia.toml`.
+The transimpedance stage holds the summing node SUM at VREF and turns the 4 x IPH that the
+input mirror sinks from it into OUT = VREF + 4 x IPH x R_k on one of three ranges. Netlists:
+`spice/filam_tia_core.spice` (the drawn cell `filam_tia_core`, with its feedback units
+`filam_runit`, one 15 kOhm res_high_po_1p41 of l = 64.1, and `filam_r10`) and the product's
+wrapper `spice/filam_tia.spice` (ties SNSN to SNS). Layout: `layout/filam_tia_core.tcl`
+(Magic, the kit's device generators); `make layout` writes `build/gds/filam_tia_core.gds`.
+Sign-off of the block alone: `signoff/filam_tia.toml`.
+
+## Ports
+
+Subcircuits `filam_tia VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2` and
+`filam_tia_core VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS`.
+
+| Port | Role |
+|---|---|
+| VDD, VSS | supply, 1.62 to 1.98 V |
+| SUM | summing node, held at VREF (0.5 V); the input mirror sinks 4 x IPH from it, through the selected range's force switch |
+| VREF | the chip's 0.5 V reference: the op-amp's non-inverting input (gate of M2) |
+| OUT | VREF + 4 x IPH x R_k, 0.5 to 1.16 V on every range; drives the S/H and the comparator |
+| FA, FB | the op-amp's folding nodes (0.15 to 0.5 V): current into FA lowers OUT, into FB raises it (the trim DAC's outputs) |
+| RSEL1, RSEL2, RSEL3 | one-hot range select, R1, R2, R3; each enters through two inverters on the block's VDD |
+| IB_OP1 | filam_bias sinks 2 uA from the PMOS diode MPd here |
+| IB_OP2 | filam_bias sources 1 uA into the NMOS diode MNd here |
+| SNSN, SNS | core only: the Kelvin sense switches' common node and the gate of M1 (the op-amp's inverting input); the wrapper ties them, the loop bench opens that wire |
 
 ## Function
 
-A two-stage Miller op-amp (lvt PMOS pair into the folding sinks FA/FB, NMOS cascodes, a
-low-voltage PMOS cascode mirror, a PMOS common-source output MPO with a 6 uA sink, Cc with a
-nulling resistor) closes the loop through one of three ranges of one resistor array:
+A two-stage Miller op-amp closes the loop through one of three ranges of one resistor array:
 R1 = 100 units (1.5 MOhm), R2 = 10 (150 kOhm), R3 = 1 (15 kOhm). Each range's end K_k reaches
-SUM through a force switch and the op-amp's inverting input through a sense switch (Kelvin), so
-no switch resistance is in any gain. RSELk enters through two inverters on the block's VDD.
-The device sizes and their reasons are beside the devices in the netlist.
+SUM through a force switch, which carries the 4 x IPH, and the op-amp's inverting input SNS
+through a sense switch, which carries none (Kelvin), so no switch resistance is in any gain.
+
+The op-amp: an lvt PMOS pair (4 uA tail) folded into NMOS sinks at FA and FB (3 uA each), NMOS
+cascodes, and a low-voltage PMOS cascode mirror whose output X is referred to VDD (X sits at
+VDD - V_SG of the mirror device MM at balance); a PMOS common-source output MPO, ratioed 10:1
+to MM so that its standby current is set by the ratio at every corner, with a 6 uA NMOS sink;
+Miller Cc with a nulling resistor Rz from X to OUT. Polarity: SNS is the inverting input (M1);
+FA is the folding node under M2 (the VREF side) and FB the one under M1, which is why current
+into FA lowers OUT and current into FB raises it.
+
+## Sizes and their reasons
+
+The same reasons stand, short, beside the devices in the netlist.
+
+| Device | Size | Reason |
+|---|---|---|
+| bias diodes MPd, MNd | PMOS 4/2; NMOS 2/4 | IB_OP1's 2 uA at W/L = 2, L = 2 for matching; W = 2, L = 4 is the NMOS sinks' unit at IB_OP2's 1 uA |
+| tail MTa, MTb | 2 fingers of 4/2 | 4 uA, twice the diode |
+| lvt pair M1, M2 | four fingers of 5/1 each (W/L = 20, 20 um2), placed M1 M2 M2 M1 | sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma; 2 uA near weak inversion, g_m1 ~45 uS; lvt leaves tail headroom at 0.5 V common mode |
+| folding sinks MFA, MFB | 3 units each, two fingers of 3/4, placed MFA MFB MFB MFA | 3 uA each; about 0.65 uA is left for each cascode branch |
+| NMOS cascodes MCA, MCB | 4/1 | the mirror's diode side on M1's branch, its output X on M2's |
+| PMOS cascode mirror: MMD, MMX (regular V_T), MKD, MKX (lvt) | 4/1 each, whole and side by side | MM sets X = VDD - V_SG(MM); lvt cascodes keep V_SD(MK) = V_SG(MM) - V_SD(MM) positive at every corner; halves would shift both thresholds and leave the diode-side cascode under 50 mV of headroom at ff_hot (`doc/failures/tia_mirror_halves_headroom.md`) |
+| VCN diode MNvc | 0.5/4 at 1 uA | ~50 x the cascodes' current density: a few hundred mV above a cascode's V_GS, which puts the folding nodes near 0.3 V, above the sinks' V_DSsat and below the pair's drain limit, tracking V_T |
+| VCP diode MPvp | 1/4, regular V_T, at 1 uA | V_SD(MM) = V_SG(MPvp) - V_SG(MK), about 0.3 V |
+| output MPO | 10 x MM: eight fingers of 5/1 | ~6.5 uA standby by ratio; 50 uA at OUT = 1.16 V, VDD = 1.62 V |
+| output sink MNO | 6 units, two fingers of 6/4 | 6 uA |
+| Cc | four 22.5 um MIM units, 2 x 2, ~4 pF | GBW = g_m1 / (2 pi Cc), about 1.8 MHz, below the output pole with the S/H tracking (g_mo / 4.5 pF); a MIM unit is at most 30 um a side |
+| Rz | res_high_po_1p41, 41.8 um drawn, l = 41.96 | ~10 kOhm, about 1/g_mo |
+| feedback unit | res_high_po_1p41, 1.41 um wide, 63.94 um drawn body (l = 64.1 extracted) | 254.8 Ohm of heads + 230.05 Ohm/um = 15.0 kOhm (tt); one unit repeated, so every range ratio is a count; two dummies at each end |
+| Cf1 | four 15.8 um MIM units, 2 x 2, 2 pF | puts R1's time constant at 3 us (calibration needs under 8 us) and cancels SUM's pole |
+| Cf2, Cf3 | one plate each, 22.4 um (1 pF) and 15.8 um (0.5 pF) | phase only |
+| force switches SF1, SF2, SF3 | W = 1, 2, 10 um, L = 0.15 | scaled to each range's current (0.44, 4.4, 44 uA): under 5 mV off SUM |
+| sense switches SS1..SS3 | 0.5/0.15 | carry no current |
+| range inverters | nfet 0.5/0.15, pfet 1/0.15 | two a range, RSkB then RSkT = RSELk |
 
 ## Layout
 
@@ -101,6 +149,29 @@ unit is 15.0 kOhm.
 `rarray_mc` reads `filam_r10` and `filam_runit` from this block's netlist: with the core drawn
 the sign-off drops `filam_tia_core` from that include and keeps the units, which are the drawn
 device and size.
+
+## Benches
+
+- `benches/tia_gain.sp` (row `r23_ratio`, above): the core alone with the bench bias.
+- `benches/loop_tia.sp`: the loop gain by double injection (a series voltage, then a shunt
+  current) at the one wire between the Kelvin sense network SNSN and the op-amp's inverting
+  input SNS, T = (Tv Ti - 1)/(Tv + Ti + 2), at both ends of each range (R1 10 and 110 nA, R2
+  100 nA and 1.1 uA, R3 1 and 11 uA), with the real loads: the S/H tracking with the ADC's
+  0.3 pF connected, the comparator's input, the trim DAC at mid-code, the input mirror carrying
+  4 x IPH into SUM.
+- `benches/tia_op.sp`: the channel with static logic (CAL = 0, trim at mid-code, S/H tracking,
+  comparator off) at both ends of the output swing, 10 nA on R1 (OUT ~0.56 V) and 11 uA on R3
+  (OUT ~1.16 V, the output device at its largest current). Each device of the input mirror and
+  the op-amp meant to be saturated is read through a replica: one finger of it (the kit device
+  of the same model and finger size) held by voltage-controlled sources at the original's four
+  terminal voltages, so that its V_DS and V_DSsat are the original's while no current is taken
+  from the channel; the replicas hold where the cores are extracted, since extraction renumbers
+  their devices but keeps their nets. Of each series keep-alive stack the drain-side device is
+  read, the one that can leave saturation.
+- `benches/rarray_mc.sp`: the array's own units (`filam_r10`, `filam_runit`), R1, R2 and R3
+  each carrying 1 uA from a bench source into its far end, the common end at 0.5 V as SUM is
+  (body on VSS). Where the core is drawn the sign-off drops `filam_tia_core` from the include
+  and keeps the units, so the bench reads the same units either way (above).
 
 ## Not run
 

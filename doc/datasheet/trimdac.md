@@ -7,10 +7,45 @@ sources, bias a 0.5 uA sink on IB_DAC, logic inputs through 1 kOhm.
 
 ## Function
 
-Code k = T5..T0 steers k units of 10 nA into FA and 63 - k into FB; one code step moves
-I(FA) - I(FB) by 20 nA (one LSB, 0.5 mV at the op-amp input). CAL = 1 adds one unit to FB
-(-10 nA differential, half an LSB), CAL = 0 sends it to VSS. Every logic input enters
+Code k = T5..T0 (offset binary) steers k units of 10 nA into FA and 63 - k into FB; one code
+step moves I(FA) - I(FB) by 20 nA (one LSB, 0.5 mV at the op-amp input). Current into FA lowers
+OUT. CAL = 1 adds one unit to FB (-10 nA differential, half an LSB down, so that the
+keep-or-clear search rounds instead of truncating); CAL = 0 sends it to VSS, so the supply
+current and the unit array's operating point do not change with CAL. Every logic input enters
 through two kit inverters on the block's VDD.
+
+## How it works
+
+Unit: two pfet_01v8 of W/L = 1.5/20 in series (a composite 1.5/40, 60 um2 of gate); the kit's
+long-channel bin ends at L = 20 um, so the length is made by stacking. At 10 nA the unit runs
+in moderate inversion (gm/I ~ 13 /V): with the kit's threshold mismatch of 5.86 mV um over
+60 um2 that is ~1 % sigma a unit, and the 31 -> 32 step (32 units against 31) has a sigma of
+about sqrt(63) x 1 %, 0.08 LSB (design review R8; 30 samples gave 0.079 LSB,
+`doc/runs/dac_dnl.md`). The 40 um length also gives the output resistance: moving FA and FB
+from 0.15 V to 0.5 V changes the unit current by less than 0.05 % at every corner, so no
+cascode is needed.
+
+Reference: the bias block sinks 0.5 uA from IB_DAC; 50 diode-connected stacks identical to the
+units set IB_DAC's voltage, so a unit is exactly 1/50 of it and tracks the op-amp's own bias.
+A reference of wider devices falls in another model bin, where the narrow-width effect doubled
+the unit current (`doc/failures/trimdac_reference_bin.md`).
+
+Switches: pfet_01v8_lvt pairs, one pair a group, W scaled with the group's units (0.42 um a
+unit), so every group's drain node D sits at the same voltage and the units see no
+code-dependent drain voltage. lvt keeps D at FA + 0.2 to 0.35 V, so at ss, 0 C, 1.62 V and
+FA = 0.5 V the unit stack still has ~1 V across it; the off switch has V_GS = D - VDD below
+-1.3 V. L = 0.5 um keeps the gate charge small (the 31 -> 32 carry moves ~1.3 fC net into FA,
+below). Each pair always has one side on, so the group drain nodes never float.
+
+Logic: each input passes two kit inverters on the block's VDD; the first makes Tk_n (the gate
+of the FA switch, on when Tk = 1), the second Tk_p (the FB switch, on when Tk = 0). A rising
+bit turns the FA side on before the FB side off; a falling bit leaves the pair off for one
+inverter delay (ns), which a 10 nA unit cannot disturb. The inverters are L = 0.5 um: at
+minimum length the 14 of them leaked ~150 nA at ff, 70 C; their edges (a few ns into the
+largest switch) do not matter at 25 kHz.
+
+The 0.5 uA reference settles IB_DAC's gate load (Devices, below) in ~40 us after a 20 us
+supply ramp (`t_start_us`, below).
 
 ## Figures per corner (`benches/trimdac.sp`, no mismatch)
 
@@ -39,6 +74,10 @@ step has sigma 0.079 LSB; worst INL 0.134 LSB.
 ![Transfer and DNL at three corners](trimdac_transfer.png)
 
 ## Dynamics (`benches/trimdac_glitch.sp`, `benches/trimdac_start.sp`)
+
+`trimdac_glitch`: the fixture above, all six bits change at 20 us (code 31 to 32) with 5 ns
+edges through 1 kOhm. `trimdac_start`: VDD and the 0.5 uA bias sink ramp together from 0 in
+20 us (the channel's supply ramp), code 32 and CAL = 1 (the first calibration state).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
