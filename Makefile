@@ -6,6 +6,8 @@
 #                  (outside CI; figures recorded in doc/runs/crossings.md)
 #   make mismatch  the offset over 30 and the slope over 10 mismatch samples at tt
 #                  (outside CI; figures recorded in doc/runs/offset_mc.md)
+#   make flow      the logic through the stock OpenROAD flow on sky130hd: violations, slack,
+#                  area, power (figures in doc/datasheet/ctrl_flow.md)
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -13,7 +15,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel layout crossings mismatch signoff test clean
+.PHONY: all rtl rtl-test py-test channel layout crossings mismatch flow signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -60,6 +62,10 @@ crossings: rtl layout
 # benches/mismatch.toml's rows: offset_r1_30, offset_r3_30 and slope_mc
 mismatch: rtl layout
 	signoff sim benches/mismatch.toml offset slope --corner tt -j $$(nproc) --out build/mismatch
+
+# the logic routed by ORFS at the slow and fast corners, then its figures (scripts/flow.sh)
+flow:
+	bash scripts/flow.sh build/flow
 
 signoff: rtl layout
 	for c in $(CONFIGS); do signoff run $$c; done
