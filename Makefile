@@ -6,6 +6,8 @@
 #                  (outside CI; figures recorded in doc/runs/crossings.md)
 #   make mismatch  the offset over 30 and the slope over 10 mismatch samples at tt
 #                  (outside CI; figures recorded in doc/runs/offset_mc.md)
+#   make model     the channel model alone on model/params_tt.txt: full sweep, calibration records
+#                  and their curves, in build/model (seconds)
 #   make flow      the logic through the stock OpenROAD flow on sky130hd: violations, slack,
 #                  area, power (figures in doc/datasheet/ctrl_flow.md)
 SHELL := /bin/bash
@@ -15,7 +17,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel layout crossings mismatch flow signoff test clean
+.PHONY: all rtl rtl-test py-test channel model layout crossings mismatch flow signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -49,6 +51,11 @@ py-test:
 # the channel at typical: supply ramp, calibration, first calibrated samples at 1 uA
 channel: rtl layout
 	signoff sim signoff/filam.toml channel --corner tt --at iph=1u --out build/signoff/channel_tt
+
+# the model run by the logic on the committed parameters (written by the model bench at tt)
+model:
+	python3 scripts/model_bench.py --params model/params_tt.txt --out build/model
+	python3 scripts/model_plots.py --model build/model/model --out build/model
 
 # the four crossings of benches/crossings.toml: fast and hot at 1.62 V, slow and cold at
 # 1.98 V, and passives against transistors both ways

@@ -26,6 +26,8 @@ Voth VOTH 0 {voth}
 .control
 set num_threads=1
 tran $&tmax $&tstop
+* the start-up waveform for the datasheet (stays in this run's folder; scripts/model_plots.py)
+wrdata startup.txt v(VDD) v(READY) v(SAMPLE) v(CAL) v(xch.OUT) v(HOLD) v(VREF)
 let vddv = v(VDD)[length(v(VDD))-1]
 let vhalf = vddv/2
 * every figure is preset, so a failed measure leaves -1, never an older value

@@ -1,0 +1,227 @@
+// filam_run: the channel model (model/filam_channel.sv) run by the logic (rtl/filam_ctrl.sv).
+//
+//   +params=FILE     block parameters (scripts/model_bench.py writes them)
+//   +tcal_ns= +ts_ns= +ts0_ns= +trst_ns=   the fixture's timing (benches/lib/channel_fixture.inc)
+//   +mode=agree      1 uA on R2 from power-up; prints the third held value after READY
+//   +mode=sweep      10 nA to 10 uA, 20 points a decade, on every range that covers a point
+//   +mode=cal        +draws=N +seed=S +sigmas=FILE: N power-ups, each with mismatch drawn from
+//                    the sigmas; records the code at each step and the residual on R1 and R3
+//   +records=FILE    where sweep and cal write one line per point or draw
+// Lines that scripts/model_bench.py reads start with "model:"; an error ends the run with $fatal.
+`timescale 1ns/1ps
+
+module filam_run;
+
+    real t_cal, t_s, t_s0, t_rst;
+    logic clk_cal = 1'b0, clk_s = 1'b1, rst_n = 1'b0;
+    logic [1:0] range_pins = 2'b01;
+    real iph = 0.0, vref = 0.5;
+
+    wire        cal, strobe, pre_en, sample, ready, comp;
+    wire [3:1]  rsel;
+    wire [5:0]  trim;
+    wire [1:0]  hrange;
+    real        out, hold;
+
+    filam_ctrl u_ctrl (
+        .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
+        .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange)
+    );
+
+    filam_channel u_ch (
+        .IPH(iph), .VREF(vref), .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe),
+        .PRE_EN(pre_en), .SAMPLE(sample), .COMP(comp), .OUT(out), .HOLD(hold)
+    );
+
+    // ---- Clocks as the fixture gives them: CLK_CAL rises at t_cal/2, CLK_S falls at t_s0 ----
+    bit clocks_on = 1'b0;
+    initial begin
+        wait (clocks_on);
+        #(t_cal / 2.0);
+        forever begin clk_cal = 1'b1; #(t_cal / 2.0); clk_cal = 1'b0; #(t_cal / 2.0); end
+    end
+    initial begin
+        wait (clocks_on);
+        #(t_s0);
+        forever begin clk_s = 1'b0; #(t_s / 2.0); clk_s = 1'b1; #(t_s / 2.0); end
+    end
+
+    function automatic real plus_real(input string name);
+        real v;
+        if (!$value$plusargs({name, "=%f"}, v)) $fatal(1, "filam_run: no +%s", name);
+        return v;
+    endfunction
+
+    // ---- Seeded normal draws (Box-Muller on $random) --------------------------------------
+    integer seed;
+    function automatic real uniform();
+        return (($random(seed) & 32'h7fffffff) + 0.5) / 2147483648.0;
+    endfunction
+    function automatic real gauss(input real sigma);
+        return sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.14159265358979 * uniform());
+    endfunction
+
+    // ---- One power-up: RST_N low for low_ns, released, READY awaited ---------------------
+    task automatic power_up(input real low_ns);
+        rst_n = 1'b0;
+        #(low_ns);
+        rst_n = 1'b1;
+        fork : wait_ready
+            wait (ready === 1'b1);
+            begin #(10.0 * t_s); $fatal(1, "filam_run: READY did not rise within 10 CLK_S periods"); end
+        join_any
+        disable wait_ready;
+    endtask
+
+    // the value on HOLD 10 us after the next hold edge (when the channel benches read it)
+    task automatic next_held(output real v);
+        @(negedge sample);
+        #10_000;
+        v = hold;
+    endtask
+
+    // the held value after RANGE = code has been taken and a hold was made on that range
+    task automatic use_range(input logic [1:0] code);
+        range_pins = code;
+        fork : wait_range
+            wait (hrange === code);
+            begin #(10.0 * t_s); $fatal(1, "filam_run: range %b not taken", code); end
+        join_any
+        disable wait_range;
+    endtask
+
+    // transimpedance of a range, referred to the input: ratio x R_k x A/(1 + A), V/A
+    function automatic real gain_of(input int k, input real i);
+        return u_ch.ratio(i) * (1.0 + u_ch.mm_ratio) * u_ch.r_k[k] * u_ch.a_k[k] / (1.0 + u_ch.a_k[k]);
+    endfunction
+
+    string mode, rec_file;
+    integer fd;
+
+    initial begin
+        real v;
+        t_cal = plus_real("tcal_ns");
+        t_s   = plus_real("ts_ns");
+        t_s0  = plus_real("ts0_ns");
+        t_rst = plus_real("trst_ns");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "filam_run: no +mode");
+        fd = 0;
+        if ($value$plusargs("records=%s", rec_file)) begin
+            fd = $fopen(rec_file, "w");
+            if (fd == 0) $fatal(1, "filam_run: cannot write %s", rec_file);
+        end
+        #1;                                       // the model has read its parameters
+        clocks_on = 1'b1;
+        if (mode == "agree")      run_agree();
+        else if (mode == "sweep") run_sweep();
+        else if (mode == "cal")   run_cal();
+        else $fatal(1, "filam_run: unknown mode %s", mode);
+        if (fd != 0) $fclose(fd);
+        $finish;
+    end
+
+    // ---- agree: 1 uA on R2 from power-up, the third hold after READY ---------------------
+    task automatic run_agree;
+        real v;
+        iph = 1e-6;
+        range_pins = 2'b10;
+        power_up(t_rst - $realtime);              // RST_N released at the fixture's time
+        repeat (3) next_held(v);
+        $display("model: agree hold_mv = %.6f trim = %0d hrange = %b", (v - vref) * 1e3, trim, hrange);
+    endtask
+
+    // ---- sweep: each range, every point that it covers --------------------------------------
+    // R1 covers 10 to 110 nA, R2 100 nA to 1.1 uA, R3 1 to 11 uA; 20 points a decade from 10 nA
+    task automatic run_sweep;
+        real v, i, lo [1:3], hi [1:3];
+        logic [1:0] code [1:3];
+        lo[1] = 10e-9;  hi[1] = 110e-9;  code[1] = 2'b01;
+        lo[2] = 100e-9; hi[2] = 1.1e-6;  code[2] = 2'b10;
+        lo[3] = 1e-6;   hi[3] = 11e-6;   code[3] = 2'b11;
+        range_pins = 2'b01;
+        power_up(t_rst - $realtime);
+        for (int k = 1; k <= 3; k++) begin
+            use_range(code[k]);
+            for (int n = 0; n <= 60; n++) begin
+                i = 10e-9 * 10.0 ** (n / 20.0);
+                if (i < lo[k] * 0.999 || i > hi[k] * 1.001) continue;
+                @(negedge sample);                // a new current right after a hold edge
+                iph = i;
+                next_held(v);
+                if (hrange !== code[k]) $fatal(1, "filam_run: held range %b, not %b", hrange, code[k]);
+                $fdisplay(fd, "%0d %0d %.6e %.9f", k, n, i, v - vref);
+            end
+        end
+        $display("model: sweep done trim = %0d", trim);
+    endtask
+
+    // ---- cal: power-ups with drawn mismatch, residual on R1 and R3 --------------------------
+    task automatic run_cal;
+        int draws, code_ideal;
+        real s_vos, s_vcmp, s_i0, s_ratio, s_unit, i_unit, v1, v3, r1, r3;
+        logic [5:0] step [0:5];
+        int nstep;
+        if (!$value$plusargs("draws=%d", draws)) $fatal(1, "filam_run: no +draws");
+        if (!$value$plusargs("seed=%d", seed)) $fatal(1, "filam_run: no +seed");
+        read_sigmas(s_vos, s_vcmp, s_i0, s_ratio, s_unit);
+        i_unit = (u_ch.dac[0][63] - u_ch.dac[0][0]) / 63.0 / 2.0;   // a code moves one unit
+        $fdisplay(fd, "# draw vos_mv vcmp_mv i0_na ratio_pct code_step1..6 code ideal res_r1_na res_r3_na");
+        iph = 0.0;
+        for (int d = 0; d < draws; d++) begin
+            u_ch.mm_vos   = gauss(s_vos);
+            u_ch.mm_vcmp  = gauss(s_vcmp);
+            u_ch.mm_i0    = gauss(s_i0) * u_ch.ratio_pt[0];     // sigma given at the input
+            u_ch.mm_ratio = gauss(s_ratio);
+            for (int b = 0; b < 6; b++) u_ch.mm_bit[b] = gauss(s_unit * i_unit * $sqrt(2.0 ** b));
+            code_ideal = u_ch.ideal_code();
+            range_pins = 2'b01;
+            nstep = 0;
+            fork
+                power_up(2.0 * t_cal);
+                forever @(posedge strobe) begin if (nstep < 6) step[nstep] = trim; nstep++; end
+            join_any
+            disable fork;
+            next_held(v1);
+            r1 = (v1 - vref) / gain_of(1, 10e-9);
+            use_range(2'b11);
+            next_held(v3);
+            r3 = (v3 - vref) / gain_of(3, 1e-6);
+            if (nstep != 6) $fatal(1, "filam_run: %0d strobes in a calibration, not 6", nstep);
+            $fdisplay(fd, "%0d %.4f %.4f %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %.5f %.4f", d,
+                      u_ch.mm_vos * 1e3, u_ch.mm_vcmp * 1e3, u_ch.mm_i0 / u_ch.ratio_pt[0] * 1e9,
+                      u_ch.mm_ratio * 100.0, step[0], step[1], step[2], step[3], step[4], step[5],
+                      trim, code_ideal, r1 * 1e9, r3 * 1e9);
+        end
+        $display("model: cal done draws = %0d", draws);
+    endtask
+
+    // sigmas of the mismatch terms, "name = value" lines (tests/cases/model_mismatch.txt)
+    task automatic read_sigmas(output real s_vos, output real s_vcmp, output real s_i0,
+                               output real s_ratio, output real s_unit);
+        string file, line, name, eq;
+        int f, n, got;
+        real v;
+        if (!$value$plusargs("sigmas=%s", file)) $fatal(1, "filam_run: no +sigmas");
+        f = $fopen(file, "r");
+        if (f == 0) $fatal(1, "filam_run: cannot open %s", file);
+        got = 0;
+        while (!$feof(f)) begin
+            line = "";
+            n = $fgets(line, f);
+            if (n <= 1 || line[0] == 8'h23) continue;
+            n = $sscanf(line, "%s %s %f", name, eq, v);
+            if (n != 3 || eq != "=") $fatal(1, "filam_run: unparsed line in %s: %s", file, line);
+            got++;
+            if      (name == "sigma_vos_mv")    s_vos   = v * 1e-3;
+            else if (name == "sigma_vcmp_mv")   s_vcmp  = v * 1e-3;
+            else if (name == "sigma_i0_na")     s_i0    = v * 1e-9;
+            else if (name == "sigma_ratio_pct") s_ratio = v * 1e-2;
+            else if (name == "sigma_unit_pct")  s_unit  = v * 1e-2;
+            else $fatal(1, "filam_run: unknown sigma %s in %s", name, file);
+        end
+        $fclose(f);
+        if (got != 5) $fatal(1, "filam_run: %0d of 5 sigmas in %s", got, file);
+    endtask
+
+endmodule
