@@ -38,8 +38,10 @@ and transimpedance cores, and name their record in ``doc/runs/`` or a block data
      - breaks the slope row
      - Kelvin force and sense switches on every range: the force switch carries the current
        to SUM, the sense switch (no current) feeds the op-amp's inverting input.
-     - ``slope`` crossing pairs (BD, CE, EG, FH) at every corner; the planted fault on this
-       wiring is not written yet (listed in ``signoff/pending``)
+     - ``slope`` crossing pairs (BD, CE, EG, FH) at every corner; row ``kelvin_sense_r3`` of
+       ``signoff/filam_tia.toml`` (``tia_kelvin``: R3's force-switch drop read beyond it, 4.58
+       to 8.87 mV on the extracted core) and its planted fault ``layout_kelvin_sense_to_sum``
+       (every sense switch's drain on SUM), caught at every corner (``doc/datasheet/tia.md``)
    * - R3
      - Feedback capacitors sized for 20 to 100 kHz on every range cost up to 0.27 mm2 of MIM
        and load OUT when deselected.

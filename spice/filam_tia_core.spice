@@ -129,7 +129,8 @@ XCf2 OUT K2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCf3 OUT K3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ---- Kelvin range switches ------------------------------------------------------------------
-* force switches, widths scaled to each range's current (0.44, 4.4, 44 uA): <5 mV off SUM
+* force switches, widths scaled to each range's current (0.44, 4.4, 44 uA): at most 9 mV between K_k and
+* SUM at the top of a range (R3 at ss_cold, tia_kelvin), kept out of the gain by the sense switch
 XSF1 K1 RS1T SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF2 K2 RS2T SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSF3 K3 RS3T SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -61,7 +61,7 @@ The same reasons stand, short, beside the devices in the netlist.
 | feedback unit | res_high_po_1p41, 1.41 um wide, 63.94 um drawn body (l = 64.1 extracted) | 254.8 Ohm of heads + 230.05 Ohm/um = 15.0 kOhm (tt); one unit repeated, so every range ratio is a count; two dummies at each end |
 | Cf1 | four 15.8 um MIM units, 2 x 2, 2 pF | puts R1's time constant at 3 us (calibration needs under 8 us) and cancels SUM's pole |
 | Cf2, Cf3 | one plate each, 22.4 um (1 pF) and 15.8 um (0.5 pF) | phase only |
-| force switches SF1, SF2, SF3 | W = 1, 2, 10 um, L = 0.15 | scaled to each range's current (0.44, 4.4, 44 uA): under 5 mV off SUM |
+| force switches SF1, SF2, SF3 | W = 1, 2, 10 um, L = 0.15 | scaled to each range's current (0.44, 4.4, 44 uA): 0.5 to 8.9 mV between the resistor's end and SUM at the top of each range (tia_kelvin, extracted), kept out of the gain by the sense path |
 | sense switches SS1..SS3 | 0.5/0.15 | carry no current |
 | range inverters | nfet 0.5/0.15, pfet 1/0.15 | two a range, RSkB then RSkT = RSELk |
 
@@ -123,6 +123,19 @@ SUM, OUT 0.56 to 1.1 V on every range):
 | R3, kOhm | 15.0397 | 16.772 | 13.2305 |
 | R1/R2 | 10.0001 | 10.0001 | 10.0002 |
 | R2/R3 (row: 9.9 to 10.1) | 10.0005 | 10.0006 | 10.0005 |
+
+Row `kelvin_sense_r3` (bench `benches/tia_kelvin.sp`: the wrapper, the same bias, each range at
+the top of its current, OUT ~1.16 V) reads V(SNS) - V(SUM), the force switch's drop that the
+sense switch keeps out of the gain. **Extracted**, `signoff sim signoff/filam_tia.toml
+tia_kelvin --corner tt` (and `ss_cold`, `ff_hot`), 2026-12-23 03:25 UTC, tt / ss_cold / ff_hot:
+R3 at 44 uA 5.40 / 8.87 / 4.58 mV (SF3 123 / 202 / 104 Ohm, all of it outside the gain), R2 at 4.4 uA 2.97 / 5.14 / 2.29 mV, R1 at
+0.44 uA 0.64 / 1.21 / 0.47 mV. The row's bound, 1 mV, is under the 2.84 mV of ff at 1.98 V and
+0 C (`--corner ff_hot --at temp=0`), the least seen, and far above the planted fault
+`layout_kelvin_sense_to_sum` (every sense switch's drain on SUM), which reads -1e-5 mV at every
+corner; under that fault R3 reads 0.8 to 1.2 % high and R2/R3 9.948 to 9.964, inside
+`r23_ratio` (`tia_gain` on a patched scratch copy). `signoff run signoff/filam_tia.toml -j 2`,
+2026-12-23 03:28 UTC: `SIGNOFF PASS filam_tia: 6 passed; not applicable: lef, rebuilt, goals`,
+the row met at every corner and the fault caught.
 
 ## The extracted core in the channel
 
