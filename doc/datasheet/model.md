@@ -70,9 +70,10 @@ Model, parameters from the extracted cores and the schematic blocks at each corn
 | codes more than one from the ideal | 0 | 0 | 0 |
 
 The worst slope pair at tt is 31.6 nA on R1 to 100 nA on R2, a change of range; the
-transistors' slope bench finds the same pair worst (0.58 %, `benches/slope.sp`). The model's
-gain at ff_hot sits 0.15 % above the transistors': its S/H pedestal and drift come from a bench
-S/H driven through 200 Ohm, and its DAC from a bench at 0.3 V on FA and FB. At tt, 993 of the
+transistors' slope bench finds the same pair worst (0.58 %, `benches/slope.sp`). The model reads
+0.15 % above the transistors at ff_hot, the largest difference of the three corners. Its cause
+was not traced. The block decks differ from the channel in a few known ways: the S/H is driven
+through 200 Ohm, the DAC's outputs are held at 0.3 V, and SUM is held at 0.5 V. At tt, 993 of the
 1,000 draws land on the ideal code and 7 land one code off, from the DAC units' mismatch.
 
 ![transfer](model_transfer.png)
