@@ -141,7 +141,7 @@ def main(argv=None):
     ax1.set_ylabel("TRIM code")
     ax1.set_title(f"Search, first 40 of {len(cal)} draws", fontsize=9)
     ax2.hist([r["r1_na"] for r in cal], bins=40, alpha=0.7, label="R1")
-    ax2.hist([r["r3_na"] / 60.0 for r in cal], bins=40, alpha=0.7, label="R3 / 60")
+    ax2.hist([r["r3_na"] / 60.0 for r in cal], bins=40, alpha=0.7, label="R3 / 60 (limits: R1 1 nA, R3 60 nA)")
     ax2.set_xlabel("residual at the input (nA)")
     ax2.set_title("Offset after calibration (model)", fontsize=9)
     ax2.legend(fontsize=7)

@@ -1,85 +1,189 @@
-# Filam channel datasheet
+# Filam: received-optical-power monitor channel, SKY130
 
-Figures come from the channel with the input mirror and transimpedance cores **extracted**
-from their drawn layout (Magic, capacitance only; `layout/filam_aicm_core.tcl`,
-`layout/filam_tia_core.tcl`) and the other blocks (bias, trim DAC, S/H, comparator) from their
-**schematic**; signoff labels such a run "on the schematic" because those four blocks are not
-drawn. Unless a line names another run: `signoff run signoff/filam.toml` in `.ci/run` on a
-clean clone, 2026-12-23 02:26 to 02:42 UTC, corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
-0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low). The table of rows is in the
-README; block datasheets: `aicm.md`, `tia.md`, `sh.md`, `comp.md`, `trimdac.md`.
+Filam turns a photodiode current of 10 nA to 10 uA into a held voltage for the chip's shared
+ADC at 5 kS/s:
 
-## Transfer
+    V_HOLD = V_REF + 4 x IPH x R_k,   R1 = 1.5 MOhm, R2 = 150 kOhm, R3 = 15 kOhm
 
-V_HOLD = V_REF + 4 x IPH x R_k, R1 = 1.5 MOhm (10 to 110 nA), R2 = 150 kOhm (100 nA to
-1.1 uA), R3 = 15 kOhm (1 to 11 uA); each range spans 60 to 660 mV above V_REF = 0.5 V.
+Each range spans 60 to 660 mV above V_REF = 0.5 V. The log-log slope between points half a
+decade apart stays within 4 % of unity, range changes included. At power-up the channel cancels
+its own offset with a 6-bit successive-approximation search of a trim code. It is built from
+SKY130 1.8 V devices only and draws 47 uW at 1 uA.
 
-![transfer](channel_transfer.png)
+- Active input mirror: an OTA holds the photodiode node at V_REF and drives an NMOS mirror of
+  ratio 4. During calibration the mirror's output is steered to VDD, so the input loop stays
+  closed and settled under light while the offset is trimmed.
+- Transimpedance stage: a folded-cascode op-amp with one array of 15 kOhm res_high_po units for
+  the three ranges. Each range has Kelvin force and sense switches, so no switch resistance sits
+  in a gain.
+- A trim DAC (6 bits plus a half unit during calibration) into the op-amp's folding nodes.
+- A comparator with offset storage, used during calibration only.
+- A bootstrapped sample-and-hold on 4 pF for the ADC.
+- The control logic `rtl/filam_ctrl.sv`: sequence, trim search, range synchronisation, sample
+  timing.
 
-The nine points of the slope bench at each corner (`benches/slope.sp`; 100 nA and 1 uA held on
-both ranges that cover them). Plots made by `python3 scripts/channel_plots.py --run
-tt=build/signoff/filam/spec/slope/tt/run.log --run ss_cold=... --run ff_hot=... --out
-doc/datasheet` from the run above.
+Block datasheets: `aicm.md` (input mirror), `tia.md` (transimpedance stage), `trimdac.md`,
+`comp.md`, `sh.md`, `bias.md`, `ctrl.md` (logic), `ctrl_flow.md` (logic through OpenROAD),
+`model.md` (real-number model). Block conventions: `doc/interfaces.md`.
 
-![slope](channel_slope.png)
+**Where the figures come from.** Unless a line names another run, figures come from
+`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 02:26 to 02:42 UTC.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
+1.98 V, 70 C, passives low). **Extracted** means the channel ran with the input mirror and the
+transimpedance core extracted from their drawn layout (Magic, capacitance only), and the bias,
+trim DAC, S/H and comparator from their schematic. signoff labels such a run "on the schematic"
+because four blocks are not drawn. **Schematic** means a bench of an undrawn block alone.
+**Model** means `model/filam_channel.sv` with parameters that the block decks printed at that
+corner.
 
-|slope - 1| of each half-decade pair: worst 0.58 % at tt, 0.42 % at ss_cold, 0.81 % at
-ff_hot, at the pair BD (100 nA on R1 against 31.6 nA), with EG next (0.79 % at ff_hot): the
-pairs that cross a range change carry the two ranges' resistor ratio against the nominal 10.
-Pairs that start at the bottom of a range (AB, DE, GH) come next (0.76 % at ff_hot): there the
-output is 60 mV above V_REF, and each mV of residual output offset moves such a pair by
-about 1 %. Over 10 mismatch samples at tt the worst pair reads 0.06 to 0.84 %
-(`doc/runs/offset_mc.md`).
+## Block diagram
 
-| Gain at 1 uA on R2 | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| (V_HOLD - V_REF) / IPH, kOhm | 601.1 | 670.3 | 528.7 |
+```
+ VDD (photodiode cathode)
+  |
+ [PD]  IPH || 2 pF || junction (bench model)
+  | IN (held at VREF)
+ +-- filam_aicm -------------------------------------------------+
+ | OTA (lvt PMOS pair) --G--> MN_in (1) sinks IPH at IN            |
+ |   Cc = 3 pF G-IN           MN_out (4) --4 IPH--> steering pair |
+ | keep-alive ~8 nA into IN, 4 x that into MN_out   RUN: SUM       |
+ |                                                  CAL: VDD       |
+ +-------------------------------------------------|--------------+
+                                                   v SUM
+ +-- filam_tia ---------------------------------------------------+
+ | folded-cascode op-amp (lvt pair, NMOS folding sinks FA/FB,      |
+ |   low-voltage PMOS cascode mirror) -> PMOS common-source output |
+ | R1 1.5 MOhm / R2 150 kOhm / R3 15 kOhm: one array of 15 kOhm    |
+ |   res_high_po units, Kelvin force (to SUM) and sense switches   |
+ +---- FA FB ^ ------------------------------------------ OUT ----+
+             | trim current                              |
+ filam_trimdac (6 bits + CAL half unit)     +------------+----------+
+             ^ TRIM, CAL                    v                       v
+ rtl/filam_ctrl.sv (sequence, SAR,     filam_sh: bootstrapped   filam_comp: lvt preamp
+   RANGE sync, HRANGE)                 NMOS, C_H = 4 pF -> HOLD  + StrongARM, OUT vs VREF
+ filam_bias: 1 uA in -> one mirrored current per block
+```
 
-The corners move res_high_po by about 14 % (and its temperature coefficient adds 2 % at 70 C);
-the absolute-gain trim is a later phase. At the crossings (`doc/runs/crossings.md`) the gain
-runs from 501.9 kOhm (ss devices, low passives) to 706.1 kOhm (ff devices, high passives).
+## Pins
 
-## Start-up and calibration
+| Pin | Dir | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; 0 V |
+| IN | in | photodiode anode (cathode on VDD); held at V_REF |
+| VREF | in | the chip's 0.5 V reference (benches: through 10 kOhm) |
+| IBIAS | in | 1 uA from the chip's bias, into the bias block's NMOS diode |
+| HOLD | out | held voltage for the shared ADC |
+| CLK_CAL | in | 25 kHz calibration clock |
+| CLK_S | in | 5 kHz sample clock, asynchronous to CLK_CAL; HOLD is taken at its falling edge |
+| RST_N | in | the chip's power-on reset, active low, asynchronous |
+| RANGE[1:0] | in | 01 = R1, 10 = R2, 11 = R3, 00 = keep the range; asynchronous |
+| READY | out | 1 once calibration is done |
+| HRANGE[1:0] | out | range on which the value now on HOLD was taken (00: no calibrated sample yet) |
 
-Supply ramp 20 us, RST_N released at 50 us; the timing of calibration, READY and the first
-hold is stated in `benches/lib/channel_fixture.inc`. `benches/channel.sp` measures READY's
-rising edge and the holds after it: the first calibrated sample, within 1 % of the settled
-value, is held 859.0 us after the supply ramp starts, at 10 nA, 1 uA and 10 uA at every
-corner, and at 1 uA (the only current run there) at the four crossings (limit 1000 us).
+The channel's analog top is `spice/filam_channel.spice`; the logic adds CLK_CAL, CLK_S, RST_N,
+RANGE, READY and HRANGE (`doc/interfaces.md`, Logic).
 
-**Reset timing that the 1 ms assumes:** RST_N released at most 180 us after the supply ramp
-starts (`doc/interfaces.md`, "Timing the channel assumes"). Released at 250 us, the first
-calibrated sample came at 1059 us (`doc/runs/startup.md`).
+## Electrical characteristics
 
-Offset after calibration (tt, mismatch): over the sign-off's 10 samples at most 0.156 nA on
-R1 (limit 1 nA) and 9.36 nA on R3 (limit 60 nA); before calibration up to 0.83 nA and
-82.9 nA. Over 30 samples (`doc/runs/offset_mc.md`): R1 signed mean -0.012 nA, sigma
-0.084 nA, abs(mean) + 3 sigma 0.265 nA; R3 mean -3.75 nA, sigma 4.16 nA, abs(mean) + 3 sigma
-16.2 nA. The comparator stores its own offset (0.131 mV sigma, `comp.md`), so what remains on
-R3 is mostly the search's half LSB, the S/H pedestal (which calibration does not see; it
-compares OUT, not HOLD) and the comparator's residue.
+Extracted unless marked; min / typ / max over the three corners (typ = tt).
 
-## Power
+| Parameter | Conditions | Min | Typ | Max | Limit |
+|---|---|---|---|---|---|
+| Log-log slope, worst half-decade pair | 10 nA to 10 uA, range changes included, 9 points | | 0.58 % | 0.81 % (ff_hot, pair BD) | within 4 % |
+| The same, model, full sweep | 20 points a decade, every covering range | 0.16 % | 0.51 % | 0.51 % | within 4 % |
+| The same under mismatch | 10 samples, tt | 0.06 % | | 0.84 % | within 4 % |
+| Transimpedance at 1 uA on R2 | (V_HOLD - V_REF)/IPH | 528.7 kOhm | 601.1 kOhm | 670.3 kOhm | 582 to 618 (tt), 480 to 720 |
+| Offset after calibration, R1 | 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -0.012 / 0.084 / 0.265 nA | 0.193 nA | within 1 nA |
+| Offset after calibration, R3 | 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -3.75 / 4.16 / 16.2 nA | 10.6 nA | within 60 nA |
+| Offset before calibration (trim at mid-code) | 30 samples, tt, magnitude, R1 / R3 | 0.026 / 2.6 nA | | 1.35 / 135 nA | reported |
+| Offset after calibration, model | 1,000 seeded power-ups, worst R1 / R3 | 0.365 / 11.5 nA | 0.379 / 13.7 nA | 0.402 / 17.0 nA | 1 / 60 nA |
+| Phase margin, input loop | 10 nA / 10 uA | 51.7 / 85.1 deg | 58.3 / 85.8 deg | | at least 45 deg |
+| Phase margin, transimpedance loop | R1 / R2 / R3 | 72.9 / 59.2 / 71.9 deg | 79.4 / 66.6 / 78.2 deg | | at least 45 deg |
+| Held-value droop over 100 us | both ends of the swing (S/H schematic) | | 0.086 mV | 0.088 mV | at most 1 mV |
+| Supply ramp to first calibrated sample | 10 nA, 1 uA, 10 uA, measured | | 859.0 us | 859.0 us | within 1000 us |
+| Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.3 uW | | at most 90 uW |
+| Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.39 uW | |
+| Power, channel | analog (tt) plus logic (slow corner) | | 48.7 uW | | at most 90 uW |
+| Input noise, 10 Hz to 2.5 kHz | 10 nA on R1, .noise, shot noise excluded | 7.86 pA | 8.15 pA | 8.59 pA | 6 pA (stretch, missed) |
+| Comparator offset | 30 samples, latch included (schematic) | | sigma 0.131 mV | | sigma at most 0.4 mV |
+| Trim DAC DNL | 30 samples (schematic) | | | 0.17 LSB | at most 0.5 LSB |
+| R2/R3 ratio | array alone, 30 samples (schematic) | | sigma 0.22 % | | sigma at most 0.5 % |
+| Model against transistors | (V_HOLD - V_REF) at 1 uA on R2 | | 0.031 % | 0.154 % (ff_hot) | at most 1 % |
 
-47.3 uW at tt, 1.8 V, 1 uA (photodiode, bias and every bench source included; the logic draws
-nothing in the co-simulation and its flow is not run yet). 34 to 52 uW over the corners at
-10 nA and 1 uA, 115 to 141 uW at 10 uA (the mirror's 40 uA flows through the output device).
+The mismatch rows come from three runs: `make mismatch` (30 offset samples and 10 slope samples,
+2026-12-23, `doc/runs/offset_mc.md`), the model bench (`doc/datasheet/model.md`), and the rows
+that the CI run itself samples. The logic's power comes from `make flow`, 2026-12-23
+(`ctrl_flow.md`); the flow has no typical-corner Liberty, so the logic's figure at tt is not
+known and the slow corner's stands in. The corners move res_high_po by about 14 %, so the
+transimpedance moves with them: the absolute-gain trim is a later phase. At the crossings
+beyond the three corners (`doc/runs/crossings.md`) the gain runs from 501.9 to 706.1 kOhm.
 
-## Stability
+## Curves
 
-Input loop phase margin 51.7 deg at 10 nA and 85.1 deg at 10 uA (ff_hot, the worst).
-Transimpedance loop 59.2 deg worst (R2 at 100 nA, ff_hot), with the S/H tracking into 4 pF
-plus the ADC's 0.3 pF and the comparator as load. In the dark, started 50 mV below V_REF, the
-input loop settles with 0.0002 nA peak-to-peak at most.
+![transfer](model_transfer.png)
 
-## Noise
+Transfer and |slope - 1| over the full sweep: the model at tt (lines and small marks), with the
+transistor channel's nine slope points (black; `benches/slope.sp`, extracted, the CI run
+above). Pairs across a change of range (triangles) carry the two ranges' resistor ratio against
+the nominal 10. The pairs that start at the bottom of a range come next: there the output is
+60 mV above V_REF, and each mV of residual offset moves such a pair by about 1 %.
 
-10 Hz to 2.5 kHz at 10 nA on R1, .noise, photodiode shot noise excluded: 7.9 to 8.6 pA rms
-(stretch row: 6 pA, missed). One held sample's noise, estimated from .noise as the tracking
-band plus kT/C_H: 31 to 48 pA rms (an estimate; ngspice has no periodic noise analysis).
+![offset](offset_hist.png)
 
-## Not yet run or built
+Offset after calibration over the 30 mismatch samples of `make mismatch` (transistors, tt,
+extracted cores).
 
-The real-number model and its full sweep; the logic's self-checking bench, reset test and
-OpenROAD flow; layout of the bias, trim DAC, S/H and comparator; mismatch at ss_cold and
-ff_hot; the charge that the comparator's auto-zero puts on V_REF, probed in the channel.
+![calibration](cal_record.png)
+
+The calibration record from the model (tt): the code at each step of the search for 40
+power-ups, and the residual of all 1,000. Mismatch is drawn from the block mismatch runs'
+sigmas (`tests/cases/model_mismatch.txt`).
+
+![start-up](startup.png)
+
+Start-up at 1 uA on R2 (transistors, tt, extracted;
+`signoff sim signoff/filam.toml channel --corner tt --at iph=1u`, 2026-12-23). The supply ramps
+in 20 us and RST_N is released at 50 us. Calibration (CAL) runs from 100 to 500 us, READY rises
+at 660 us, and the first calibrated sample is held at 859 us.
+
+Layout of the two drawn cells (`layout/*.tcl`, Magic; DRC and LVS clean in
+`signoff/filam_aicm.toml` and `signoff/filam_tia.toml`):
+
+![input mirror](aicm_layout.png) ![transimpedance core](tia_layout.png)
+
+Plots: `scripts/model_plots.py` (transfer, offset, calibration, start-up) and
+`scripts/layout_png.py` (layout), each with the command in its block's datasheet or in
+`model.md`.
+
+## Interface rules
+
+- **ADC connection.** The ADC connects to HOLD while SAMPLE is still 1, at least 10 us before
+  the hold edge (the CLK_S fall). It stays connected through its conversion and disconnects
+  after the hold. The benches connect it 20 us before the edge, precharged to the far end of the
+  swing, and keep it for a 30 us conversion (`doc/interfaces.md`, The shared ADC on HOLD).
+- **Reset timing that the 1 ms assumes.** RST_N must be released at most 180 us after the
+  supply ramp starts. From its release, the logic reaches its first calibrated hold in at most
+  820 us. Released at 250 us, the first calibrated sample came at 1059 us
+  (`doc/runs/startup.md`).
+- **Clocks.** CLK_CAL runs at 25 kHz and CLK_S at 5 kHz; they are asynchronous. Calibration
+  needs 15.5 CLK_CAL periods after the release. The comparator needs STROBE high for at least
+  15 us, and the logic gives it 20 us, CLK_CAL's low half. The bench fixture's parameters
+  (`benches/lib/channel_fixture.inc`) state the timing that every bench uses.
+- **Range changes.** A new RANGE code is taken at a hold edge once two CLK_S samples agree (the
+  third CLK_S fall after the pins settle). It reaches the switches at the next CLK_S rise, never
+  on a hold edge, and the hold after it is on the new range. A code passing through 00 or 11
+  while both pins change is never taken. HRANGE tells which range the value on HOLD was taken
+  on.
+
+## What is not verified
+
+- Layout of the bias, trim DAC, S/H and comparator. These blocks are simulated from their
+  schematic with estimated wire loads.
+- Mismatch at ss_cold and ff_hot. The mismatch rows run at tt, as the specification's offset
+  rows do.
+- The charge that the comparator's auto-zero puts on V_REF, probed in the channel.
+- Noise in a held sample. ngspice has no periodic noise analysis, so the held-sample figure (31
+  to 48 pA) is an estimate. The stretch noise row (6 pA) is missed at 7.9 to 8.6 pA.
+- The logic's power at the typical corner, and the logic as a gate-level netlist in the analog
+  co-simulation. The channel benches run the RTL in Icarus through d_cosim.
+- Settling in the model: it holds the logic's timing, not the analog transients (`model.md`).
