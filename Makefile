@@ -30,11 +30,12 @@ build/rtl/filam_ctrl.vvp: rtl/filam_ctrl.sv
 
 rtl: build/rtl/filam_ctrl.vvp
 
-# the control logic alone in Icarus: sequence, trim search, range handling, unknown outputs
+# the control logic in Icarus, alone, around the channel model and at reset (scripts/logic_bench.sh)
 rtl-test:
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/tb_filam_ctrl.vvp rtl/filam_ctrl.sv tests/rtl/tb_filam_ctrl.sv
-	vvp -n build/rtl/tb_filam_ctrl.vvp +cases=tests/cases/filam_ctrl_sar.txt
+	mkdir -p build/rtl/logic
+	bash scripts/logic_bench.sh build/rtl/logic | tee build/rtl/logic/figures.txt
+	grep -qx 'failures = 0' build/rtl/logic/figures.txt
+	grep -qx 'unknown_outputs = 0' build/rtl/logic/figures.txt
 
 # each drawn cell: Magic in batch runs layout/CELL.tcl, which writes build/gds/CELL.gds
 build/gds/%.gds: layout/%.tcl

@@ -82,12 +82,31 @@ HOLD was taken. The channel bench `rangehold` measures the held value at such ed
 
 ## Verification
 
-`make rtl-test`: the self-checking Icarus bench `tests/rtl/tb_filam_ctrl.sv` (unknown outputs
-at reset and after release; the sequence counted in CLK_CAL edges; the trim search on a
-comparator model with known offsets, `tests/cases/filam_ctrl_sar.txt`; RANGE = 11 from
-power-up at 16 CLK_S phases; RANGE during calibration and release; range changes after READY
-with skewed pins; 00 keeping the range; HRANGE at the taking edge; a reset in mid-search and in
-mid-operation). Run on this RTL, 2026-12-23: `1148 passed, 0 failed`.
+`scripts/logic_bench.sh` (sign-off bench `logic`, rows `logic_bench` and `logic_reset`; also
+`make rtl-test`) compiles the RTL with three Icarus benches, each with its own header:
+
+- `tests/rtl/tb_filam_ctrl.sv`, the logic alone on a comparator stand-in with known offsets
+  (`tests/cases/filam_ctrl_sar.txt`). It checks the sequence counted in CLK_CAL edges, RANGE
+  from power-up at 16 CLK_S phases, ranges during calibration, skewed range changes, 00
+  keeping the range, HRANGE at the taking edge, and a reset mid-search and mid-operation.
+- `tests/rtl/tb_filam_channel.sv`, the logic around the channel model (`model/filam_channel.sv`
+  on the committed parameters `model/params_tt.txt`). It runs 224 power-ups with
+  seeded mismatch, the op-amp offset spread beyond both ends of the trim, at 16 CLK_S phases.
+  In each, the code found must lie within one code of the model's ideal, and must equal it in at
+  least 90 % of them. READY and the first hold come at their edges, and the held value is the
+  model's output on HRANGE's range. It also runs range changes at 18 phases, 48 changes whose
+  pins pass through 00 or 11 for 1 us to one period less 1 us, and reset at 18 points of the
+  search, each followed by a full calibration.
+- `tests/rtl/tb_filam_reset.sv`, unknown outputs after reset. It checks 17 times, 16 output
+  bits each: from time 0 with RANGE and COMP unknown and no clock edge, with the clocks
+  running, mid-operation and mid-search, and after each release.
+
+Run on this RTL, 2026-12-23 (`make rtl-test`): `failures = 0`, `unknown_outputs = 0`
+(1148 and 1912 checks passed in the first two benches). On the correct logic every power-up of
+the channel bench ends on the model's ideal code. The planted fault
+`tests/faults/logic_range_one_sample.patch` takes a range code from one CLK_S sample. With it
+the bench reads `failures = 122`: a change is taken one hold early, and a glitch code 11 reaches
+RSEL and HRANGE.
 
 `benches/ctrl_cosim.sp` runs the logic alone inside ngspice, as the channel benches do: clocks
 and reset from pulse sources through 1 kOhm into 10 fF with 5 ns edges (CLK_CAL as in the
