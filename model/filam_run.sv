@@ -100,7 +100,6 @@ module filam_run;
     integer fd;
 
     initial begin
-        real v;
         t_cal = plus_real("tcal_ns");
         t_s   = plus_real("ts_ns");
         t_s0  = plus_real("ts0_ns");
