@@ -11,48 +11,31 @@ NMOS mirror of ratio 4. Calibration steers the mirror's output away from the tra
 stage rather than opening the input, so the input loop stays closed and settled under light
 while the offset is trimmed.
 
-## Block diagram
-
-```
- VDD (photodiode cathode)
-  |
- [PD]  IPH || 2 pF || junction (bench model)
-  | IN (held at VREF)
- +-- filam_aicm -------------------------------------------------+
- | OTA (lvt PMOS pair, ~1.5 nA) --G--> MN_in (1) sinks IPH at IN   |
- |   Cc = 3 pF G-IN           MN_out (4) --4 IPH--> steering pair |
- | keep-alive ~8 nA into IN, 4 x that into MN_out   RUN: SUM       |
- |                                                  CAL: VDD       |
- +-------------------------------------------------|--------------+
-                                                   v SUM
- +-- filam_tia ---------------------------------------------------+
- | folded-cascode op-amp (lvt pair, NMOS folding sinks FA/FB,      |
- |   low-voltage PMOS cascode mirror) -> PMOS common-source output |
- | R1 1.5 MOhm / R2 150 kOhm / R3 15 kOhm: one array of 15 kOhm    |
- |   res_high_po units, Kelvin force (to SUM) and sense switches   |
- +---- FA FB ^ ------------------------------------------ OUT ----+
-             | trim current                              |
- filam_trimdac (6 bits + CAL half-LSB)      +------------+----------+
-             ^ TRIM, CAL                    v                       v
- rtl/filam_ctrl.sv (sequence, SAR,     filam_sh: bootstrapped   filam_comp: lvt preamp
-   RANGE sync, HRANGE)                 NMOS, C_H = 4 pF -> HOLD  + StrongARM, OUT vs VREF
- filam_bias: 1 uA in -> one mirrored current per block
-```
-
-Blocks, ports and signal conventions: `doc/interfaces.md`. Top netlist (wires only):
-`spice/filam_channel.spice`. Design review record: `doc/design_review.rst`.
+The product datasheet, with the block diagram, pins, electrical characteristics, curves and
+interface rules: `doc/datasheet/filam.md`. Blocks, ports and signal conventions:
+`doc/interfaces.md`. Top netlist (wires only): `spice/filam_channel.spice`. Real-number model:
+`model/filam_channel.sv` (`doc/datasheet/model.md`). Design review record:
+`doc/design_review.rst`.
 
 ## Results
 
-Run: `signoff run signoff/filam.toml` (and the two block configurations) in `.ci/run` on a
-clean clone, 2026-12-23 02:26 to 02:42 UTC, at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low); the mismatch rows
-draw fixed-seed samples at tt. "Worst" is the worst over the corners, currents and samples
-that the row names. Source: **extracted** means the channel (or the block) simulated with the
-input mirror and transimpedance cores extracted from their drawn layout (Magic, capacitance
-only) and the bias, trim DAC, S/H and comparator from their schematic (signoff prints "on the
-schematic" for these runs, since those four blocks are not drawn); **schematic** means a
-bench of an undrawn block alone.
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23 03:37 to 03:59 UTC (22.5
+minutes on 8 cores, 125 CPU-minutes of machine busy time read from /proc/stat). Every
+configuration ends **SIGNOFF PASS**: `signoff/filam.toml`, `signoff/filam_aicm.toml` and
+`signoff/filam_tia.toml`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives
+high) and ff_hot (ff, 1.98 V, 70 C, passives low). The mismatch rows draw fixed-seed samples at
+tt. "Worst" is the worst over the corners, currents and samples that the row names.
+
+Sources:
+- **extracted**: the channel (or the block) simulated with the input mirror and
+  transimpedance cores extracted from their drawn layout (Magic, capacitance only), and the
+  bias, trim DAC, S/H and comparator from their schematic. signoff prints "on the schematic"
+  for these runs, since four blocks are not drawn.
+- **schematic**: a bench of an undrawn block alone.
+- **model**: `model/filam_channel.sv` on the parameters that the block decks printed at that
+  corner.
+- **RTL**: the logic in Icarus.
+- **flow**: the logic routed by OpenROAD.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -61,18 +44,26 @@ bench of an undrawn block alone.
 | Gain at 1 uA on 150 kOhm, every corner | 480 to 720 kOhm | 528.7 to 670.3 kOhm | ff_hot, ss_cold | extracted |
 | Offset after calibration, 1.5 MOhm range, 10 samples | within 1 nA | 0.156 nA | tt, sample 2 | extracted |
 | Offset after calibration, 15 kOhm range, 10 samples | within 60 nA | 9.36 nA | tt, sample 1 | extracted |
-| Offset before calibration (reported) | none | 0.83 nA (R1), 82.9 nA (R3) | tt, sample 8 | extracted |
+| Offset before calibration (reported) | none | 0.83 nA (R1), 82.9 nA (R3) | tt | extracted |
 | Phase margin, input loop at 10 nA / 10 uA | at least 45 deg | 51.7 / 85.1 deg | ff_hot | extracted |
 | Phase margin, transimpedance loop R1 / R2 / R3 | at least 45 deg | 72.9 / 59.2 / 71.9 deg | ff_hot | extracted |
 | Held-value droop over 100 us, both ends | at most 1 mV | 0.088 mV | ss_cold | schematic (S/H) |
 | Supply ramp to first calibrated sample, 10 nA, 1 uA, 10 uA | within 1000 us | 859.0 us (measured) | every corner and current | extracted |
-| Power, typical, 1.8 V, 1 uA, photodiode included | at most 90 uW | 47.3 uW | tt | extracted |
+| Power, typical, 1.8 V, 1 uA, photodiode included | at most 90 uW | 47.3 uW (analog); 48.7 uW with the logic's 1.39 uW (flow, slow corner) | tt | extracted, flow |
+| Model against transistors, (V_HOLD - V_REF) at 1 uA on R2 (model_agreement) | at most 1 % | 0.154 % | ff_hot | model, extracted |
+| Logic bench around the model (logic_bench) | 0 failures | 0 | | RTL, model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | RTL |
+| Routing and antenna violations (flow_violations) | 0 | 0 | | flow |
+| Setup slack, slow and fast, 5 % derate (flow_setup_slack) | at least 0 ns | 997.4 ns | slow | flow |
+| Hold slack, slow and fast, 5 % derate (flow_hold_slack) | at least 0 ns | 0.226 ns | fast | flow |
 | Noise 10 Hz to 2.5 kHz at 10 nA on R1 (stretch, .noise) | 6 pA | 8.6 pA, **missed** | ff_hot | extracted |
 
 The project's own rows, same run:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
+| model_sweep_slope: the model's worst half-decade slope over 10 nA to 10 uA, 20 points a decade, every covering range | at most 4 % | 0.51 % (tt) | model |
+| model_cal_r1 / model_cal_r3: worst offset after calibration, 1,000 seeded power-ups | at most 1 / 60 nA | 0.402 / 17.0 nA (ff_hot) | model |
 | comp_offset_sigma: comparator offset, latch included, 30 samples | sigma at most 0.4 mV | 0.131 mV | schematic |
 | comp_az_start: comparator's start-up auto-zero after PRE_EN | at most 120 us | 51.1 us (ss_cold) | schematic |
 | comp_az_resid: offset a +-10 mV decision leaves stored | at most 40 uV | 2.4 uV (ss_cold) | schematic |
@@ -82,31 +73,37 @@ The project's own rows, same run:
 | dark_stable: input loop in the dark, peak-to-peak | at most 0.1 nA | 0.0002 nA (ss_cold) | extracted |
 | range_edge_hold: the hold at the edge that takes a range change | at most 0.5 % | 0.0056 % (ss_cold) | extracted |
 | aicm_resid_sigma (`signoff/filam_aicm.toml`): mirror core's dark residual, 30 samples | sigma at most 0.13 nA | 0.098 nA | extracted |
-| r23_ratio (`signoff/filam_tia.toml`): R2/R3 of the core | 9.9 to 10.1 | 10.001 | extracted |
+| r23_ratio (`signoff/filam_tia.toml`): R2/R3 of the core | 9.9 to 10.1 | 10.0006 | extracted |
+| kelvin_sense_r3 (`signoff/filam_tia.toml`): R3's force-switch drop kept out of the gain, 44 uA | at least 1 mV | 4.58 mV (ff_hot) | extracted |
 
-Both drawn cores pass DRC (KLayout and Magic) and LVS: `signoff/filam_aicm.toml` and
-`signoff/filam_tia.toml` end SIGNOFF PASS. `signoff/filam.toml` ends SIGNOFF OPEN: the rows of
-the model, the logic bench, the reset test and the logic's flow are not built yet and stand
-in `signoff/pending` with the stretch noise row.
+Both drawn cores pass DRC (KLayout and Magic) and LVS. `signoff/pending` holds only the stretch
+noise row, which gates nothing.
 
-Outside CI (its CPU budget), recorded: `make mismatch` runs the offset over 30 and the slope
-over 10 mismatch samples at tt (`benches/mismatch.toml`, rows offset_r1_30, offset_r3_30,
-slope_mc; every sample met: R1 at most 0.193 nA, abs(mean) + 3 sigma 0.265 nA; R3 at most
-10.6 nA; slope at most 0.84 %; extracted; `doc/runs/offset_mc.md`). `make crossings` runs each
-block's shortest bench and the channel at the four crossings beyond the corners; every row
-for those corners holds (`doc/runs/crossings.md`).
+Outside CI (its CPU budget), recorded:
+- `make mismatch` runs the offset over 30 mismatch samples and the slope over 10, at tt
+  (`benches/mismatch.toml`, rows offset_r1_30, offset_r3_30 and slope_mc; extracted;
+  `doc/runs/offset_mc.md`). Every sample met: R1 at most 0.193 nA, with abs(mean) + 3 sigma
+  0.265 nA; R3 at most 10.6 nA; slope at most 0.84 %.
+- `make crossings` runs each block's shortest bench, and the channel, at the four crossings
+  beyond the corners. Every row for those corners holds (`doc/runs/crossings.md`).
+- `make model` runs the model alone on the committed tt parameters, in seconds.
+- `make flow` runs the logic's flow alone.
 
-The noise row is a stretch row: it gates nothing and stays listed in `signoff/pending`. Its bench
-also prints an estimate of one held sample's noise (tracking band plus kT/C_H): 31 to 48 pA
-over the corners; ngspice has no periodic noise analysis, so that figure is an estimate.
+The noise row is a stretch row. Its bench also prints an estimate of one held sample's noise
+(tracking band plus kT/C_H): 31 to 48 pA over the corners. ngspice has no periodic noise
+analysis, so that figure is an estimate.
 
-Planted faults (`tests/faults/`), each a patch applied to a copy and caught in the same run: the
-trim DAC's MSB group one stack short (caught by trim_dnl), the op-amp sinks' bias reference
-drawn as one unit instead of ten (tia_headroom), the op-amp's Miller capacitor drawn as 47 fF
-instead of 4.1 pF in the layout script (pm_tia_r2, on the extracted core), and one unit of the
-input mirror left unconnected in the layout script (LVS, `signoff/filam_aicm.toml`). Not written
-yet: the logic fault and the model fault (they wait for the logic bench and the model) and the
-Kelvin-sense fault (no row would catch it; `signoff/pending`).
+Planted faults (`tests/faults/`), each a patch applied to a copy, all caught in the run above:
+
+| Fault | Caught by |
+|---|---|
+| The trim DAC's MSB group one stack short | trim_dnl |
+| The op-amp sinks' bias reference drawn as one unit instead of ten | tia_headroom |
+| The Miller capacitor drawn as 47 fF instead of 4.1 pF, in the layout script | pm_tia_r2, on the extracted core |
+| R2's jumper over R3 drawn from the wrong strip, so R2 has eight units, in the layout script | model_sweep_slope: the model's figure, with the model's parameters from the extracted core |
+| A range code taken from one CLK_S sample instead of two, in the RTL | logic_bench |
+| One unit of the input mirror left unconnected, in the layout script | LVS, `signoff/filam_aicm.toml` |
+| Every Kelvin sense switch drawn onto SUM, in the layout script | kelvin_sense_r3, `signoff/filam_tia.toml` |
 
 ## Two commands
 
@@ -115,8 +112,9 @@ on the 150 kOhm range; prints the held values, the gain, the power and the start
 
     make channel
 
-Run the tests (the logic's Icarus test, the measurement scripts' tests, then `signoff run` on
-every configuration in `signoff/`, as CI does):
+Run the tests (the logic's Icarus benches, the measurement scripts' tests, then `signoff run`
+on every configuration in `signoff/`, as CI does; the model, the logic bench and the logic's
+OpenROAD flow run there as benches):
 
     make test
 
@@ -130,8 +128,9 @@ verdict, and only **SIGNOFF PASS** is signed off. Until then the run ends SIGNOF
 each with its reason; CI prints that list.
 
 Other tools the checks run: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic, Netgen,
-KLayout (and its Python module in `$PYTHON_EXE`, for the layout pictures), Python 3 with
-pytest, numpy and matplotlib, the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs what is
+KLayout (and its Python module in `$PYTHON_EXE`, for the layout pictures), OpenROAD, Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd), Python 3 with pytest, numpy and
+matplotlib, the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs what is
 missing and fails on any tool it cannot find.
 
 ## Layout of the repository
@@ -140,9 +139,13 @@ missing and fails on any tool it cannot find.
 - `layout/`: the drawn cores, one Magic Tcl script a cell (`make layout` writes their GDS).
 - `scripts/`: the measurement and plot scripts of the datasheets.
 - `rtl/filam_ctrl.sv`: the power-up sequence, trim search and range logic.
+- `model/`: the channel's real-number model, its runner, and the tt parameters that the model
+  bench generated.
+- `flow/`: the logic's configuration for the stock OpenROAD flow.
 - `benches/`: ngspice decks, one a bench; `benches/lib/`: the shared bench pieces (the channel's
-  bench fixture, the logic through d_cosim, the photodiode and ADC models).
+  bench fixture, the logic through d_cosim, the photodiode and ADC models); `benches/model/`:
+  the block decks that print the model's parameters.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
-- `tests/`: the logic's Icarus test and its cases, the measurement scripts' tests, the planted
-  faults.
+- `tests/`: the logic's Icarus benches and their cases, the measurement scripts' tests, the
+  planted faults.
 - `doc/`: interfaces, design review record, recorded runs, block datasheets, design failures.

@@ -25,5 +25,7 @@ Figures of run `NUM_CORES=2 make flow` (2026-12-23 03:16 UTC, 2 min 15 s wall, 3
 | standard-cell area (tap cells in, fill out), um2 | | | 2013.18 |
 | power, uW | 1.394 | | 1.394 |
 
-The same figures came from `signoff sim build/flowprobe/probe.toml flow --corner tt` (a scratch
-configuration with this bench alone, 2026-12-23 03:14 to 03:16 UTC).
+The same figures came from the sign-off bench `flow` in `signoff run signoff/filam.toml`,
+`.ci/run` on a clean clone with NUM_CORES = 8, 2026-12-23 03:37 to 03:59 UTC: violations 0,
+setup slack 997.374 ns (slow) and 999.084 ns (fast), hold slack 0.706 ns (slow) and 0.226 ns
+(fast), area 2013.18 um2, power 1.394 uW.

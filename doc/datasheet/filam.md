@@ -27,7 +27,7 @@ Block datasheets: `aicm.md` (input mirror), `tia.md` (transimpedance stage), `tr
 `model.md` (real-number model). Block conventions: `doc/interfaces.md`.
 
 **Where the figures come from.** Unless a line names another run, figures come from
-`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 02:26 to 02:42 UTC.
+`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 03:37 to 03:59 UTC.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). **Extracted** means the channel ran with the input mirror and the
 transimpedance core extracted from their drawn layout (Magic, capacitance only), and the bias,
@@ -112,7 +112,7 @@ Extracted unless marked; min / typ / max over the three corners (typ = tt).
 
 The mismatch rows come from three runs: `make mismatch` (30 offset samples and 10 slope samples,
 2026-12-23, `doc/runs/offset_mc.md`), the model bench (`doc/datasheet/model.md`), and the rows
-that the CI run itself samples. The logic's power comes from `make flow`, 2026-12-23
+that the CI run itself samples. The logic's power comes from the flow bench in the same run
 (`ctrl_flow.md`); the flow has no typical-corner Liberty, so the logic's figure at tt is not
 known and the slow corner's stands in. The corners move res_high_po by about 14 %, so the
 transimpedance moves with them: the absolute-gain trim is a later phase. At the crossings
@@ -123,8 +123,8 @@ beyond the three corners (`doc/runs/crossings.md`) the gain runs from 501.9 to 7
 ![transfer](model_transfer.png)
 
 Transfer and |slope - 1| over the full sweep: the model at tt (lines and small marks), with the
-transistor channel's nine slope points (black; `benches/slope.sp`, extracted, the CI run
-above). Pairs across a change of range (triangles) carry the two ranges' resistor ratio against
+transistor channel's nine slope points (black; `benches/slope.sp`, extracted, the CI run of
+02:26 UTC the same day, whose slope figures the run above repeats to the last digit). Pairs across a change of range (triangles) carry the two ranges' resistor ratio against
 the nominal 10. The pairs that start at the bottom of a range come next: there the output is
 60 mV above V_REF, and each mV of residual offset moves such a pair by about 1 %.
 

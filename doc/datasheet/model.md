@@ -55,9 +55,10 @@ the logic bench (`tests/rtl/`) run on it.
 
 ## Figures
 
-Model, parameters from the extracted cores and the schematic blocks at each corner:
-`signoff sim signoff/filam.toml model --corner tt` (2026-12-23), and
-`--corner ss_cold,ff_hot` (2026-12-23).
+Model, parameters from the extracted cores and the schematic blocks at each corner: the bench
+`model` in `signoff run signoff/filam.toml`, `.ci/run` on a clean clone, 2026-12-23 03:37 to
+03:59 UTC. The same figures came from `signoff sim signoff/filam.toml model --corner tt` and
+`--corner ss_cold,ff_hot` earlier that day.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -80,7 +81,8 @@ through 200 Ohm, the DAC's outputs are held at 0.3 V, and SUM is held at 0.5 V. 
 
 The model's full sweep at tt (lines and small marks) with the transistor channel's nine points
 (black), from `signoff run signoff/filam.toml` in `.ci/run`, 2026-12-23
-(`benches/slope.sp`, extracted cores). The pairs that cross a change of range (triangles)
+(`benches/slope.sp`, extracted cores; the CI run of 02:26 UTC, whose slope figures the
+03:37 run repeats). The pairs that cross a change of range (triangles)
 carry the ranges' resistor ratio.
 
 ![calibration](cal_record.png)
@@ -99,4 +101,5 @@ points: `python3 scripts/model_plots.py --model build/model/model --slope
 `layout/filam_tia_core.tcl`, which leaves R2 with eight units. With the patch, the extracted core
 gives the model R2 = 120 kOhm, and `sweep_slope_pct` reads 20.07 % at tt (row: at most 4 %).
 `error_pct` stays at 0.034 % (480.89 against 480.73 mV), because the model follows the drawn
-block. Run: the model bench at tt on a patched copy, 2026-12-23.
+block. Run: the model bench at tt on a patched copy, 2026-12-23; in the CI run above
+(`signoff run`'s faults check) the fault reads 19.42 to 20.07 % over the three corners.
