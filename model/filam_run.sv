@@ -53,14 +53,7 @@ module filam_run;
         return v;
     endfunction
 
-    // ---- Seeded normal draws (Box-Muller on $random) --------------------------------------
-    integer seed;
-    function automatic real uniform();
-        return (($random(seed) & 32'h7fffffff) + 0.5) / 2147483648.0;
-    endfunction
-    function automatic real gauss(input real sigma);
-        return sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.14159265358979 * uniform());
-    endfunction
+    `include "filam_mismatch.svh"
 
     // ---- One power-up: RST_N low for low_ns, released, READY awaited ---------------------
     task automatic power_up(input real low_ns);
@@ -158,21 +151,18 @@ module filam_run;
     // ---- cal: power-ups with drawn mismatch, residual on R1 and R3 --------------------------
     task automatic run_cal;
         int draws, code_ideal;
-        real s_vos, s_vcmp, s_i0, s_ratio, s_unit, i_unit, v1, v3, r1, r3;
+        string sig;
+        real v1, v3, r1, r3;
         logic [5:0] step [0:5];
         int nstep;
         if (!$value$plusargs("draws=%d", draws)) $fatal(1, "filam_run: no +draws");
         if (!$value$plusargs("seed=%d", seed)) $fatal(1, "filam_run: no +seed");
-        read_sigmas(s_vos, s_vcmp, s_i0, s_ratio, s_unit);
-        i_unit = (u_ch.dac[0][63] - u_ch.dac[0][0]) / 63.0 / 2.0;   // a code moves one unit
+        if (!$value$plusargs("sigmas=%s", sig)) $fatal(1, "filam_run: no +sigmas");
+        read_sigmas(sig);
         $fdisplay(fd, "# draw vos_mv vcmp_mv i0_na ratio_pct code_step1..6 code ideal res_r1_na res_r3_na");
         iph = 0.0;
         for (int d = 0; d < draws; d++) begin
-            u_ch.mm_vos   = gauss(s_vos);
-            u_ch.mm_vcmp  = gauss(s_vcmp);
-            u_ch.mm_i0    = gauss(s_i0) * u_ch.ratio_pt[0];     // sigma given at the input
-            u_ch.mm_ratio = gauss(s_ratio);
-            for (int b = 0; b < 6; b++) u_ch.mm_bit[b] = gauss(s_unit * i_unit * $sqrt(2.0 ** b));
+            draw_mismatch(gauss(s_vos));
             code_ideal = u_ch.ideal_code();
             range_pins = 2'b01;
             nstep = 0;
@@ -193,34 +183,6 @@ module filam_run;
                       trim, code_ideal, r1 * 1e9, r3 * 1e9);
         end
         $display("model: cal done draws = %0d", draws);
-    endtask
-
-    // sigmas of the mismatch terms, "name = value" lines (tests/cases/model_mismatch.txt)
-    task automatic read_sigmas(output real s_vos, output real s_vcmp, output real s_i0,
-                               output real s_ratio, output real s_unit);
-        string file, line, name, eq;
-        int f, n, got;
-        real v;
-        if (!$value$plusargs("sigmas=%s", file)) $fatal(1, "filam_run: no +sigmas");
-        f = $fopen(file, "r");
-        if (f == 0) $fatal(1, "filam_run: cannot open %s", file);
-        got = 0;
-        while (!$feof(f)) begin
-            line = "";
-            n = $fgets(line, f);
-            if (n <= 1 || line[0] == 8'h23) continue;
-            n = $sscanf(line, "%s %s %f", name, eq, v);
-            if (n != 3 || eq != "=") $fatal(1, "filam_run: unparsed line in %s: %s", file, line);
-            got++;
-            if      (name == "sigma_vos_mv")    s_vos   = v * 1e-3;
-            else if (name == "sigma_vcmp_mv")   s_vcmp  = v * 1e-3;
-            else if (name == "sigma_i0_na")     s_i0    = v * 1e-9;
-            else if (name == "sigma_ratio_pct") s_ratio = v * 1e-2;
-            else if (name == "sigma_unit_pct")  s_unit  = v * 1e-2;
-            else $fatal(1, "filam_run: unknown sigma %s in %s", name, file);
-        end
-        $fclose(f);
-        if (got != 5) $fatal(1, "filam_run: %0d of 5 sigmas in %s", got, file);
     endtask
 
 endmodule

@@ -18,7 +18,7 @@ timing=$(python3 scripts/logic_figures.py timing benches/lib/channel_fixture.inc
 read -ra timing <<<"$timing"
 
 iverilog -g2012 -Wall -o "$work/ctrl.vvp" rtl/filam_ctrl.sv tests/rtl/tb_filam_ctrl.sv
-iverilog -g2012 -Wall -o "$work/channel.vvp" rtl/filam_ctrl.sv model/filam_channel.sv \
+iverilog -g2012 -Wall -I model -o "$work/channel.vvp" rtl/filam_ctrl.sv model/filam_channel.sv \
   tests/rtl/tb_filam_channel.sv
 iverilog -g2012 -Wall -o "$work/reset.vvp" rtl/filam_ctrl.sv tests/rtl/tb_filam_reset.sv
 

@@ -137,7 +137,7 @@ def run_model(params_file, folder, draws, seed):
     with open(os.path.join(ROOT, FIXTURE)) as f:
         t = mf.fixture_params(f.read(), ["tcal", "ts", "ts0", "trst"])
     vvp = os.path.join(folder, "filam_run.vvp")
-    subprocess.check_call(["iverilog", "-g2012", "-o", vvp, "rtl/filam_ctrl.sv",
+    subprocess.check_call(["iverilog", "-g2012", "-I", "model", "-o", vvp, "rtl/filam_ctrl.sv",
                            "model/filam_channel.sv", "model/filam_run.sv"], cwd=ROOT)
     common = [f"+params={os.path.abspath(params_file)}",
               f"+tcal_ns={t['tcal'] * 1e9:.6f}", f"+ts_ns={t['ts'] * 1e9:.6f}",

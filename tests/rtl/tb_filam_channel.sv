@@ -122,56 +122,14 @@ module tb_filam_channel;
     always @(rsel)   if (seen_on) begin seen_rsel[rsel] = 1'b1; n_rsel_chg++; end
     always @(hrange) if (seen_on) seen_hr[hrange] = 1'b1;
 
-    // ---- Mismatch draws (Box-Muller on $random, seeded) --------------------------------------
-    integer seed = 1;
-    real    s_vcmp, s_i0, s_ratio, s_unit, vos_lo, vos_hi, tol;
-
-    function automatic real uniform();
-        return (($random(seed) & 32'h7fffffff) + 0.5) / 2147483648.0;
-    endfunction
-    function automatic real gauss(input real sigma);
-        return sigma * $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.14159265358979 * uniform());
-    endfunction
+    // ---- Mismatch draws (seeded; the sigmas of tests/cases/model_mismatch.txt) ---------------
+    `include "filam_mismatch.svh"
+    real    vos_lo, vos_hi, tol;
 
     // the op-amp offset that code c nulls on R1 (running, comparator and mirror left out)
     function automatic real vos_null(input int c);
         return -(u_ch.vos_k[1] + u_ch.kt_k[1] * (u_ch.dac[0][c] - u_ch.dac[0][32]));
     endfunction
-
-    task automatic draw_mismatch;
-        real i_unit;
-        i_unit = (u_ch.dac[0][63] - u_ch.dac[0][0]) / 63.0 / 2.0;
-        u_ch.mm_vos   = vos_lo + (vos_hi - vos_lo) * uniform();
-        u_ch.mm_vcmp  = gauss(s_vcmp);
-        u_ch.mm_i0    = gauss(s_i0) * u_ch.ratio_pt[0];
-        u_ch.mm_ratio = gauss(s_ratio);
-        for (int b = 0; b < 6; b++) u_ch.mm_bit[b] = gauss(s_unit * i_unit * $sqrt(2.0 ** b));
-    endtask
-
-    // sigmas of the mismatch terms, "name = value" lines (tests/cases/model_mismatch.txt)
-    task automatic read_sigmas(input string file);
-        string line, name, eq;
-        int f, n, got;
-        real v;
-        f = $fopen(file, "r");
-        if (f == 0) $fatal(1, "tb_filam_channel: cannot open %s", file);
-        got = 0;
-        while (!$feof(f)) begin
-            line = "";
-            n = $fgets(line, f);
-            if (n <= 1 || line[0] == 8'h23) continue;
-            n = $sscanf(line, "%s %s %f", name, eq, v);
-            if (n != 3 || eq != "=") $fatal(1, "tb_filam_channel: unparsed line in %s: %s", file, line);
-            got++;
-            if      (name == "sigma_vcmp_mv")   s_vcmp  = v * 1e-3;
-            else if (name == "sigma_i0_na")     s_i0    = v * 1e-9;
-            else if (name == "sigma_ratio_pct") s_ratio = v * 1e-2;
-            else if (name == "sigma_unit_pct")  s_unit  = v * 1e-2;
-            else if (name != "sigma_vos_mv") $fatal(1, "tb_filam_channel: unknown sigma %s", name);
-        end
-        $fclose(f);
-        if (got != 5) $fatal(1, "tb_filam_channel: %0d of 5 sigmas in %s", got, file);
-    endtask
 
     // ---- Checks shared by the parts -----------------------------------------------------------
     // The value on HOLD 10 us after a hold edge against the model's OUT on HRANGE's range.
@@ -326,14 +284,14 @@ module tb_filam_channel;
             pins = k == 1 ? 2'b01 : (k == 2 ? 2'b10 : 2'b11);
             i_in = i_base[k] * (1.0 + 9.0 * uniform());
             phase = (n % 16) * t_s / 16.0;
-            draw_mismatch;
+            draw_mismatch(vos_lo + (vos_hi - vos_lo) * uniform());
             power_up(phase, pins, i_in, $sformatf("power-up %0d, R%0d, CLK_S phase %0.1f us", n, k,
                                                   phase / 1000.0));
         end
 
         // 2. Range changes in operation at 100 nA: 16 phases from 1 ns after a hold edge, and
         //    1 ns before a CLK_S rise and before a hold edge; the six changes between ranges in turn.
-        draw_mismatch;
+        draw_mismatch(vos_lo + (vos_hi - vos_lo) * uniform());
         power_up(0.0, 2'b01, 100e-9, "operation");
         for (n = 0; n < 18; n++) begin
             after = n < 16 ? n * t_s / 16.0 + 1.0 : (n == 16 ? t_s / 2.0 - 1.0 : t_s - 1.0);
@@ -360,7 +318,7 @@ module tb_filam_channel;
         //    quarter period after (CLK_CAL high), 1 ns after the fall (STROBE rising) and three
         //    quarters (STROBE high); then a full calibration of the same draw.
         for (n = 0; n < 18; n++) begin
-            draw_mismatch;
+            draw_mismatch(vos_lo + (vos_hi - vos_lo) * uniform());
             after = (n % 3) == 0 ? t_cal / 4.0 : ((n % 3) == 1 ? t_cal / 2.0 + 1.0 : 0.75 * t_cal);
             start(n * t_s / 18.0, 2'b10, 300e-9);
             @(posedge cal);
