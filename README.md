@@ -19,8 +19,9 @@ interface rules: `doc/datasheet/filam.md`. Blocks, ports and signal conventions:
 
 ## Results
 
-Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23 03:37 to 03:59 UTC (22.5
-minutes on 8 cores, 125 CPU-minutes of machine busy time read from /proc/stat). Every
+Run: `.ci/run` on a clean clone with an empty HOME, 2026-12-23 04:01 to 04:24 UTC (23 minutes
+on 8 cores, 131 CPU-minutes of machine busy time read from /proc/stat). Its figures repeat,
+to the last digit, those of the run at 03:37 that the datasheets cite. Every
 configuration ends **SIGNOFF PASS**: `signoff/filam.toml`, `signoff/filam_aicm.toml` and
 `signoff/filam_tia.toml`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives
 high) and ff_hot (ff, 1.98 V, 70 C, passives low). The mismatch rows draw fixed-seed samples at
