@@ -27,12 +27,6 @@ CHECKS = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$")
 
 
-def timing_plusargs(fixture_text):
-    """The channel's timing in ns as vvp plusargs, from the fixture's .param lines."""
-    t = mf.fixture_params(fixture_text, ["tcal", "ts", "ts0", "trst"])
-    return [f"+{n}_ns={t[n] * 1e9:.6f}" for n in ("tcal", "ts", "ts0", "trst")]
-
-
 def _lines(text, name):
     lines = [ln.strip() for ln in text.splitlines() if ln.strip()]
     if not lines:
@@ -95,7 +89,7 @@ def main(argv):
     try:
         if argv[1] == "timing":
             with open(argv[2]) as f:
-                print(" ".join(timing_plusargs(f.read())))
+                print(" ".join(mf.timing_plusargs(f.read())))
         else:
             for k, v in figures(argv[2]).items():
                 print(f"{k} = {v}")

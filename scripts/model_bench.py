@@ -135,13 +135,11 @@ def run_model(params_file, folder, draws, seed):
     """Compile and run the model: agree, sweep, cal. Returns its figures."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, FIXTURE)) as f:
-        t = mf.fixture_params(f.read(), ["tcal", "ts", "ts0", "trst"])
+        timing = mf.timing_plusargs(f.read())
     vvp = os.path.join(folder, "filam_run.vvp")
     subprocess.check_call(["iverilog", "-g2012", "-I", "model", "-o", vvp, "rtl/filam_ctrl.sv",
                            "model/filam_channel.sv", "model/filam_run.sv"], cwd=ROOT)
-    common = [f"+params={os.path.abspath(params_file)}",
-              f"+tcal_ns={t['tcal'] * 1e9:.6f}", f"+ts_ns={t['ts'] * 1e9:.6f}",
-              f"+ts0_ns={t['ts0'] * 1e9:.6f}", f"+trst_ns={t['trst'] * 1e9:.6f}"]
+    common = [f"+params={os.path.abspath(params_file)}"] + timing
 
     def vvp_run(mode, *extra):
         p = subprocess.run(["vvp", "-n", vvp] + common + [f"+mode={mode}"] + list(extra),

@@ -53,6 +53,12 @@ def fixture_params(text, names):
     return {n: spice_number(found[n]) for n in names}
 
 
+def timing_plusargs(fixture_text):
+    """The channel's timing in ns as vvp plusargs, from the fixture's .param lines."""
+    t = fixture_params(fixture_text, ["tcal", "ts", "ts0", "trst"])
+    return [f"+{n}_ns={t[n] * 1e9:.6f}" for n in ("tcal", "ts", "ts0", "trst")]
+
+
 def read_sweep(text):
     """Sweep records 'k n iph v' -> {(k, n): (iph, v)}; v is HOLD - VREF in volts."""
     rec = {}

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
 import logic_figures as lf  # noqa: E402
+import model_figures as mf  # noqa: E402
 
 CTRL = "search +3.10 mV ok\nMISS search -7.30 mV: TRIM = 18, expected 17 (t = 1.000 us)\n1147 passed, 1 failed\n"
 CHANNEL = "1912 passed, 0 failed\n"
@@ -49,5 +50,5 @@ def test_reset_log_without_its_line_fails(tmp_path):
 
 def test_timing_from_fixture():
     text = "* fixture\n.param tramp=20u tcal=40u ts=200u ts0=59u tedge=5n\n.param trst=50u\n"
-    assert lf.timing_plusargs(text) == ["+tcal_ns=40000.000000", "+ts_ns=200000.000000",
+    assert mf.timing_plusargs(text) == ["+tcal_ns=40000.000000", "+ts_ns=200000.000000",
                                         "+ts0_ns=59000.000000", "+trst_ns=50000.000000"]
