@@ -28,7 +28,7 @@ Vr0   nr0 0 {vdd}
 Rr0   nr0 range0 1k
 
 xctrl vdd 0 clk_cal clk_s rst_n range1 range0 comp cal rsel1 rsel2 rsel3
-+     t0 t1 t2 t3 t4 t5 strobe pre_en sample ready hrange1 hrange0 filam_ctrl_a
++     t0 t1 t2 t3 t4 t5 strobe pre_en sample ready hrange1 hrange0 stup filam_ctrl_a
 
 * Bench comparator (this bench only): OUT - VREF = 0.5 mV x (37.7 - effective code), the
 * effective code TRIM - 0.5 while CAL = 1; the latch answers only while STROBE is high.

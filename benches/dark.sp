@@ -7,7 +7,7 @@
 .include benches/lib/photodiode.inc
 Xpd IN VDD filam_pd iph=0
 * CAL = 0, R1, trim at mid-code, comparator off, S/H tracking into the ADC's 0.3 pF
-Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
+Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP 0 filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * IN 50 mV below VREF, where a starved mirror would burst
 .ic v(IN)=0.45

@@ -10,7 +10,7 @@
 Iph VDD IN dc 10n ac 1
 Xpd IN VDD filam_pd iph=0
 * CAL = 0, R1, trim at mid-code, comparator off, S/H tracking into the ADC's 0.3 pF
-Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
+Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP 0 filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * the simulation temperature in kelvin, as a vector for .control
 Bt TEMPK 0 V = temper + 273.15

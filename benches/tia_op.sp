@@ -9,7 +9,7 @@ Xpd IN VDD filam_pd iph={iph}
 Vr1 R1 0 {r1v*vdd}
 Vr3 R3 0 {r3v*vdd}
 * CAL = 0, trim at mid-code, comparator off, S/H tracking
-Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP filam_channel
+Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP 0 filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * each device is read through a replica, one finger of it held at its four terminal voltages by
 * sensing sources: extraction renumbers the cores' devices, not their nets

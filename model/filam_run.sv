@@ -21,12 +21,13 @@ module filam_run;
     wire [3:1]  rsel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
+    wire        stup;
     real        out, hold;
 
     filam_ctrl u_ctrl (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
     );
 
     filam_channel u_ch (

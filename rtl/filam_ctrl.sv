@@ -14,11 +14,13 @@ module filam_ctrl (
     output logic       PRE_EN,
     output logic       SAMPLE,
     output logic       READY,
-    output logic [1:0] HRANGE
+    output logic [1:0] HRANGE,
+    output logic       STUP
 );
 
     localparam logic [1:0] CODE_R1 = 2'b01;
     localparam logic [3:0] K_LAST  = 4'd15;  // edge count at READY
+    localparam logic [3:0] K_STUP  = 4'd4;   // edge count at which the input start-up ends
 
     // ---- Reset: asynchronous assertion, release on a CLK_CAL falling edge --------------
     // One flop on the falling edge gives the release half a CLK_CAL period (20 us) to settle
@@ -34,6 +36,7 @@ module filam_ctrl (
     logic       started;  // set at k = 1: SAMPLE tracks from here on
     logic       arm;      // a search cycle: STROBE follows CLK_CAL low
     logic       cal_q, pre_q, ready_q;
+    logic       stup_q;   // the input mirror's start-up current and fast tail: on from reset
     logic [5:0] trim_q;
 
     always_ff @(posedge CLK_CAL or negedge rst_n_s)
@@ -44,6 +47,7 @@ module filam_ctrl (
             cal_q   <= 1'b0;
             pre_q   <= 1'b0;
             ready_q <= 1'b0;
+            stup_q  <= 1'b1;
             trim_q  <= 6'b100000;
         end else begin
             if (k != K_LAST) k <= k + 4'd1;
@@ -71,6 +75,8 @@ module filam_ctrl (
                 4'd14: ready_q <= 1'b1;         // k = 15: four release cycles done
                 default: ;
             endcase
+            // k = K_STUP: the input start-up ends, seven periods before the release
+            if (k == K_STUP - 4'd1) stup_q <= 1'b0;
         end
 
     // ---- Range before READY (CLK_CAL rising) ---------------------------------------------
@@ -157,5 +163,7 @@ module filam_ctrl (
     assign RSEL   = (!RST_N || cal_q) ? 3'b001
                   : {range_use == 2'b11, range_use == 2'b10, range_use == 2'b01};
     assign HRANGE = (hold_en && RST_N) ? last_range : 2'b00;
+    // The start-up is on from the supply's first instant: through RST_N while in reset.
+    assign STUP   = stup_q | ~RST_N;
 
 endmodule

@@ -45,9 +45,9 @@ Ccs CLK_S 0 10f
 Crs RST_N 0 10f
 
 Xctrl VDD 0 CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5
-+ STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 filam_ctrl_a
++ STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 STUP filam_ctrl_a
 Xch VDD 0 IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE COMP
-+ filam_channel
++ STUP filam_channel
 
 * shared ADC: connected from tadc before each CLK_S fall to tconv after it, precharged to VOTH between
 * (the precharge ends 1 us before the connection and restarts 1 us after it ends)

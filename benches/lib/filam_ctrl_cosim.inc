@@ -10,13 +10,13 @@
 
 * Port order of the Verilog module fixes the bit order of the two vectors: inputs CLK_CAL,
 * CLK_S, RST_N, RANGE[1], RANGE[0], COMP; outputs CAL, RSEL[3], RSEL[2], RSEL[1], TRIM[5..0],
-* STROBE, PRE_EN, SAMPLE, READY, HRANGE[1], HRANGE[0] (each vector MSB first).
+* STROBE, PRE_EN, SAMPLE, READY, HRANGE[1], HRANGE[0], STUP (each vector MSB first).
 *
 * Outputs drive ground-referenced ramps from 0 to {vdd}; VSS must be the bench ground. VDD is
 * not drawn from (a bench figure of the logic's supply current would come from the flow).
 
 .subckt filam_ctrl_a VDD VSS CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP
-+ CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0
++ CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 STUP
 
 * Input threshold at vdd/2 with in_low = in_high: a gap between them would give an unknown
 * state on every edge, and 0 -> x -> 1 is two rising edges to Verilog.
@@ -26,13 +26,13 @@ Ain [CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP]
 
 Actrl [d_clk_cal d_clk_s d_rst_n d_range1 d_range0 d_comp]
 +     [d_cal d_rsel3 d_rsel2 d_rsel1 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+      d_strobe d_pre_en d_sample d_ready d_hrange1 d_hrange0] ctrl_vvp
++      d_strobe d_pre_en d_sample d_ready d_hrange1 d_hrange0 d_stup] ctrl_vvp
 .model ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/filam_ctrl.vvp"] delay=1n
 
 * 5 ns output edges, about what a sky130 hd buffer gives into the analog blocks' inverters.
 Aout [d_cal d_rsel3 d_rsel2 d_rsel1 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+     d_strobe d_pre_en d_sample d_ready d_hrange1 d_hrange0]
-+    [CAL RSEL3 RSEL2 RSEL1 T5 T4 T3 T2 T1 T0 STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0] ctrl_out
++     d_strobe d_pre_en d_sample d_ready d_hrange1 d_hrange0 d_stup]
++    [CAL RSEL3 RSEL2 RSEL1 T5 T4 T3 T2 T1 T0 STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 STUP] ctrl_out
 .model ctrl_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 +                           t_rise=5n t_fall=5n)
 

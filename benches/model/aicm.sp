@@ -19,7 +19,7 @@ Vcmp IB_CMP VDD 0
 Vop2 IB_OP2 0 0
 Xpd IN VDD filam_pd iph=0
 Iph VDD IN 0
-Xa VDD 0 IN VREF SUM CAL IB_A filam_aicm
+Xa VDD 0 IN VREF SUM CAL IB_A 0 filam_aicm
 Vsum SUM 0 0.5
 Vcal CAL 0 0
 .control

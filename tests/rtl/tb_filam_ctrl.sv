@@ -29,11 +29,12 @@ module tb_filam_ctrl;
     wire [3:1]  rsel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
+    wire        stup;
 
     filam_ctrl dut (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
     );
 
     // ---- Bookkeeping ---------------------------------------------------------------------
@@ -100,8 +101,10 @@ module tb_filam_ctrl;
     integer nk = 0;
     real    tk [1:24];                        // CLK_CAL rising edges after the synchronised release
     integer n_cal_up, n_cal_dn, n_pre_up, n_pre_dn, n_rdy_up, n_smp_up, n_smp_dn;
+    integer n_stup_up, n_stup_dn;
     integer n_str_up, n_str_dn, n_trim, n_sneg, n_spos, n_rsel;
     real    t_cal_up, t_cal_dn, t_pre_up, t_pre_dn, t_rdy_up, t_smp_up1, t_smp_dn1;
+    real    t_stup_dn;
     real    t_str_up [0:15];
     real    t_str_dn [0:15];
     real    t_trim   [0:15];
@@ -115,6 +118,7 @@ module tb_filam_ctrl;
         n_cal_up = 0; n_cal_dn = 0; n_pre_up = 0; n_pre_dn = 0; n_rdy_up = 0;
         n_smp_up = 0; n_smp_dn = 0; n_str_up = 0; n_str_dn = 0; n_trim = 0;
         n_sneg = 0; n_spos = 0; n_rsel = 0; strobe_bad = 0;
+        n_stup_up = 0; n_stup_dn = 0; t_stup_dn = -1;
         t_cal_up = -1; t_cal_dn = -1; t_pre_up = -1; t_pre_dn = -1; t_rdy_up = -1;
         t_smp_up1 = -1; t_smp_dn1 = -1;
     endtask
@@ -134,6 +138,8 @@ module tb_filam_ctrl;
     always @(posedge pre_en) if (logging) begin n_pre_up++; t_pre_up = $realtime; end
     always @(negedge pre_en) if (logging) begin n_pre_dn++; t_pre_dn = $realtime; end
     always @(posedge ready)  if (logging) begin n_rdy_up++; t_rdy_up = $realtime; end
+    always @(posedge stup)   if (logging) n_stup_up++;
+    always @(negedge stup)   if (logging) begin n_stup_dn++; t_stup_dn = $realtime; end
     always @(posedge sample) if (logging) begin
         if (n_smp_up == 0) t_smp_up1 = $realtime;
         n_smp_up++;
@@ -158,7 +164,7 @@ module tb_filam_ctrl;
     // ---- Continuous monitors -------------------------------------------------------------
     bit     xmon = 1'b0;                      // on from the first reset assertion
     integer x_events = 0, onehot_bad = 0;
-    wire [15:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange};
+    wire [16:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange, stup};
 
     always @(outs) if (xmon) begin
         if (^outs === 1'bx) begin
@@ -177,7 +183,8 @@ module tb_filam_ctrl;
     task automatic check_reset_state(input string tag);
         check(^outs !== 1'bx, {tag, ": every output is 0 or 1"});
         check(cal === 1'b0 && pre_en === 1'b0 && strobe === 1'b0 && sample === 1'b0
-              && ready === 1'b0 && rsel === 3'b001 && trim === 6'b100000 && hrange === 2'b00,
+              && ready === 1'b0 && rsel === 3'b001 && trim === 6'b100000 && hrange === 2'b00
+              && stup === 1'b1,
               {tag, ": reset values"});
     endtask
 
@@ -240,6 +247,9 @@ module tb_filam_ctrl;
         check(n_cal_dn == 1 && same_t(t_cal_dn, tk[11]), {tag, ": CAL falls at k = 11"});
         check(n_pre_dn == 1 && same_t(t_pre_dn, tk[11]), {tag, ": PRE_EN falls at k = 11"});
         check(n_rdy_up == 1 && same_t(t_rdy_up, tk[15]), {tag, ": READY rises at k = 15"});
+        check(n_stup_up == 0 && n_stup_dn == 1 && same_t(t_stup_dn, tk[4]),
+              $sformatf("%s: STUP on from reset, falls once at k = 4 (%0d rises, %0d falls)",
+                        tag, n_stup_up, n_stup_dn));
         ok = (n_str_up == 6 && n_str_dn == 6);
         for (i = 0; ok && i < 6; i++)
             if (!same_t(t_str_up[i], tk[5 + i] + T_CAL / 2) || !same_t(t_str_dn[i], tk[6 + i]))

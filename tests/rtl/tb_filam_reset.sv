@@ -22,12 +22,13 @@ module tb_filam_reset;
     wire [3:1]  rsel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
-    wire [15:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange};
+    wire        stup;
+    wire [16:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange, stup};
 
     filam_ctrl dut (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
     );
 
     // comparator stand-in: keeps the trial bit below code 40
@@ -57,7 +58,7 @@ module tb_filam_reset;
     task automatic check_known(input string tag);
         integer n;
         n = 0;
-        for (int b = 0; b < 16; b++) if (outs[b] !== 1'b0 && outs[b] !== 1'b1) n++;
+        for (int b = 0; b < 17; b++) if (outs[b] !== 1'b0 && outs[b] !== 1'b1) n++;
         n_checks++;
         unknown += n;
         if (n > 0) $display("MISS %s: %0d unknown output bits, outputs %b (t = %0.3f us)", tag, n, outs,
@@ -113,7 +114,7 @@ module tb_filam_reset;
         repeat (2) @(negedge clk_s);
         #1 check_known("operation after the third release");
 
-        $display("%0d checks of 16 output bits", n_checks);
+        $display("%0d checks of 17 output bits", n_checks);
         $display("unknown_outputs = %0d", unknown);
         $finish_and_return(unknown > 0 ? 1 : 0);
     end
