@@ -6,7 +6,7 @@
 .include benches/lib/photodiode.inc
 .include spice/filam_bias.spice
 .param iph=0
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 * the other blocks' bias branches end on the supply rails
 Vop1 IB_OP1 VDD 0
 Vdac IB_DAC VDD 0

@@ -4,6 +4,9 @@
 * gain_kohm: (V_HOLD - V_REF)/IPH, settled
 * power_uw: every bench source's power, mean over the sample period before the settled hold
 * trim_code: the calibrated code
+* g_kick_mv, g_kick_signed_mv: the release kick, G's largest excursion in the 100 us after CAL
+*   falls from its value 1 us before (magnitude; signed, + upwards)
+* first_err_pct: the first calibrated hold against the settled third, % of the signal
 .include benches/lib/channel_fixture.inc
 .param iph=1u
 * the range the user selects for this current, and the ADC's precharge: the far end of the swing
@@ -11,7 +14,8 @@
 .param rg1 = {iph < 99n ? 0 : 1}
 .param rg0 = {(iph < 99n) || (iph > 1.05u) ? 1 : 0}
 .param voth = {0.5 + 4*iph*rk > 0.83 ? 0.5 : 1.16}
-Xpd IN VDD filam_pd iph={iph}
+.param cpd=2p
+Xpd IN VDD filam_pd iph={iph} cpd={cpd}
 Vrg1 NRG1 0 {rg1*vdd}
 Vrg0 NRG0 0 {rg0*vdd}
 Voth VOTH 0 {voth}
@@ -21,7 +25,7 @@ Voth VOTH 0 {voth}
 
 .save v(HOLD) v(SAMPLE) v(READY) v(VREF) v(VDD) v(VREF0) v(NCAL) v(NS) v(NRST) v(NRG1) v(NRG0)
 + v(CAL) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(xch.OUT) i(Vdd) i(Vref) i(Vcal) i(Vs) i(Vrst)
-+ i(Vrg1) i(Vrg0) i(Voth)
++ i(Vrg1) i(Vrg0) i(Voth) v(xch.xaicm.xcore.G)
 
 .control
 set num_threads=1
@@ -74,10 +78,37 @@ if th3 > 0
 end
 let code = (v(T0) + 2*v(T1) + 4*v(T2) + 8*v(T3) + 16*v(T4) + 32*v(T5))/vddv
 let trim_code = floor(code[length(code)-1] + 0.5)
+* the release kick on the mirror's gate G
+let t_rel = -1
+let g_kick_mv = -1
+let g_kick_signed_mv = -1000
+meas tran t_rel when v(CAL)=vhalf fall=1
+if t_rel > 0
+  let tk0 = t_rel - 1u
+  let tk1 = t_rel + 100u
+  let g0 = -1
+  let gmax = -1
+  let gmin = -1
+  meas tran g0 find v(xch.xaicm.xcore.G) at=$&tk0
+  meas tran gmax max v(xch.xaicm.xcore.G) from=$&t_rel to=$&tk1
+  meas tran gmin min v(xch.xaicm.xcore.G) from=$&t_rel to=$&tk1
+  let g_kick_signed_mv = (gmax - g0)*1e3
+  if g0 - gmin > gmax - g0
+    let g_kick_signed_mv = (gmin - g0)*1e3
+  end
+  let g_kick_mv = abs(g_kick_signed_mv)
+end
+let first_err_pct = -1
+if th3 > 0
+  let first_err_pct = abs(vh1 - vh3)/abs(sig)*100
+end
 echo "READY at $&t_ready s; holds at $&th1 $&th2 $&th3 s; held values $&vh1 $&vh2 $&vh3 V, VREF $&vr V"
 echo "t_first_us = $&t_first_us"
 echo "gain_kohm = $&gain_kohm"
 echo "power_uw = $&power_uw"
 echo "trim_code = $&trim_code"
+echo "g_kick_mv = $&g_kick_mv"
+echo "g_kick_signed_mv = $&g_kick_signed_mv"
+echo "first_err_pct = $&first_err_pct"
 .endc
 .end

@@ -5,9 +5,9 @@
 .include benches/lib/photodiode.inc
 * the core (the cell filam_aicm_core) with its input wire open; the stage wrapper
 .include spice/filam_tia.spice
-.param iph=10n r1v=0 r3v=0
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
-Xpd IN VDD filam_pd iph={iph}
+.param iph=10n r1v=0 r3v=0 cpd=2p
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
+Xpd IN VDD filam_pd iph={iph} cpd={cpd}
 Xa VDD 0 IN VREF SUM 0 IB_A ING filam_aicm_core
 * series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz ING IN dc 0 ac 1

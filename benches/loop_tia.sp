@@ -6,9 +6,9 @@
 * the core (the cell filam_tia_core) with its SNS wire open; the input mirror's wrapper
 .include spice/filam_aicm.spice
 .param iph=10n r1v=0 r2v=0 r3v=0
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 Xpd IN VDD filam_pd iph={iph}
-Xa VDD 0 IN VREF SUM 0 IB_A 0 filam_aicm
+Xa VDD 0 IN VREF SUM 0 IB_A filam_aicm
 Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS filam_tia_core
 * series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz SNS SNSN dc 0 ac 1

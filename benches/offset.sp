@@ -2,20 +2,23 @@
 * The channel in benches/lib/channel_fixture.inc at IPH = 0 (the photodiode model's junction
 * alone); OUT - V_REF or HOLD - V_REF over 4 x the nominal range resistor:
 * raw_r1_na, raw_r3_na: OUT before calibration (trim at mid-code, R1), over R1 and over R3
-* r1_na, r1_signed_na: held on R1 at hold 5, the second calibrated sample (+: above V_REF)
-* r3_na, r3_signed_na: held on R3 at hold 8; all four void when HRANGE is not the range planned
+* r1_na, r1_signed_na: held on R1 at hold 4, the first calibrated sample, the one a user receives
+*   (+: above V_REF)
+* r3_na, r3_signed_na: held on R3 at hold 8, the first on R3; all four void when HRANGE is not the
+*   range planned
 * trim_code: the calibrated code
 .include benches/lib/channel_fixture.inc
-Xpd IN VDD filam_pd iph=0
+.param cpd=2p
+Xpd IN VDD filam_pd iph=0 cpd={cpd}
 * RANGE to 11 (R3) 1 us before hold 5; the logic takes it at hold 7, so hold 8 is on R3
 Vrg1 NRG1 0 pwl(0 0 {ts0+5*ts-1u} 0 {ts0+5*ts-1u+tedge} {vdd})
 Vrg0 NRG0 0 {vdd}
 * dark values sit near VREF: the ADC arrives carrying the top of the swing
 Voth VOTH 0 1.16
 * before calibration: 5 us before the MSB trial, the CLK_CAL rise at 6.5 tcal (trst = 50 us);
-* after: 10 us after holds 5 and 8; run to 1 us after the last read
+* after: 10 us after holds 4 and 8; run to 1 us after the last read
 .csparam traw = {6.5*tcal - 5u}
-.csparam th5 = {ts0 + 5*ts + 10u}
+.csparam th4 = {ts0 + 4*ts + 10u}
 .csparam th8 = {ts0 + 8*ts + 10u}
 .csparam tstop = {ts0 + 8*ts + 11u}
 
@@ -32,13 +35,13 @@ let vh3 = -10
 let vr = -10
 meas tran vo_raw find v(xch.OUT) at=$&traw
 meas tran vr_raw find v(VREF) at=$&traw
-meas tran vh1 find v(HOLD) at=$&th5
+meas tran vh1 find v(HOLD) at=$&th4
 meas tran vh3 find v(HOLD) at=$&th8
 meas tran vr find v(VREF) at=$&th8
 let hr = 2*v(HRANGE1)/vddv + v(HRANGE0)/vddv
 let r_a = -1
 let r_b = -1
-meas tran r_a find hr at=$&th5
+meas tran r_a find hr at=$&th4
 meas tran r_b find hr at=$&th8
 echo "held ranges: $&r_a $&r_b (expected 1 3)"
 let raw_r1_na = abs(vo_raw - vr_raw)/(4*1.5e6)*1e9

@@ -29,10 +29,12 @@ Ec_xs c_xs 0 xch.xtia.xcore.XS 0 1
 Ec_vcn c_vcn 0 xch.xtia.xcore.VCN 0 1
 Ec_vcp c_vcp 0 xch.xtia.xcore.VCP 0 1
 * the input mirror's devices the same way (spice/filam_aicm_core.spice, one finger each);
-* of each series keep-alive stack the drain-side device, the one that can leave saturation
+* of each series stack (keep-alive, OTA tail) the drain-side device, the one that can leave
+* saturation
 Ec_iba c_iba 0 xch.IB_A 0 1
 Ec_in c_in 0 IN 0 1
 Ec_atl c_atl 0 xch.xaicm.xcore.TAIL 0 1
+Ec_t3 c_t3 0 xch.xaicm.xcore.T3 0 1
 Ec_n1 c_n1 0 xch.xaicm.xcore.N1 0 1
 Ec_n2 c_n2 0 xch.xaicm.xcore.N2 0 1
 Ec_p3 c_p3 0 xch.xaicm.xcore.P3 0 1
@@ -40,7 +42,7 @@ Ec_g c_g 0 xch.xaicm.xcore.G 0 1
 Ec_d4 c_d4 0 xch.xaicm.xcore.D4 0 1
 Ec_k0 c_k0 0 xch.xaicm.xcore.K0 0 1
 Ec_k1 c_k1 0 xch.xaicm.xcore.K1 0 1
-Xr_xmpt c_atl c_iba c_vdd c_vdd sky130_fd_pr__pfet_01v8 w=0.6 l=16
+Xr_xmpt4 c_atl c_iba c_t3 c_vdd sky130_fd_pr__pfet_01v8 w=8 l=16
 Xr_xma1 c_n1 c_in c_atl c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 Xr_xma2 c_n2 c_vref c_atl c_vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 Xr_xmna3 c_p3 c_n2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2
@@ -79,8 +81,8 @@ foreach pt 10n 11u
   reset
   op
   echo "IPH $pt: IN $&v(IN) SUM $&v(xch.SUM) OUT $&v(xch.OUT) FA $&v(xch.FA) FB $&v(xch.FB) X $&v(xch.xtia.xcore.X) G $&v(xch.xaicm.xcore.G)"
-    let hr = 1000*(abs(@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
-    echo "  xaicm.xcore.xmpt (OTA tail): V_DS $&@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpt.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
+    let hr = 1000*(abs(@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "  xaicm.xcore.xmpt4 (OTA tail, drain side): V_DS $&@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin
       let hmin = hr
     end

@@ -1,7 +1,6 @@
 * filam_aicm: active input current mirror (doc/datasheet/aicm.md)
 * IN: the photodiode node, held at VREF; SUM: sinks 4 x the photocurrent while CAL = 0
-* STUP: the logic's start-up enable (1 from reset to the fourth CLK_CAL edge)
-.subckt filam_aicm VDD VSS IN VREF SUM CAL IB_A STUP
+.subckt filam_aicm VDD VSS IN VREF SUM CAL IB_A
 * the product ties IN to the OTA's input gate; the loop bench opens this one wire
 XCORE VDD VSS IN VREF SUM CAL IB_A IN filam_aicm_core
 .ends filam_aicm

@@ -9,9 +9,12 @@ XMPb2 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.5
 XMPb3 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb4 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb5 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* OTA tail: W/L = 0.6/16, narrow, ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot), sets g_ma for the
-* ~4.4 kHz loop (L <= 20 in the kit's bins)
-XMPt TAIL IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* OTA tail: four units in series, a quarter of a unit's current by the ratio of like devices; sets
+* g_ma so that the input loop keeps its phase margin with a 5 pF photodiode
+XMPt1 T1 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPt2 T2 IB_A T1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPt3 T3 IB_A T2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPt4 TAIL IB_A T3 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * keep-alive: each source is two units in series (XMPkNt at VDD, XMPkN at the drain): W/L = 8/32,
 * ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot), 256 um2 of gate, so the sources match to ~1 %; the
 * current keeps g_m5 ~2.5 x g_ma in the dark (the loop's zero and second pole above GBW)

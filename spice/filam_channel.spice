@@ -6,8 +6,8 @@
 .include spice/filam_tia.spice
 .subckt filam_channel VDD VSS IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5
 + STROBE PRE_EN SAMPLE COMP STUP
-Xbias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
-Xaicm VDD VSS IN VREF SUM CAL IB_A STUP filam_aicm
+Xbias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP STUP filam_bias
+Xaicm VDD VSS IN VREF SUM CAL IB_A filam_aicm
 Xtia VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 filam_tia
 Xdac VDD VSS FA FB T0 T1 T2 T3 T4 T5 CAL IB_DAC filam_trimdac
 Xsh VDD VSS OUT HOLD SAMPLE filam_sh

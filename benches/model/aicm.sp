@@ -11,7 +11,7 @@ model_aicm: the input mirror's parameters for the channel model
 .include benches/lib/photodiode.inc
 .include spice/filam_bias.spice
 .include spice/filam_aicm.spice
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 * the other blocks' bias branches end on the supply rails
 Vop1 IB_OP1 VDD 0
 Vdac IB_DAC VDD 0
@@ -19,7 +19,7 @@ Vcmp IB_CMP VDD 0
 Vop2 IB_OP2 0 0
 Xpd IN VDD filam_pd iph=0
 Iph VDD IN 0
-Xa VDD 0 IN VREF SUM CAL IB_A 0 filam_aicm
+Xa VDD 0 IN VREF SUM CAL IB_A filam_aicm
 Vsum SUM 0 0.5
 Vcal CAL 0 0
 .control

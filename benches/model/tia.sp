@@ -12,7 +12,7 @@ model_tia: the transimpedance stage's parameters for the channel model, each ran
 .option reltol=1e-6 vntol=1e-10
 .include benches/lib/static_sources.inc
 .include spice/filam_bias.spice
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 * the other blocks' bias branches end on the supply rails
 Va IB_A VDD 0
 Vdac IB_DAC VDD 0
