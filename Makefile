@@ -64,7 +64,7 @@ CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh
 crossings: rtl layout
 	signoff sim benches/crossings.toml tia_op loop_input loop_tia dark trimdac droop comp \
 	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossings/blocks
-	signoff sim benches/crossings.toml channel --corner $(CROSSINGS) --at iph=1u \
+	signoff sim benches/crossings.toml channel_x --corner $(CROSSINGS) --at iph=1u \
 	  -j $$(nproc) --out build/crossings/channel
 
 # benches/mismatch.toml's rows: offset_r1_30, offset_r3_30 and slope_mc

@@ -4,14 +4,13 @@
 .subckt filam_bias VDD VSS IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP STUP
 * reference diode: 10 units, 1 uA; gate at about 0.62 V (tt)
 XMref IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* IB_A: 1 unit, 100 nA, the input loop's bias (filam_aicm divides it further)
+* IB_A: 1 unit, the input loop's bias (filam_aicm divides it further): 70.6 nA at tt (59.7 ss_cold,
+* 82.7 ff_hot), not 100: at 1 um wide it loses ~30 % to the narrow-width threshold shift
 XMa IB_A IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* IB_A's start-up: 3 units more while STUP = 1 (doc/datasheet/bias.md). The input mirror's PMOS
-* bias gates follow the supply ramp up, and one unit alone takes ~80 us to pull them down to
-* where the keep-alive conducts; four do it in ~20 us, and make every copy of IB_A 4 x larger
-* while STUP = 1: the keep-alive into IN charges IN from 0 V to VREF in the dark, the OTA's tail
-* slews G under full light. Four, not more: the step at STUP's fall, which the dark loop must
-* settle before the first calibrated hold, grows with the ratio (5 pF photodiode, ss_cold)
+* IB_A's start-up (doc/datasheet/bias.md): 3 units more while STUP = 1, 327 nA in all at tt
+* (298 ss_cold, 360 ff_hot). The input mirror's bias gates, pulled up by the supply ramp, come
+* down ~10 us after it instead of ~70, and the keep-alive into IN and the OTA's tail grow ~4.6 x;
+* 4 units, not more, since the dark loop must settle the step when STUP falls
 XMast ASW IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * switch: W/L = 2/0.15, a few mV at 0.2 uA, far below the mirror's saturation voltage
 XMasw IB_A STUPT ASW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -22,7 +22,7 @@ IBIAS port, diode-connected NMOS there). Bias ports:
 
 | Port | Direction | Current | Receiving device |
 |---|---|---|---|
-| IB_A | bias sinks from the block | 100 nA | diode-connected PMOS in filam_aicm |
+| IB_A | bias sinks from the block | 70.6 nA at tt (59.7 ss_cold, 82.7 ff_hot); 327 / 298 / 360 nA while STUP = 1 | diode-connected PMOS in filam_aicm |
 | IB_OP1 | bias sinks from the block | 2 uA | diode-connected PMOS in filam_tia |
 | IB_OP2 | bias sources into the block | 1 uA | diode-connected NMOS in filam_tia |
 | IB_DAC | bias sinks from the block | 0.5 uA | diode-connected PMOS in filam_trimdac |
@@ -46,6 +46,9 @@ output then sits in triode at no current.
 - STROBE: 1 = the latch evaluates; 0 = reset (precharge). PRE_EN = 1 powers the preamplifier
   and the latch; 0 = no static current.
 - SAMPLE: 1 = track (the switch is on), 0 = hold. HOLD carries C_H = 4 pF.
+- STUP: 1 = the input start-up: filam_bias sinks 4 x IB_A, so the input mirror's keep-alive
+  charges IN from 0 V and the OTA's tail slews G (`doc/datasheet/bias.md`). The logic holds it
+  from reset to the fourth CLK_CAL edge of the sequence.
 
 ## The shared ADC on HOLD
 
@@ -61,7 +64,8 @@ one) before it connects, plus 1 pA to VSS.
 
 Inputs CLK_CAL (25 kHz), CLK_S (5 kS/s), RST_N, RANGE[1:0], COMP. Outputs CAL, RSEL[3:1]
 (one-hot, RSEL1 = 1.5 MOhm), TRIM[5:0], STROBE, PRE_EN, SAMPLE, READY, HRANGE[1:0] (the range of
-the value now on HOLD, coded as RANGE: 01 = R1, 10 = R2, 11 = R3, 00 = no calibrated sample yet).
+the value now on HOLD, coded as RANGE: 01 = R1, 10 = R2, 11 = R3, 00 = no calibrated sample yet),
+STUP (the input start-up).
 The sequence in CLK_CAL edges, the range handling and the reset are in the logic's datasheet,
 `doc/datasheet/ctrl.md`.
 

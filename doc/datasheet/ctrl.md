@@ -22,6 +22,7 @@ inside ngspice through XSPICE d_cosim (`benches/lib/filam_ctrl_cosim.inc`).
 | SAMPLE | out | 1 = track, 0 = hold |
 | READY | out | 1 once calibration is over |
 | HRANGE[1:0] | out | the range of the value now on HOLD, coded as RANGE; 00 = no calibrated sample yet |
+| STUP | out | 1 from reset to k = 4: the input mirror's start-up (filam_bias carries IB_A x 4, `doc/datasheet/bias.md`) |
 
 The signal conventions between the logic and the analog blocks are in `doc/interfaces.md`.
 
@@ -31,8 +32,10 @@ Counted in CLK_CAL rising edges k after the synchronised release of reset:
 
 | k | What happens |
 |---|---|
+| 0 | STUP = 1 from reset on |
 | 1 | CAL = PRE_EN = SAMPLE = 1, RSEL = R1, TRIM = 100000 |
 | 1 to 5 | settle (4 cycles) |
+| 4 | STUP = 0: the input start-up ends, seven periods before the release |
 | 5 to 11 | 6-bit search, MSB first: a trial bit is set at k, STROBE is 1 from the next falling edge to k + 1, and at k + 1 COMP decides (1 = keep, 0 = clear) |
 | 11 | CAL = PRE_EN = 0 (the last decision at the same edge) |
 | 11 to 15 | release (4 cycles), SAMPLE still 1 |
@@ -97,7 +100,7 @@ HOLD was taken. The channel bench `rangehold` measures the held value at such ed
   model's output on HRANGE's range. It also runs range changes at 18 phases, 48 changes whose
   pins pass through 00 or 11 for 1 us to one period less 1 us, and reset at 18 points of the
   search, each followed by a full calibration.
-- `tests/rtl/tb_filam_reset.sv`, unknown outputs after reset. It checks 17 times, 16 output
+- `tests/rtl/tb_filam_reset.sv`, unknown outputs after reset. It checks 17 times, 17 output
   bits each: from time 0 with RANGE and COMP unknown and no clock edge, with the clocks
   running, mid-operation and mid-search, and after each release.
 
