@@ -3,14 +3,15 @@
 .subckt filam_aicm_core VDD VSS IN VREF SUM CAL IB_A ING
 
 * ---- bias and keep-alive: one PMOS unit, W = 8, L = 16 (128 um2), 15 of them in one array ----
-* IB_A (100 nA sunk by filam_bias) into a diode of 5 units: 20 nA a unit
+* IB_A (70.6 nA at tt, sunk by filam_bias) into a diode of 5 units: 14 nA a unit
 XMPb1 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb2 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb3 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb4 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPb5 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* OTA tail: four units in series, a quarter of a unit's current by the ratio of like devices; sets
-* g_ma so that the input loop keeps its phase margin with a 5 pF photodiode
+* OTA tail: four units in series, 0.32 of a unit by the ratio of like devices: 4.5 nA at tt (3.7
+* ss_cold, 5.3 ff_hot), g_ma 59 nS, GBW ~3.1 kHz with Cc, so that the input loop keeps its phase
+* margin with a 5 pF photodiode
 XMPt1 T1 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPt2 T2 IB_A T1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPt3 T3 IB_A T2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -59,7 +60,7 @@ XCc1 G IN sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 XCc2 G IN sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * ---- steering pair -------------------------------------------------------------------------
-* run: W/L = 10/0.15, ~100 Ohm at V_GS = 1.1 V: 44 uA costs MN_out ~4 mV of its V_DS
+* run: W/L = 10/0.15, 109 Ohm at tt (183 ss_cold): 44 uA costs MN_out 4.8 mV (8.0) of its V_DS
 XMSr SUM RUN D4 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cal: NMOS to VDD lifts D4 only to VDD - V_T, halving the kick on G at release (R6)
 XMSc VDD CALT D4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
