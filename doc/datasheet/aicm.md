@@ -18,7 +18,7 @@ CAL IB_A ING`.
 | VREF | the chip's 0.5 V reference, the OTA's other input; draws no current |
 | SUM | the transimpedance stage's summing node (0.5 V): sinks 4 x IPH while CAL = 0 |
 | CAL | logic input: 1 steers the mirror output to VDD; enters through the block's own inverter |
-| IB_A | filam_bias sinks 100 nA from the bias diode here |
+| IB_A | filam_bias sinks 70.6 nA at tt from the bias diode here (59.7 ss_cold, 82.7 ff_hot), 327 nA while STUP = 1 |
 | ING | core only: the gate of MA1, the OTA's input; the wrapper ties it to IN, the loop bench opens that wire |
 
 ## How it works
@@ -29,18 +29,54 @@ MN_in (1 unit) sinks the photocurrent and the keep-alive at IN, MN_out (4 units)
 from D4. IN rising makes MA2 carry more and MA1 less: G rises (the PMOS mirror sources more
 into it, MNa4 sinks less) and MN_in sinks more, which is the loop's negative feedback. A steering pair sends D4 to SUM while CAL = 0
 and to VDD while CAL = 1, so calibration runs with the input loop closed and settled under
-light; the CAL-side switch is an NMOS, which lifts D4 only to VDD - V_T and so halves the kick
-on G when calibration releases it.
+light. The CAL-side switch is an NMOS, so D4 rises only to VDD - V_T during calibration; the
+release still kicks G through the mirror's C_gd when D4 falls back to SUM (see The release
+kick below).
 
 The Miller capacitor Cc from G to IN closes a two-stage loop: GBW = g_ma/(2 pi Cc), about
-4.4 kHz at tt with Cc = 3 pF; second pole g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)), with C_IN the
-photodiode's 2 pF and wiring; right-half-plane zero g_m5/Cc. The second pole stays above GBW
-from 10 nA up (bench `loop_input`, figures below).
+3.1 kHz at tt with Cc = 3 pF (g_ma 59 nS; 2.7 kHz ss_cold, 3.5 kHz ff_hot); second pole
+g_m5 Cc / (C_G C_IN + Cc (C_G + C_IN)), with C_IN the photodiode's capacitance and wiring;
+right-half-plane zero g_m5/Cc. The second pole falls as C_IN grows, so the tail is set for the
+largest photodiode the channel accepts, 5 pF: four bias units in series, 0.32 of a unit's
+current by the ratio of like devices (4.5 nA at tt). The second pole stays above GBW from 10 nA
+up (bench `loop_input`, figures below).
+
+### Photodiode capacitance
+
+The channel accepts a photodiode of 1 to 5 pF. The benches use 2 pF (`benches/lib/photodiode.inc`,
+parameter `cpd`); the rows `pm_input_10n_5pf` and `pm_input_10u_5pf` hold the input loop's
+45 degrees at 5 pF at every corner, and `dark_start_r1` reads the first calibrated hold in the
+dark with 2 and 5 pF. A smaller photodiode raises the second pole, so 1 pF gains phase margin
+(figures below).
+
+### Start-up
+
+IN starts at 0 V. While the logic's STUP is 1 (from reset to the fourth CLK_CAL edge,
+`doc/datasheet/ctrl.md`) filam_bias sinks ~4.6 x IB_A (`doc/datasheet/bias.md`): the PMOS bias
+gates, which the supply ramp pulls up, come down within ~10 us of the ramp; the keep-alive into
+IN (~38 nA at tt) charges IN and the photodiode to VREF in the dark, and the OTA's tail slews G
+under full light. When STUP falls, seven CLK_CAL periods before the release, the loop settles
+the step of the keep-alive back to ~8 nA; calibration does not see any of it (D4 is at VDD).
+Without the start-up, the bias gates came down only at ~90 us and the keep-alive alone charged
+IN, which at ss_cold reached VREF near 495 us and left the first calibrated hold up to 8 nA off
+on R1 (design review E1, `doc/failures/aicm_dark_start.md`).
+
+### The release kick
+
+When CAL falls, D4 moves from VDD - V_T back to SUM and kicks G through the four MN_out C_gd;
+the steering switches' gate edges couple in too. A kick of dV_G changes the mirror current by
+exp(dV_G/(n U_T)) - 1, 34 % for 10 mV at 10 nA, and the loop removes it with its time constant
+(~60 us at 10 nA) over the 360 us from the release to the first calibrated hold, which leaves
+~0.1 to 0.3 % of the signal. The row `release_kick` bounds G's excursion by 10 mV, the kick that
+the release wait of four CLK_CAL periods was sized for (design review R6); the row
+`release_first_hold` bounds what the first hold at 10 nA keeps of it by 0.3 %, which moves the
+bottom half-decade slope by 0.26 %, a fifteenth of the slope row. The channel bench prints both
+(`g_kick_mv`, `first_err_pct`).
 
 Keep-alive: in the dark the mirror would starve (g_m5 < g_ma puts the zero below crossover and
 the loop bursts through the positive feedback of Cc). One PMOS source (~8 nA at tt) feeds IN
-and four matched sources feed D4 ahead of the steering pair, so g_m5 stays about 2.5 x g_ma in
-the dark, and the four cancel MN_out's copy of the first at SUM. Their mismatch does not
+and four matched sources feed D4 ahead of the steering pair, so g_m5 stays about 3.6 x g_ma in
+the dark (212 against 59 nS at tt), and the four cancel MN_out's copy of the first at SUM. Their mismatch does not
 cancel, and calibration cannot see it (D4 is at VDD then): it is the residual that
 `benches/aicm_mc.sp` measures (design review B2).
 
@@ -48,19 +84,20 @@ cancel, and calibration cannot see it (D4 is at VDD then): it is the residual th
 
 | Device | Size | Reason |
 |---|---|---|
-| PMOS unit (diode MPb1..5, keep-alive) | W/L = 8/16 | one unit for the bias and every keep-alive device, in one array |
-| bias diode | 5 units, 20 nA each from IB_A (100 nA) | the keep-alive copies it |
+| PMOS unit (diode MPb1..5, keep-alive, tail) | W/L = 8/16 | one unit for the bias, every keep-alive device and the OTA tail, in one array |
+| bias diode | 5 units, 14 nA each from IB_A (70.6 nA at tt) | the keep-alive and the tail copy it |
 | keep-alive source (MPk0t+MPk0 ... MPk4t+MPk4) | two units in series, W/L = 8/32, 256 um2 | ~8.2 nA at tt (6.9 ss_cold, 9.8 ff_hot); the PMOS share of the residual ~0.06 nA sigma |
-| OTA tail MPt | W/L = 0.6/16 | ~6.5 nA at tt (5.6 ss_cold, 7.5 ff_hot): g_ma ~83 nS, GBW ~4.4 kHz with Cc |
+| OTA tail MPt1..MPt4 | four units in series | 4.5 nA at tt (3.7 ss_cold, 5.3 ff_hot) by the ratio of like devices: g_ma 59 nS, GBW ~3.1 kHz with Cc, the input loop's 45 degrees held with a 5 pF photodiode |
 | lvt pair MA1, MA2 | W/L = 4/2, drawn as 2 x 2/2 each, A B B A | weak inversion; lvt for tail headroom at ss, 0 C, 1.62 V |
 | OTA NMOS and PMOS mirrors | W/L = 1/2 | their poles (~50 kHz) far above GBW |
 | mirror unit MN_in, MN_out (4) | W/L = 16/8, 128 um2 | the ratio error at the keep-alive current, the NMOS share of the residual, ~0.05 nA sigma; W/L = 2 keeps IC ~0.005 at 10 nA and ~10 at 10 uA |
 | Cc | two 27.4 um MIM squares, ~3 pF | GBW below the second pole at 10 nA; the generator's side is at most 30 um |
-| steering MSr, MSc | 10/0.15, 2/0.15 | 44 uA costs MN_out ~4 mV of V_DS; VDD - V_T on D4 during CAL halves the release kick |
+| steering MSr, MSc | 10/0.15, 2/0.15 | MSr 109 Ohm at tt (183 ss_cold): 44 uA costs MN_out 4.8 mV (8.0) of V_DS; MSc lifts D4 only to VDD - V_T during CAL |
 
-Operating points above: scratch `.op` of the core with the real bias at the three corners,
-schematic, 2026-12-22: g_m5 in the dark 212 / 194 / 220 nS against g_ma 83 / 74 / 91 nS
-(tt / ss_cold / ff_hot).
+Operating points above: scratch `.op` of the core with the real bias and the transimpedance
+stage at the three corners, schematic, 2026-12-23: tail 4.50 / 3.74 / 5.34 nA, g_ma 59.3 /
+50.8 / 66.2 nS, keep-alive 8.25 / 6.86 / 9.81 nA at 10 nA (tt / ss_cold / ff_hot); MSr 109 / 183
+/ 91 Ohm at 11 uA on R3.
 
 ## Benches
 
