@@ -11,6 +11,18 @@ NMOS mirror of ratio 4. Calibration steers the mirror's output away from the tra
 stage rather than opening the input, so the input loop stays closed and settled under light
 while the offset is trimmed.
 
+```
+ photodiode (1 to 5 pF, cathode on VDD)
+   | IN, held at VREF
+ [filam_aicm]  OTA + NMOS mirror 1:4 --4 x IPH--> SUM ([filam_tia] op-amp + Rf 1.5 M / 150 k / 15 k) --> OUT
+   ^ IB_A                                               ^ FA, FB            ^ RSEL     |            |
+ [filam_bias] <- IBIAS 1 uA             [filam_trimdac] 6-bit trim          |          v            v
+   ^ STUP                                    ^ TRIM, CAL                    |   [filam_comp]   [filam_sh] 4 pF
+   |                                         |                              |     OUT vs VREF    --> HOLD (ADC)
+ [rtl/filam_ctrl.sv] sequence, trim search, range, sample timing -----------+       | COMP        ^ SAMPLE
+   CLK_CAL, CLK_S, RST_N, RANGE --> READY, HRANGE        <---------------------------+-------------+
+```
+
 The product datasheet, with the block diagram, pins, electrical characteristics, curves and
 interface rules: `doc/datasheet/filam.md`. Blocks, ports and signal conventions:
 `doc/interfaces.md`. Top netlist (wires only): `spice/filam_channel.spice`. Real-number model:

@@ -41,7 +41,7 @@ corner.
 ```
  VDD (photodiode cathode)
   |
- [PD]  IPH || 2 pF || junction (bench model)
+ [PD]  IPH || C_PD (1 to 5 pF accepted, 2 pF in the benches) || junction (bench model)
   | IN (held at VREF)
  +-- filam_aicm -------------------------------------------------+
  | OTA (lvt PMOS pair) --G--> MN_in (1) sinks IPH at IN            |
@@ -61,7 +61,7 @@ corner.
              ^ TRIM, CAL                    v                       v
  rtl/filam_ctrl.sv (sequence, SAR,     filam_sh: bootstrapped   filam_comp: lvt preamp
    RANGE sync, HRANGE)                 NMOS, C_H = 4 pF -> HOLD  + StrongARM, OUT vs VREF
- filam_bias: 1 uA in -> one mirrored current per block
+ filam_bias: 1 uA in -> one mirrored current per block; IB_A x 4 while the logic's STUP = 1
 ```
 
 ## Pins
