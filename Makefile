@@ -10,6 +10,7 @@
 #                  and their curves, in build/model (seconds)
 #   make flow      the logic through the stock OpenROAD flow on sky130hd: violations, slack,
 #                  area, power (figures in doc/datasheet/ctrl_flow.md)
+#   make antenna   the kit's antenna rules on each drawn cell (Magic; the sign-off runs none)
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -17,7 +18,8 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel model layout crossings mismatch flow signoff test clean
+.PHONY: all rtl rtl-test py-test channel model layout antenna crossings mismatch flow signoff \
+        test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -44,6 +46,21 @@ build/gds/%.gds: layout/%.tcl
 	test -s $@ || { echo "$< wrote no $@"; tail -n 30 build/gds/$*.log; exit 1; }
 
 layout: $(LAYOUTS)
+
+# each drawn cell under the kit's antenna rules (scripts/antenna.tcl): any violation, or a run
+# that prints no count, fails
+antenna: layout
+	bad=0
+	for g in $(LAYOUTS); do
+	  c=$$(basename $$g .gds)
+	  mkdir -p build/antenna/$$c
+	  ( cd build/antenna/$$c && CELL=$$c GDS=$(CURDIR)/$$g magic -dnull -noconsole -rcfile $(MAGICRC) \
+	      $(CURDIR)/scripts/antenna.tcl </dev/null > magic.log 2>&1 ) || true
+	  n=$$(sed -n 's/^antenna_violations = //p' build/antenna/$$c/magic.log)
+	  echo "$$c: antenna_violations = $${n:-none printed}"
+	  [ "$$n" = 0 ] || bad=1
+	done
+	[ $$bad = 0 ]
 
 # the measurement scripts' own tests
 py-test:

@@ -1,6 +1,7 @@
 * tia_op: operating point of the input mirror and the transimpedance stage, every device's headroom
 * The channel with static logic at 10 nA on R1 and 11 uA on R3 (doc/datasheet/tia.md, Benches).
 * min_headroom_mv: the smallest |V_DS| - |V_DSsat| of every device meant to be saturated
+* gm1_us: g_m1, the op-amp pair's transconductance (four fingers of M1, read on its replica) at 10 nA
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
@@ -134,6 +135,10 @@ foreach pt 10n 11u
     if hr < hmin
       let hmin = hr
     end
+    if $pt = 10n
+      let t = 4e6*@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+      set gm1 = "$&t"
+    end
     let hr = 1000*(abs(@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "  xtia.xcore.xm1 (pair, SNS side): V_DS $&@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vds] V, V_DSsat $&@m.xr_xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] V, headroom $&hr mV"
     if hr < hmin
@@ -196,5 +201,6 @@ foreach pt 10n 11u
     end
 end
 echo "min_headroom_mv = $&hmin"
+echo "gm1_us = $gm1"
 .endc
 .end

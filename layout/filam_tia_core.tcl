@@ -6,7 +6,8 @@
 # Floorplan (x to the right, y up; um):
 #   top     one row of transistors, every guard ring's lower edge on one line; each source/drain
 #           strip, gate contact and guard ring drops a metal2 stub straight down
-#   middle  the routing channel: one metal3 track a net; a stub lands on its own net's track (via2)
+#   middle  the routing channel: one metal3 track a net, two for each range's K end and for OUT
+#           (force and sense, joined only on the resistor's head); a stub lands on its own track
 #   bottom  the feedback array (115 res_high_po_1p41 units in one row, two dummies at each end),
 #           the nulling resistor Rz, then the MIMs Cc, Cf1, Cf2, Cf3; their terminals rise to the
 #           channel on metal4 (via3) from the resistor heads and the MIM plates
@@ -63,6 +64,17 @@ proc stack {x y} {
     r metal4 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]
     r via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
+# metal1 to metal4 on a resistor head, one column of cuts from y1 to y2 at every level (three
+# via1, three via2 and three via3 cuts on 1.15 um): a terminal that carries a range's current
+proc mstack {x y1 y2} {
+    r metal1 [expr {$x-0.13}] [expr {$y1-0.05}] [expr {$x+0.13}] [expr {$y2+0.05}]
+    r metal2 [expr {$x-0.18}] [expr {$y1-0.05}] [expr {$x+0.18}] [expr {$y2+0.05}]
+    r via1   [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
+    r metal3 [expr {$x-0.25}] [expr {$y1-0.06}] [expr {$x+0.25}] [expr {$y2+0.06}]
+    r via2   [expr {$x-0.14}] $y1 [expr {$x+0.14}] $y2
+    r metal4 [expr {$x-0.23}] [expr {$y1-0.06}] [expr {$x+0.23}] [expr {$y2+0.06}]
+    r via3   [expr {$x-0.16}] $y1 [expr {$x+0.16}] $y2
+}
 # centre of a placed instance (the generators draw every device symmetric about its origin)
 proc centre {inst} {
     select cell $inst
@@ -85,8 +97,13 @@ proc moveto {inst x y} {
 }
 
 # ---- routing channel: one metal3 track a net, top to bottom -----------------------------------
+# Kelvin: each range's end K<k> has two tracks that meet only on the resistor's head, K<k>F (the
+# force switch and the feedback capacitor) and K<k> (the sense switch, no current); OUT has two
+# that meet only on R3's OUT head, OUTF (the output devices and every range's OUT end) and OUT
+# (the port, Rz and the capacitors' other plates), so no route of R3's current is in a gain.
+# X, the Miller node, lies between ZC and VSS, beside no K net (X to K is positive feedback)
 set tracks {VDD IB_OP1 TL VREF SNS FB FA YD YS XS VCP VCN IB_OP2 RSEL1 RSEL2 RSEL3
-            RS1B RS2B RS3B RS1T RS2T RS3T SNSN SUM X ZC OUT K1 K2 K3 VSS}
+            RS1B RS2B RS3B RS1T RS2T RS3T SNSN K1 K2 K3 SUM K1F K2F K3F OUT OUTF ZC X VSS}
 set pitch_trk 0.8
 set wtrk 0.46
 # a stub from y0 down (metal2, from above) or up (metal4, from below) to its net's track
@@ -173,12 +190,13 @@ set zring_top [expr {$ztop - 0.265}]
 set zring_bot [expr {2*$zcy - $zring_top}]
 
 # MIMs: cap_mim_m3_1, top plate (metal4) first. Cc and Cf1 are 2 x 2 arrays of units (each
-# unit at most 30 um a side); Cf2 and Cf3 are single plates (they set only phase).
+# unit at most 30 um a side); Cf2 and Cf3 are single plates (they set only phase). The K ends
+# take the top plates, so the bottom plate's capacitance to the substrate is on OUT, driven.
 set mims {
     Cc  22.5 2 X   ZC
-    Cf1 15.8 2 OUT K1
-    Cf2 22.4 1 OUT K2
-    Cf3 15.8 1 OUT K3
+    Cf1 15.8 2 K1F OUT
+    Cf2 22.4 1 K2F OUT
+    Cf3 15.8 1 K3F OUT
 }
 set x [expr {$zright + 4.0}]
 set mimpins {}
@@ -216,15 +234,35 @@ foreach net $tracks {
 set yrow [expr {$ytrk(VDD) + 2.2}]            ;# guard rings' lower line of the transistor row
 
 # ---- terminals of the array, Rz and the MIMs (metal4 up to the channel) ---------------------
-foreach {i net} {51 K1 52 OUT 57 K3 62 K2 63 OUT 0 VSS} {
-    stack [sx $i] $yts
-    stub_up $net [sx $i] $yts
+# a head's stacks sit on its outer part, clear of the metal2 jumpers over the inner part; each
+# K end takes two, force (left) and sense (right), 0.82 um apart
+set yt1 [expr {$ring_top - 1.85}]
+set yt2 [expr {$ring_top - 0.70}]
+set yb1 [expr {$ring_bot + 0.70}]
+set yb2 [expr {$ring_bot + 1.85}]
+set dks 0.41
+foreach {i k} {51 1 57 3 62 2} {
+    mstack [expr {[sx $i]-$dks}] $yt1 $yt2
+    stub_up K${k}F [expr {[sx $i]-$dks}] $yt2
+    mstack [expr {[sx $i]+$dks}] $yt1 $yt2
+    stub_up K$k [expr {[sx $i]+$dks}] $yt2
 }
-# R3's far end: a metal4 jog into the gap between strips 57 and 58, then up
-stack [sx 57] $ybs
-set xj [expr {[sx 57] + $rpitch/2.0}]
-r metal4 [expr {[sx 57]-0.23}] [expr {$ybs-0.23}] [expr {$xj+0.23}] [expr {$ybs+0.23}]
-stub_up OUT $xj $ybs
+foreach i {52 63} {
+    mstack [sx $i] $yt1 $yt2
+    stub_up OUTF [sx $i] $yt2
+}
+stack [sx 0] $yts
+stub_up VSS [sx 0] $yts
+# R3's OUT end, at the bottom: the output's force (left) and the port's sense (right), each
+# with a metal4 jog to a gap one strip away (clear of the K3 risers above), then up
+set ybm [expr {($yb1 + $yb2)/2.0}]
+foreach {side net} {-1 OUTF 1 OUT} {
+    set xa [expr {[sx 57] + $side*$dks}]
+    set xj [expr {[sx 57] + $side*1.5*$rpitch}]
+    mstack $xa $yb1 $yb2
+    r metal4 [expr {min($xa,$xj)-0.23}] [expr {$ybm-0.23}] [expr {max($xa,$xj)+0.23}] [expr {$ybm+0.23}]
+    stub_up $net $xj $ybm
+}
 # Rz: ZC on the top head, OUT on the bottom head (jog right), ring on VSS
 set zyts [expr {$zring_top - 1.045}]
 set zybs [expr {$zring_bot + 1.045}]
@@ -248,7 +286,7 @@ set pmos {
     MPd  pfet_01v8     4 2 1 IB_OP1 VDD IB_OP1 VDD
     MT   pfet_01v8     4 2 2 VDD TL IB_OP1 VDD
     MPvn pfet_01v8     2 2 1 VCN VDD IB_OP1 VDD
-    MPvp pfet_01v8     1 4 1 VCP VDD VCP VDD
+    MPvp pfet_01v8_lvt 1 4 1 VCP VDD VCP VDD
     M1a  pfet_01v8_lvt 5 1 2 TL FB SNS VDD
     M2a  pfet_01v8_lvt 5 1 2 TL FA VREF VDD
     M2b  pfet_01v8_lvt 5 1 2 TL FA VREF VDD
@@ -257,7 +295,7 @@ set pmos {
     MKX  pfet_01v8_lvt 4 1 1 X XS VCP VDD
     MMX  pfet_01v8     4 1 1 XS VDD YD VDD
     MMD  pfet_01v8     4 1 1 YS VDD YD VDD
-    MPO  pfet_01v8     5 1 8 VDD OUT X VDD
+    MPO  pfet_01v8     5 1 8 VDD OUTF X VDD
 }
 set switches {}
 foreach {k wf} {1 1 2 2 3 10} {
@@ -266,7 +304,7 @@ foreach {k wf} {1 1 2 2 3 10} {
     I[expr {2*$k-1}]n nfet_01v8 0.5 0.15 1 RS${k}B VSS RSEL$k VSS
     I[expr {2*$k}]p pfet_01v8 1 0.15 1 RS${k}T VDD RS${k}B VDD
     I[expr {2*$k}]n nfet_01v8 0.5 0.15 1 RS${k}T VSS RS${k}B VSS
-    SF$k nfet_01v8 $wf 0.15 1 K$k SUM RS${k}T VSS
+    SF$k nfet_01v8 $wf 0.15 1 K${k}F SUM RS${k}T VSS
     SS$k nfet_01v8 0.5 0.15 1 K$k SNSN RS${k}T VSS"
 }
 set nmos {
@@ -279,7 +317,7 @@ set nmos {
     MNd  nfet_01v8 2 4 1 IB_OP2 VSS IB_OP2 VSS
     MNvp nfet_01v8 2 4 1 VCP VSS IB_OP2 VSS
     MNvc nfet_01v8 0.5 4 1 VCN VSS VCN VSS
-    MNO  nfet_01v8 6 4 2 VSS OUT IB_OP2 VSS
+    MNO  nfet_01v8 6 4 2 VSS OUTF IB_OP2 VSS
 }
 set gap 2.4
 # generator geometry from the parameters: finger pitch, ring half-width, poly contact offset

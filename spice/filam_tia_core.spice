@@ -39,7 +39,8 @@ XMNd IB_OP2 IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMTa TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTb TL IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt pair: W*L = 20 um2 each (sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma);
-* W/L = 20 puts 2 uA near weak inversion, g_m1 ~ 45 uS; lvt leaves tail headroom at 0.5 V CM
+* W/L = 20 puts 2 uA near weak inversion, g_m1 33.6 uS (tia_op, tt); lvt leaves tail headroom
+* at 0.5 V common mode
 * drawn as four fingers of W = 5 each, in two halves placed M1 M2 M2 M1
 XM1a FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM1b FB SNS TL VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -72,9 +73,11 @@ XMKX X VCP XS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * V_DSsat and well below the pair's drain limit, tracking V_T at every corner
 XMPvn VCN IB_OP1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNvc VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VCP: one regular-V_T diode of W/L = 1/4: V_SD(MM) = V_SG(this) - V_SG(MK) ~ 0.3 V
+* VCP: one lvt diode of W/L = 1/4 at 1 uA: V_SD(MM) = V_SG(this) - V_SG(MK), 0.27 to 0.34 V
+* (tia_op), 0.18 to 0.25 V above MM's V_DSsat; a regular-V_T diode gave 0.58 to 0.75 V and left
+* MKD 80 mV of headroom at ff_hot
 XMNvp VCP IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPvp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPvp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- second stage ----------------------------------------------------------------------------
 * MPO: 10 x MM (W = 40, L = 1): ~6.5 uA standby by ratio, 50 uA at OUT = 1.16 V, VDD = 1.62 V
@@ -92,7 +95,7 @@ XMPOh OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 XMNOa OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNOb OUT IB_OP2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Miller Cc ~4 pF (four 22.5 um MIM units, 2 x 2: a unit is at most 30 um a side):
-* GBW = g_m1 / (2 pi Cc) ~ 1.8 MHz, below the output pole with the S/H tracking (g_mo / 4.5 pF)
+* GBW = g_m1 / (2 pi Cc) ~ 1.3 MHz, below the output pole with the S/H tracking (g_mo / 4.5 pF)
 XCc1 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCc2 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCc3 X ZC sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
@@ -120,13 +123,14 @@ XRd3 VSS VSS VSS filam_runit
 XRd4 VSS VSS VSS filam_runit
 * feedback capacitors: Cf1 (2 pF, four 15.8 um units, 2 x 2) puts R1's tau at 3 us (< 8 us for
 * calibration) and cancels SUM's pole; Cf2 (1 pF) and Cf3 (0.5 pF) are for phase only, so
-* they are single plates
-XCf1a OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCf1b OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCf1c OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCf1d OUT K1 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCf2 OUT K2 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCf3 OUT K3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* they are single plates; K on the top plate (first terminal), the bottom plate's capacitance to
+* the substrate on OUT, which the output drives
+XCf1a K1 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1b K1 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1c K1 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf1d K1 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCf2 K2 OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCf3 K3 OUT sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ---- Kelvin range switches ------------------------------------------------------------------
 * force switches, widths scaled to each range's current (0.44, 4.4, 44 uA): at most 9 mV between K_k and
@@ -134,7 +138,8 @@ XCf3 OUT K3 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XSF1 K1 RS1T SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF2 K2 RS2T SUM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSF3 K3 RS3T SUM VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sense switches carry no current: minimum size
+* sense switches carry no current: minimum size; each reads its range's end on the resistor's
+* head by its own path, apart from the force switch's (layout/filam_tia_core.tcl)
 XSS1 K1 RS1T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSS2 K2 RS2T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSS3 K3 RS3T SNSN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -30,7 +30,9 @@ Subcircuits `filam_tia VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP
 A two-stage Miller op-amp closes the loop through one of three ranges of one resistor array:
 R1 = 100 units (1.5 MOhm), R2 = 10 (150 kOhm), R3 = 1 (15 kOhm). Each range's end K_k reaches
 SUM through a force switch, which carries the 4 x IPH, and the op-amp's inverting input SNS
-through a sense switch, which carries none (Kelvin), so no switch resistance is in any gain.
+through a sense switch, which carries none (Kelvin), so no switch resistance is in any gain. In
+the layout each sense path, and the OUT port's, leaves the resistor's head on its own, so no wire
+that carries a range's current is in its gain either (Layout, below).
 
 The op-amp: an lvt PMOS pair (4 uA tail) folded into NMOS sinks at FA and FB (3 uA each), NMOS
 cascodes, and a low-voltage PMOS cascode mirror whose output X is referred to VDD (X sits at
@@ -48,19 +50,20 @@ The same reasons stand, short, beside the devices in the netlist.
 |---|---|---|
 | bias diodes MPd, MNd | PMOS 4/2; NMOS 2/4 | IB_OP1's 2 uA at W/L = 2, L = 2 for matching; W = 2, L = 4 is the NMOS sinks' unit at IB_OP2's 1 uA |
 | tail MTa, MTb | 2 fingers of 4/2 | 4 uA, twice the diode |
-| lvt pair M1, M2 | four fingers of 5/1 each (W/L = 20, 20 um2), placed M1 M2 M2 M1 | sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma; 2 uA near weak inversion, g_m1 ~45 uS; lvt leaves tail headroom at 0.5 V common mode |
+| lvt pair M1, M2 | four fingers of 5/1 each (W/L = 20, 20 um2), placed M1 M2 M2 M1 | sigma V_os ~2 mV, inside the +-16 mV trim span at 5 sigma; 2 uA near weak inversion, g_m1 33.6 uS at tt (34.3 ss_cold, 32.2 ff_hot: `gm1_us` of `tia_op`, below); lvt leaves tail headroom at 0.5 V common mode |
 | folding sinks MFA, MFB | 3 units each, two fingers of 3/4, placed MFA MFB MFB MFA | 3 uA each; about 0.65 uA is left for each cascode branch |
 | NMOS cascodes MCA, MCB | 4/1 | the mirror's diode side on M1's branch, its output X on M2's |
 | PMOS cascode mirror: MMD, MMX (regular V_T), MKD, MKX (lvt) | 4/1 each, whole and side by side | MM sets X = VDD - V_SG(MM); lvt cascodes keep V_SD(MK) = V_SG(MM) - V_SD(MM) positive at every corner; halves would shift both thresholds and leave the diode-side cascode under 50 mV of headroom at ff_hot (`doc/failures/tia_mirror_halves_headroom.md`) |
 | VCN diode MNvc | 0.5/4 at 1 uA | ~50 x the cascodes' current density: a few hundred mV above a cascode's V_GS, which puts the folding nodes near 0.3 V, above the sinks' V_DSsat and below the pair's drain limit, tracking V_T |
-| VCP diode MPvp | 1/4, regular V_T, at 1 uA | V_SD(MM) = V_SG(MPvp) - V_SG(MK), about 0.3 V |
+| VCP diode MPvp | 1/4, lvt, at 1 uA | V_SD(MM) = V_SG(MPvp) - V_SG(MK): 0.27 / 0.30 / 0.34 V at ss_cold / tt / ff_hot (`tia_op`), MM 183 mV or more above its V_DSsat and V_SD(MK) 0.60 V or more; the regular-V_T diode of the same size gave 0.58 to 0.75 V and left MKD 80 mV of headroom at ff_hot (`doc/failures/tia_vcp_diode.md`) |
 | output MPO | 10 x MM: eight fingers of 5/1 | ~6.5 uA standby by ratio; 50 uA at OUT = 1.16 V, VDD = 1.62 V |
 | output sink MNO | 6 units, two fingers of 6/4 | 6 uA |
-| Cc | four 22.5 um MIM units, 2 x 2, ~4 pF | GBW = g_m1 / (2 pi Cc), about 1.8 MHz, below the output pole with the S/H tracking (g_mo / 4.5 pF); a MIM unit is at most 30 um a side |
+| Cc | four 22.5 um MIM units, 2 x 2, 4.05 pF (and 0.19 pF of extracted fringe) | GBW = g_m1 / (2 pi Cc), about 1.3 MHz (33.6 uS, tt), below the output pole with the S/H tracking (g_mo / 4.5 pF); a MIM unit is at most 30 um a side |
 | Rz | res_high_po_1p41, 41.8 um drawn, l = 41.96 | ~10 kOhm, about 1/g_mo |
 | feedback unit | res_high_po_1p41, 1.41 um wide, 63.94 um drawn body (l = 64.1 extracted) | 254.8 Ohm of heads + 230.05 Ohm/um = 15.0 kOhm (tt); one unit repeated, so every range ratio is a count; two dummies at each end |
 | Cf1 | four 15.8 um MIM units, 2 x 2, 2 pF | puts R1's time constant at 3 us (calibration needs under 8 us) and cancels SUM's pole |
 | Cf2, Cf3 | one plate each, 22.4 um (1 pF) and 15.8 um (0.5 pF) | phase only |
+| Cf1..Cf3 plates | K_k on the top plate, OUT on the bottom plate | the bottom plate's capacitance to the substrate lands on OUT, which the output drives, not on the range's end (K1 to VSS 23.6 fF, was 34.2) |
 | force switches SF1, SF2, SF3 | W = 1, 2, 10 um, L = 0.15 | scaled to each range's current (0.44, 4.4, 44 uA): 0.5 to 8.9 mV between the resistor's end and SUM at the top of each range (tia_kelvin, extracted), kept out of the gain by the sense path |
 | sense switches SS1..SS3 | 0.5/0.15 | carry no current |
 | range inverters | nfet 0.5/0.15, pfet 1/0.15 | two a range, RSkB then RSkT = RSELk |
@@ -70,15 +73,17 @@ The same reasons stand, short, beside the devices in the netlist.
 ![layout](tia_layout.png)
 
 (Generated: `$PYTHON_EXE scripts/layout_png.py build/gds/filam_tia_core.gds
-doc/datasheet/tia_layout.png --size 1000`, from the GDS that `make layout` writes.)
+doc/datasheet/tia_layout.png --size 1000`, from the GDS that `make layout` writes, 2026-12-23.)
 
-378 x 111 um (41,813 um2). From the top:
+378 x 114 um (43,023 um2). From the top:
 
 - One row of the 41 generated transistors (54 fingers), every guard ring's lower edge on one
   line. Each source/drain strip, gate contact and guard ring drops a metal2 stub straight down
   to the channel.
-- A routing channel of 31 metal3 tracks, one a net, 0.8 um apart; every port is labelled on its
-  own track, in the schematic's port order.
+- A routing channel of 35 metal3 tracks, 0.8 um apart: one a net, and two for each range's end
+  and for OUT (below); every port is labelled on its own track, in the schematic's port order.
+  X, the Miller node, lies between ZC and VSS, beside no K net (a capacitance from X to a K end
+  is positive feedback around the second stage: `doc/failures/tia_mim_plates_x_coupling.md`).
 - The feedback array: 115 identical res_high_po_1p41 units (1.41 um wide, 63.94 um drawn body,
   extracted l = 64.1) in one row under one guard ring: two dummies at each end (both heads and
   the ring on VSS), R1's hundred in two halves of fifty, R2's ten in the middle as five, R3's
@@ -91,6 +96,17 @@ doc/datasheet/tia_layout.png --size 1000`, from the GDS that `make layout` write
   side, so these two are arrays by necessity), Cf2 (22.4 um) and Cf3 (15.8 um) as single
   plates: Cf1..Cf3 and Cc set only phase and time constants, no ratio, so plain plates serve.
   Resistor heads and MIM plates rise to the channel on metal4.
+- The Kelvin connection, drawn: each range's end K_k has two tracks that meet only on the
+  resistor's head, K_kF (the force switch SF_k and the feedback capacitor Cf_k) and K_k (the
+  sense switch SS_k, no current). OUT has two that meet only on R3's OUT head (the bottom of
+  strip 57): OUTF (the output devices MPO and MNO, and the OUT ends of R1 and R2) and OUT (the
+  port, Rz, the capacitors' bottom plates). On each of these heads the force stack sits on the
+  left and the sense stack on the right, 0.82 um apart, each with three cuts at every via
+  level, each with its own metal4 riser; R3's two OUT risers jog on metal4 to the gaps one strip
+  either side and rise there, clear of K3's. R3's 44 uA thus shares with a sense path only the
+  head's own metal1. With wire resistance extracted (scratch, `doc/runs/tia_kelvin_rx.md`, tt)
+  R2/R3 reads 9.9987 against 10.0005 with capacitance only (-0.018 %); the layout before, with
+  one K3 track for both switches, read 9.9705 (-0.30 %).
 
 Matching: the lvt pair as halves (two fingers of W = 5 each) placed M1 M2 M2 M1; the folding
 sinks as halves (W = 3) placed MFA MFB MFB MFA; the PMOS cascode mirror's pairs whole (W = 4)
@@ -100,17 +116,26 @@ Rz's ring; every PMOS ring (its n-well) is on VDD.
 
 The schematic is written one instance a drawn finger (Magic extracts one device a finger and the
 models' thresholds follow a finger's W), so the schematic and the extracted core have the same
-operating point: `tia_op` gives 97.435 mV (ss_cold) and 79.84 mV (ff_hot) on both.
+operating point: `tia_op` gives 106.94 / 97.436 / 99.811 mV (tt / ss_cold / ff_hot) on both
+(`signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot --schematic -j 2`, 2026-12-23).
 
-Extracted capacitance (`parasitics = "c"`): 1.25 pF of wiring in all, most of it the MIMs' own
-fringe (X to ZC 188 fF beside Cc's 4.1 pF, OUT to K1 118 fF beside Cf1's 2 pF); SUM 30 fF,
-SNS 11 fF, SNSN 23 fF, X 244 fF in all.
+Extracted capacitance (`parasitics = "c"`, `signoff run signoff/filam_tia.toml`, 2026-12-23):
+1.26 pF of wiring in all, most of it the MIMs' own fringe (X to ZC 188 fF beside Cc's 4.05 pF,
+OUT to K1 95 fF beside Cf1's 2 pF); SUM 31 fF, SNS 11 fF, SNSN 21 fF, X 254 fF in all; K1, K2,
+K3 to VSS 23.6, 13.3, 15.7 fF (34.2, 20.8, 36.3 with K on the MIMs' bottom plates).
+
+Antenna rules: `make antenna` (`scripts/antenna.tcl`: Magic's `antennacheck`, the kit's rules in
+`sky130A.tech`, after `extract all` on `build/gds/filam_tia_core.gds`), 2026-12-23:
+**antenna_violations = 0** (Magic's feedback entries), as on the layout before. The check was seen
+to work on a scratch cell, a 3 mm metal1 line on one 0.15 um gate: 7 entries. No net of the
+cell reaches the rules' ratio, so no diode is drawn.
 
 ## Sign-off of the block alone
 
-`signoff run signoff/filam_tia.toml -j 2 --out build/tia/signoff_run`, 2026-12-22 23:52 UTC,
-**extracted**: `SIGNOFF PASS filam_tia: 5 passed; not applicable: lef, rebuilt, goals, faults`
-(DRC clean in KLayout and Magic, LVS match, extraction, the row met at every corner).
+`signoff run signoff/filam_tia.toml -j 2 --out build/tia/signoff_final`, 2026-12-23 07:11 UTC,
+**extracted**: `SIGNOFF PASS filam_tia: 6 passed; not applicable: lef, rebuilt, goals` (DRC
+clean in KLayout and Magic, LVS match, extraction, both rows met at every corner, the planted
+Kelvin fault caught). The figures below are from that run.
 
 Row `r23_ratio` (bench `benches/tia_gain.sp`: the core alone, bench bias 2 uA and 1 uA, VREF
 through 10 kOhm, each range's resistance as the slope of OUT between two currents drawn from
@@ -119,40 +144,54 @@ SUM, OUT 0.56 to 1.1 V on every range):
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | R1, kOhm | 1504.05 | 1677.32 | 1323.14 |
-| R2, kOhm | 150.404 | 167.730 | 132.312 |
-| R3, kOhm | 15.0397 | 16.772 | 13.2305 |
-| R1/R2 | 10.0001 | 10.0001 | 10.0002 |
-| R2/R3 (row: 9.9 to 10.1) | 10.0005 | 10.0006 | 10.0005 |
+| R2, kOhm | 150.404 | 167.730 | 132.313 |
+| R3, kOhm | 15.0396 | 16.7719 | 13.2305 |
+| R1/R2 | 10.0001 | 10.0001 | 10.0001 |
+| R2/R3 (row: 9.9 to 10.1) | 10.0005 | 10.0007 | 10.0006 |
+
+Before the Kelvin tracks (`signoff sim signoff/filam_tia.toml tia_kelvin tia_gain --corner
+tt,ss_cold,ff_hot -j 2` on a scratch copy of the commit before, 2026-12-23): R2/R3 10.0005 /
+10.0006 / 10.0005, within 0.0001 of today's, since capacitance-only extraction sees no wire
+resistance; the repair shows in the scratch extraction with wire resistance (Layout, above).
 
 Row `kelvin_sense_r3` (bench `benches/tia_kelvin.sp`: the wrapper, the same bias, each range at
 the top of its current, OUT ~1.16 V) reads V(SNS) - V(SUM), the force switch's drop that the
-sense switch keeps out of the gain. **Extracted**, `signoff sim signoff/filam_tia.toml
-tia_kelvin --corner tt` (and `ss_cold`, `ff_hot`), 2026-12-23 03:25 UTC, tt / ss_cold / ff_hot:
-R3 at 44 uA 5.40 / 8.87 / 4.58 mV (SF3 123 / 202 / 104 Ohm, all of it outside the gain), R2 at 4.4 uA 2.97 / 5.14 / 2.29 mV, R1 at
-0.44 uA 0.64 / 1.21 / 0.47 mV. The row's bound, 1 mV, is under the 2.84 mV of ff at 1.98 V and
-0 C (`--corner ff_hot --at temp=0`), the least seen, and far above the planted fault
-`layout_kelvin_sense_to_sum` (every sense switch's drain on SUM), which reads -1e-5 mV at every
-corner; under that fault R3 reads 0.8 to 1.2 % high and R2/R3 9.948 to 9.964, inside
-`r23_ratio` (`tia_gain` on a patched scratch copy). `signoff run signoff/filam_tia.toml -j 2`,
-2026-12-23 03:28 UTC: `SIGNOFF PASS filam_tia: 6 passed; not applicable: lef, rebuilt, goals`,
-the row met at every corner and the fault caught.
+sense switch keeps out of the gain. **Extracted**, the run above, tt / ss_cold / ff_hot: R3 at
+44 uA 5.40 / 8.87 / 4.58 mV (SF3 123 / 202 / 104 Ohm, all of it outside the gain), R2 at 4.4 uA
+2.97 / 5.14 / 2.29 mV, R1 at 0.44 uA 0.64 / 1.21 / 0.47 mV; before the Kelvin tracks (the same
+scratch copy) R3 read 5.3995 / 8.8748 / 4.5842 mV. The row's bound, 1 mV, is under the 2.84 mV
+of ff at 1.98 V and 0 C (`--corner ff_hot --at temp=0`, 2026-12-23 03:25 UTC, the layout
+before), the least seen, and far above the planted fault `layout_kelvin_sense_to_sum` (every
+sense switch's drain on SUM), which reads -1e-5 mV at every corner in the run above; on the
+layout before, under that fault R3 read 0.8 to 1.2 % high and R2/R3 9.948 to 9.964, inside
+`r23_ratio` (`tia_gain` on a patched scratch copy).
 
 ## The extracted core in the channel
 
-All through a scratch configuration that includes `signoff/filam.toml` and gives the core its
-layout (`[[cell]] name = "filam_tia_core"`, `layout = "build/gds/filam_tia_core.gds"`,
-`parasitics = "c"`); every other block is its schematic. 2026-12-22, 23:46 to 23:55 UTC.
+`signoff/filam.toml` gives the core its layout (`parasitics = "c"`); every block not drawn is
+its schematic. Runs of 2026-12-23, 07:08 to 07:12 UTC, on the layout of this datasheet; "before"
+is the same bench on the commit before the Kelvin tracks and the lvt MPvp (a scratch copy of it
+in `build/`, 06:52 to 07:06 UTC).
 
-| Bench, command | Corner | Figures (extracted core) |
-|---|---|---|
-| channel, `signoff sim build/tia/try.toml channel --corner tt --at iph=1u -j 1` | tt, 1 uA | gain 601.67 kOhm (gain_typ 582 to 618), first calibrated sample 859.0 us, power 47.35 uW, trim code 31 |
-| channel, same with `--corner ss_cold` / `ff_hot` | ss_cold, ff_hot, 1 uA | gain 670.27 / 528.68 kOhm (gain_corners 480 to 720; gain_typ holds at tt alone), first sample 859.0 us at both, power 42.45 / 52.41 uW, trim code 32 / 32 |
-| loop_tia, `signoff sim build/tia/try.toml loop_tia --corner tt -j 1` | tt | phase margin R1 79.3, R2 68.8, R3 79.6 deg; crossover 0.83 to 1.16 MHz |
-| loop_tia, same with `--corner ss_cold` | ss_cold | R1 92.9, R2 83.1, R3 91.5 deg; 0.85 to 1.08 MHz |
-| loop_tia, same with `--corner ff_hot` | ff_hot | R1 72.5, R2 61.4, R3 73.1 deg; 0.89 to 1.22 MHz |
-| tia_op, `signoff sim build/tia/try.toml tia_op --corner tt -j 1` | tt | smallest headroom 106.9 mV |
-| tia_op, same with `--corner ss_cold` / `ff_hot` | ss_cold, ff_hot | 97.4 mV (folding cascode MCA at 11 uA), 79.8 mV (MKD) |
-| rarray_mc, `signoff sim build/tia/try.toml rarray_mc --corner tt -j 2` | tt, 30 samples | sigma of R2/R3 error 0.218 % (row 0.5 %) |
+| Bench, command | Corner | Figures (extracted core) | Before |
+|---|---|---|---|
+| channel, `signoff sim signoff/filam.toml channel --corner tt --at iph=1u -j 1` | tt, 1 uA | gain 601.06 kOhm (gain_typ 582 to 618), first calibrated sample 859.0 us, power 47.39 uW, trim code 32 | 601.1 kOhm (CI run of the README) |
+| loop_tia, `signoff sim signoff/filam.toml loop_tia --corner tt,ss_cold,ff_hot -j 2` | tt | phase margin R1 79.4, R2 66.8, R3 78.2 deg; crossover 0.79 to 1.14 MHz | 79.4, 66.6, 78.2 |
+| the same | ss_cold | R1 92.6, R2 80.9, R3 89.9 deg; 0.79 to 1.06 MHz | 92.6, 80.7, 89.8 |
+| the same | ff_hot | R1 72.9, R2 59.4, R3 72.0 deg; 0.84 to 1.19 MHz | 72.9, 59.2, 71.9 |
+| tia_op, `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot -j 2` | tt | smallest headroom 106.9 mV (folding sink MFA at 11 uA); g_m1 33.6 uS | 106.9 mV (MFA) |
+| the same | ss_cold | 97.4 mV (X-side NMOS cascode MCA at 11 uA); g_m1 34.3 uS | 97.4 mV (MCA) |
+| the same | ff_hot | 99.8 mV (MFA at 11 uA); g_m1 32.2 uS | 79.8 mV (MKD) |
+| rarray_mc, `signoff sim build/tia/try.toml rarray_mc --corner tt -j 2`, 2026-12-22 | tt, 30 samples | sigma of R2/R3 error 0.218 % (row 0.5 %), the array's units, which did not change | |
+
+The channel at ss_cold and ff_hot was not rerun on this layout: 670.27 / 528.68 kOhm, power
+42.45 / 52.41 uW on the layout before (2026-12-22). The lvt MPvp takes MKD from 79.8 to 497 mV
+of headroom at ff_hot; the smallest headroom is now the folding sinks' (V_DSsat 0.13 to 0.14 V
+on FA and FB near 0.24 V) at tt and ff_hot and MCA's at ss_cold (X at 0.385 V with the output at
+its largest current), none of which MPvp sets. The aim of 120 mV at every corner is not reached:
+at ss_cold X leaves 0.21 V above the two devices' V_DSsat for MCA and MFA together, about 106 mV
+each at best, so 120 mV would need a wider output device (a higher X) or folding sinks of lower
+V_DSsat (a larger W/L for the NMOS bias unit), a change of the op-amp beyond the cascode bias.
 
 Each phase margin is the worse of the range's two ends; the worst, R2 at 100 nA at ff_hot,
 was 66.6 deg on the first cut's schematic with estimated wire loads. The gain at 1 uA was 598.2
@@ -180,14 +219,28 @@ device and size.
   terminal voltages, so that its V_DS and V_DSsat are the original's while no current is taken
   from the channel; the replicas hold where the cores are extracted, since extraction renumbers
   their devices but keeps their nets. Of each series keep-alive stack the drain-side device is
-  read, the one that can leave saturation.
+  read, the one that can leave saturation. It also prints g_m1 (`gm1_us`, four times the g_m of
+  M1's one-finger replica at 10 nA), the figure behind the op-amp's GBW.
 - `benches/rarray_mc.sp`: the array's own units (`filam_r10`, `filam_runit`), R1, R2 and R3
   each carrying 1 uA from a bench source into its far end, the common end at 0.5 V as SUM is
   (body on VSS). Where the core is drawn the sign-off drops `filam_tia_core` from the include
   and keeps the units, so the bench reads the same units either way (above).
 
+## Planted faults on this layout
+
+Each patch of `tests/faults/` that touches this block, applied to a scratch copy of the project
+(`patch -p1`, then `make layout`), 2026-12-23, extracted core:
+
+| Fault | Run on the copy | Figures (tt / ss_cold / ff_hot) |
+|---|---|---|
+| `layout_kelvin_sense_to_sum` | `signoff run signoff/filam_tia.toml -j 2` (its `[[fault]]`) | drop_r3_mv -5.1e-6 / -1.1e-5 / -4.4e-6: kelvin_sense_r3 fails, caught |
+| `layout_miller_cc_small` | `signoff sim signoff/filam.toml loop_tia --corner tt,ss_cold,ff_hot -j 2` | pm_r2_deg -12.7 / -20.4 / -24.7 (R1 and R3 negative too): pm_tia_r2 fails |
+| `layout_r2_jumper_from_55` | `signoff sim signoff/filam_tia.toml tia_gain --corner tt,ss_cold,ff_hot -j 2` | R2 120.32 / 134.18 / 105.85 kOhm, eight units; R2/R3 8.0003 to 8.0005 (the sign-off catches it by model_sweep_slope) |
+| `bias_op2_one_unit` (filam_bias) | `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot -j 2` | min_headroom_mv -1083.9 / -812.6 / -1372.7: tia_headroom fails |
+
 ## Not run
 
 The channel's other benches with the extracted core (slope, offset, droop, noise, dark,
-loop_input); `channel` at 10 nA and 10 uA; mismatch of the drawn core;
-resistance extraction (`rc`); the crossings outside the three corners.
+loop_input); `channel` at 10 nA and 10 uA, and at ss_cold and ff_hot on this layout; mismatch of
+the drawn core; wire-resistance extraction beyond the scratch `tia_gain` at tt
+(`doc/runs/tia_kelvin_rx.md`); the crossings outside the three corners.
