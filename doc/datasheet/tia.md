@@ -193,6 +193,11 @@ at ss_cold X leaves 0.21 V above the two devices' V_DSsat for MCA and MFA togeth
 each at best, so 120 mV would need a wider output device (a higher X) or folding sinks of lower
 V_DSsat (a larger W/L for the NMOS bias unit), a change of the op-amp beyond the cascode bias.
 
+At the four crossings of `benches/crossings.toml` (`signoff sim benches/crossings.toml tia_op
+loop_tia --corner ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh -j 2`, 2026-12-23 07:19
+UTC, extracted): smallest headroom 96.5 / 118.5 / 98.7 / 99.8 mV (the review read 69.8 mV at ff,
+1.62 V, 70 C before), worst phase margin R2 61.3 / 72.0 / 73.3 / 66.7 deg.
+
 Each phase margin is the worse of the range's two ends; the worst, R2 at 100 nA at ff_hot,
 was 66.6 deg on the first cut's schematic with estimated wire loads. The gain at 1 uA was 598.2
 kOhm on the first cut (units of 14.94 kOhm; 667.8 and 526.2 at ss_cold and ff_hot); the drawn
