@@ -11,6 +11,7 @@ XMPb4 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.5
 XMPb5 IB_A IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * OTA tail: four units in series, a quarter of a unit's current by the ratio of like devices; sets
 * g_ma so that the input loop keeps its phase margin with a 5 pF photodiode
+* (drawn as one column of the layout's PMOS unit array, beside the bias diode's units)
 XMPt1 T1 IB_A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPt2 T2 IB_A T1 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPt3 T3 IB_A T2 VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58

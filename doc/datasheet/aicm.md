@@ -119,13 +119,98 @@ is 0.5 % from the settled value (0.0 % with the first mirror), inside the start-
 (Generated: `$PYTHON_EXE scripts/layout_png.py build/gds/filam_aicm_core.gds
 doc/datasheet/aicm_layout.png --size 1000`, from the GDS that `make layout` writes.)
 
-`make layout` runs the script; it places the kit's generated single-finger devices, each with
-its own tap ring, in five rows: the NMOS mirror common-centroid with dummies (d o1 o2 in o3 o4 d),
-the small NMOS, the small PMOS with the lvt pair as A B B A, and the 17-unit PMOS array in two
-rows (d k1 k2 b3 k0 b4 k3 k4 b5 over d k1t k2t b1 k0t b2 k3t k4t d: k0 at the centroid of
-k1..k4, each series stack in one column). Metal2 runs vertically from each terminal to its
-net's metal3 track; metal2 risers at the right join a net's tracks; the MIM sits at the left.
-Ports are labelled on metal3 in the schematic's order. Cell area 22,098 um2 (241.7 x 91.4 um),
-extracted wiring 1,638 fF (`signoff run signoff/filam_aicm.toml`, 2026-12-22: SIGNOFF PASS, DRC
-clean in KLayout and Magic, LVS match). The planted fault
-`tests/faults/layout_mirror_unit_open.patch` (one MN_out unit left unwired) is caught by LVS.
+`make layout` runs `layout/filam_aicm_core.tcl`; it places the kit's generated single-finger
+devices, each with its own tap ring, in rows, bottom to top:
+
+- the NMOS mirror, common-centroid with dummies: d o1 o2 in o3 o4 d;
+- the small NMOS: the OTA's mirrors, the steering pair, then the CAL inverters' NMOS;
+- the small PMOS: the lvt pair as A B B A and the PMOS mirror in the OTA's n-well; the CAL
+  inverters' PMOS in an n-well of their own, 4.7 um east of it;
+- the 8/16 PMOS unit array: 28 units in one n-well, four rows of seven, every unit in the same
+  orientation (source east, drain west), at one pitch (20.5 um), dummy columns at both ends:
+
+| Row | col 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| R4 | d | k1t | b1 | k3t | t1 | b3 | d |
+| R3 | d | k1 | k0t | k3 | t2 | b4 | d |
+| R2 | d | k2t | k0 | k4t | t3 | d | d |
+| R1 | d | k2 | b2 | k4 | t4 | b5 | d |
+
+bN are the bias diode's five units, kN / kNt the keep-alive stacks (drain side / VDD side), t1 to
+t4 the OTA tail's stack (t1 at VDD, t4 at TAIL), d the dummies (every terminal on VDD). Each
+series stack is one column; k0 sits at the centroid of k1..k4 (columns 1 and 3); the tail's
+centroid (column 4, between R2 and R3) lies within 0.2 column and 0.1 row of the diode's
+(column 3.8, row 2.6), so the tail's quarter of a unit's current rests on like devices side by
+side. The MIM (two 27.4 um squares, top plate G) sits at the west.
+
+Wiring: metal2 runs vertically from each terminal to its net's metal3 track in the channel above
+or below its row; each track runs only over its pins and the riser that joins its net's tracks
+(G, IN and the OTA's nodes west of the rows, RUN, CAL and CALT east of the inverters, D4 in the
+array's gap between columns 2 and 3, TAIL between the two n-wells, VSS east of the mirror, VDD
+and IB_A east of the array). The nodes T1..T3, K0..K4 and G are labelled on metal3 with their
+schematic names (benches probe `xcore.G` and `xcore.T3`); ports are labelled on metal3 in the
+schematic's order.
+
+Shield (design review E4): RUN, CAL and CALT are drawn only in the channel between the small
+NMOS and PMOS rows, from x = 25 to 49 um, over the steering pair and the inverters. Below them a
+VDD track lies between them and SUM (SUM's track ends 1.3 um west of RUN's); above them a VDD
+track lies between them and G (G's track there ends 8.3 um west of RUN's). IN has no track in
+that channel. A VSS track above the NMOS mirror lies between D4 and IN, G.
+
+Tap rings: metal1 over one side of each ring (the side away from its gate's via) and over half
+of each vertical side, with an mcon every 0.48 um or less (4 on the inverters' 0.5 um NMOS, 53
+on an 8/16 PMOS unit), and two via1 at the corner where the ring is 2.4 um tall or more, one on
+the smaller rings.
+
+Checks, 2026-12-23:
+
+- `signoff run signoff/filam_aicm.toml -j 2`: SIGNOFF PASS; DRC clean in KLayout and Magic, LVS
+  match, the row aicm_resid_sigma 0.075 nA (extracted, 30 samples, at most 0.13), the planted
+  fault `tests/faults/layout_mirror_unit_open.patch` (one MN_out unit left unwired) caught by LVS.
+- Cell area 22,954 um2 (189.9 x 120.9 um; 22,098 um2 before the tail became a stack of units),
+  extracted wiring 1,646 fF (1,638 fF before), figures of the same run.
+- Antennas: 0 violations, Magic's `antennacheck` with the kit's rules after `extract all` on
+  build/gds/filam_aicm_core.gds (`feedback count`). The kit has no KLayout antenna deck under
+  `$PDK_ROOT/sky130A/libs.tech/klayout`. The layout before had 16, all on CAL's full-width
+  tracks (`doc/failures/aicm_layout_cal_antenna.md`).
+
+Couplings from {RUN, CAL, CALT} to {G, SUM, IN, D4} in the extracted netlist, fF
+(`signoff extract signoff/filam_aicm.toml filam_aicm_core`, capacitors Cw of
+build/extracted/filam_aicm_core.spice, 2026-12-23; before: the layout before the tail became a
+stack of units, extracted against the schematic that still had MPt; "-": no capacitor
+extracted):
+
+| Net | G before / after | SUM before / after | IN before / after | D4 before / after |
+|---|---|---|---|---|
+| RUN | 17.261 / 0.069 | 17.992 / 0.333 | 0.107 / - | 0.374 / 0.199 |
+| CAL | 0.109 / - | 0.055 / - | 0.100 / - | 0.120 / 0.005 |
+| CALT | 0.124 / 0.002 | 0.111 / - | 0.123 / - | 0.203 / 0.085 |
+
+RUN-SUM's 0.33 fF is at MSr, whose gate is RUN and source SUM. Of the analog nets, D4 to G
+fell from 25.6 to 8.2 fF and D4 to IN from 36.4 to 0.08 fF.
+
+Figures on this extraction (the input mirror and transimpedance cores extracted, the other
+blocks from their schematic; signoff prints "on the schematic" for these runs since four
+blocks are not drawn), 2026-12-23:
+
+| Figure | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| pm_input_10n / pm_input_10u, bench's 2 pF | 68.8 / 88.8 deg | 73.2 / 89.0 deg | 63.5 / 88.6 deg | `signoff sim signoff/filam.toml loop_input --corner tt,ss_cold,ff_hot -j 2` |
+| the same, 5 pF photodiode | 59.9 / 88.8 deg | 65.9 / 89.0 deg | 53.2 / 88.5 deg | as above with `--at cpd=5p` |
+| release kick on G at 10 nA: g_kick_mv / g_kick_signed_mv | 4.40 / -4.40 mV | 2.75 / -2.75 mV | 6.40 / -6.40 mV | `signoff sim signoff/filam.toml channel --corner tt,ss_cold,ff_hot --at iph=10n -j 2` |
+| first calibrated hold against the settled third at 10 nA, first_err_pct | 0.013 % | 0.009 % | 0.085 % | as above |
+| dark_pkpk_na (row dark_stable, at most 0.1) | 0 nA | 1.7e-5 nA | 0 nA | `signoff sim signoff/filam.toml dark --corner tt,ss_cold,ff_hot -j 2` |
+| tia_headroom (row, at least 50 mV); smallest in this core (MNa4) | 106.9 mV; 352.7 mV | 97.4 mV; 399.2 mV | 79.8 mV; 286.7 mV | `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot -j 2` |
+| dark residual resid_na, 30 samples: range; sigma | -0.168 to 0.186 nA; 0.075 nA | | | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j 2` |
+| ratio error at 1 uA, 30 samples: range; sigma | -0.94 to 1.00 %; 0.56 % | | | as above |
+
+These replace the extracted rows of the Figures table above, which were run on the layout
+before. On the schematic the release kick is -3.0 / -1.9 / -4.5 mV and first_err_pct 0.02 /
+0.01 / 0.13 % (tt / ss_cold / ff_hot): with RUN's couplings gone the extracted kick keeps the
+schematic's sign and is 1.4 to 1.5 times its size, the rest of D4's coupling to G (8.2 fF
+beside MN_out's own C_gd) adding to it; it stays under 10 mV and the first hold's error under
+0.3 % at every corner. The phase margins are within 0.3 deg of the schematic's (63.8 and
+53.0 deg at ff_hot for 2 and 5 pF). The same 30-sample draw gave 0.099 nA sigma on an earlier
+state of this layout without the VSS track over the mirror: the extracted netlist's devices draw
+their mismatch in another order when the geometry changes, and 30 samples bound a sigma only to
+about +-13 %.
