@@ -1,6 +1,7 @@
 # Filam: build the logic, run the tests, run the sign-off.
 #   make channel   the whole channel at typical (1 uA on R2): held values, gain, power, start-up
-#   make test      logic test, measurement-script tests, then signoff run on each configuration
+#   make test      logic test, measurement-script tests, the antenna check, then signoff run on
+#                  each configuration
 #   make layout    the drawn cells' GDS from their Magic Tcl scripts (layout/CELL.tcl)
 #   make crossings each block's shortest bench at the crossings beyond the three corners
 #                  (outside CI; figures recorded in doc/runs/crossings.md)
@@ -95,7 +96,7 @@ flow:
 signoff: rtl layout
 	for c in $(CONFIGS); do signoff run $$c; done
 
-test: rtl rtl-test py-test signoff
+test: rtl rtl-test py-test antenna signoff
 
 clean:
 	rm -rf build
