@@ -8,6 +8,10 @@
 #                  (outside CI; figures recorded in doc/runs/offset_mc.md)
 #   make model     the channel model alone on model/params_tt.txt: full sweep, calibration records
 #                  and their curves, in build/model (seconds)
+#   make params    regenerate model/params_tt.txt: the model bench at tt (block decks, the model,
+#                  the channel at 1 uA), its parameter file copied over the committed one
+#   make model-sigmas  the block mismatch runs behind tests/cases/model_mismatch.txt's sigmas,
+#                  30 samples at tt (outside CI; figures recorded in doc/runs/model_sigmas.md)
 #   make flow      the logic through the stock OpenROAD flow on sky130hd: violations, slack,
 #                  area, power (figures in doc/datasheet/ctrl_flow.md)
 SHELL := /bin/bash
@@ -17,7 +21,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl rtl-test py-test channel model layout crossings mismatch flow signoff test clean
+.PHONY: all rtl rtl-test py-test channel model params model-sigmas layout crossings mismatch flow signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -57,6 +61,23 @@ channel: rtl layout
 model:
 	python3 scripts/model_bench.py --params model/params_tt.txt --out build/model
 	python3 scripts/model_plots.py --model build/model/model --out build/model
+
+# the committed tt parameters, as the model bench prints them at tt (row model_params_tt)
+params: rtl layout
+	rm -rf build/params_tt
+	signoff sim signoff/filam.toml model --corner tt -j 2 --out build/params_tt
+	cp build/params_tt/spec/model/tt/params.txt model/params_tt.txt
+
+# the sigmas of the model's calibration records: op-amp offset (model_tia), comparator offset
+# and its first decision (comp_mc), the mirror's dark residual and ratio (aicm_mc, extracted core)
+model-sigmas: rtl layout
+	signoff sim benches/mismatch.toml model_tia --corner tt --samples 30 -j 2 --out build/model_sigmas/tia
+	signoff sim signoff/filam.toml comp_mc --corner tt --samples 30 -j 2 --out build/model_sigmas/comp
+	signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j 2 --out build/model_sigmas/aicm
+	python3 scripts/sample_stats.py build/model_sigmas/tia/spec/model_tia tt vos_uv_1 vos_uv_3
+	python3 scripts/sample_stats.py build/model_sigmas/comp/spec/comp_mc tt vos_mv vos_first_mv \
+	  --diff vos_first_mv-vos_mv
+	python3 scripts/sample_stats.py build/model_sigmas/aicm/spec/aicm_mc tt resid_na ratio_err_pct
 
 # the four crossings of benches/crossings.toml: fast and hot at 1.62 V, slow and cold at
 # 1.98 V, and passives against transistors both ways

@@ -1,6 +1,7 @@
 filam_comp under mismatch: input-referred offset of the whole comparator, latch included
-* The fixture of benches/comp.sp, two strobes in the calibration's order, each bisected over 9
-* transients from +-2 mV (doc/datasheet/comp.md, Offset under mismatch).
+* The fixture of benches/comp.sp, biased by filam_bias's own IB_CMP, two strobes in the
+* calibration's order, each bisected over 9 transients from +-2 mV (doc/datasheet/comp.md,
+* Offset under mismatch).
 * vos_mv: offset of decision B, the strobe 40 us after the first, INP - INN = xb
 * vos_first_mv: offset of decision A, the first strobe 180 us after PRE_EN rises, INP - INN = xa
 
@@ -9,10 +10,14 @@ filam_comp under mismatch: input-referred offset of the whole comparator, latch 
 VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 
-* bias sink: the bias block's 1 uA unit, mirrored 1:1 onto IB_CMP
-IREF vddb nref 1u
-XMBr nref nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMBo ibc nref 0 0 sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bias: filam_bias from the chip's 1 uA reference, its IB_CMP sink on the comparator as the top
+* netlist connects it; the other blocks' branches end on the supply rails
+IREF vddb ibias 1u
+Xb vddb 0 ibias iba ibop1 ibop2 ibdac ibc filam_bias
+Vba iba vddb 0
+Vbop1 ibop1 vddb 0
+Vbdac ibdac vddb 0
+Vbop2 ibop2 0 0
 
 * inputs
 VREF vref 0 0.5

@@ -35,15 +35,18 @@ module filam_channel (
     real v_hi, v_lo;             // output swing, V
     // trim DAC (model_dac): I(FA) - I(FB) for each code, CAL = 0 and CAL = 1, A
     real dac [0:1][0:63];
-    // comparator (comp_mc at this corner, no mismatch): input offset of a decision, V
-    real vos_cmp;
-    // sample-and-hold (model_sh): pedestal at the ends of the swing, drift over 100 us, V
+    // comparator (comp_mc at this corner, no mismatch): input offset of the first decision
+    // after PRE_EN rises (the MSB trial) and of every later one, V
+    real vos_cmp_first, vos_cmp;
+    // sample-and-hold (model_sh): pedestal at the ends of the swing, drift over 100 us, V, at
+    // the two levels of OUT that model_sh held, V
     real ped_lo, ped_hi, drift_lo, drift_hi;
-    localparam real V_LO_SH = 0.56, V_HI_SH = 1.16;   // the levels model_sh holds
+    real v_lo_sh, v_hi_sh;
 
     // ---- Mismatch terms a bench may draw ----------------------------------------------------
     real mm_vos = 0.0;           // op-amp input offset, V
-    real mm_vcmp = 0.0;          // comparator offset, V
+    real mm_vcmp = 0.0;          // comparator offset, every decision after the first, V
+    real mm_vcmp_first = 0.0;    // comparator offset, first decision after PRE_EN rises, V
     real mm_i0 = 0.0;            // dark residual at SUM, A
     real mm_ratio = 0.0;         // relative mirror ratio error
     real mm_bit [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // error of each DAC bit's units, A
@@ -67,6 +70,9 @@ module filam_channel (
         else if (name == "vhi_v")       v_hi = v;
         else if (name == "vlo_v")       v_lo = v;
         else if (name == "vos_cmp_mv")  vos_cmp = v * 1e-3;
+        else if (name == "vos_cmp_first_mv") vos_cmp_first = v * 1e-3;
+        else if (name == "sh_lo_v")     v_lo_sh = v;
+        else if (name == "sh_hi_v")     v_hi_sh = v;
         else if (name == "ped_lo_mv")   ped_lo = v * 1e-3;
         else if (name == "ped_hi_mv")   ped_hi = v * 1e-3;
         else if (name == "drift_lo_mv") drift_lo = v * 1e-3;
@@ -82,8 +88,9 @@ module filam_channel (
         n_read = n_read + used;
     endtask
 
-    // 7 ratios, i0, 3 x 4 stage figures, 2 swing limits, 128 DAC codes, comparator, 4 S/H
-    localparam int N_PARAMS = 7 + 1 + 12 + 2 + 128 + 1 + 4;
+    // 7 ratios, i0, 3 x 4 stage figures, 2 swing limits, 128 DAC codes, 2 comparator
+    // offsets, 4 S/H figures and their 2 levels
+    localparam int N_PARAMS = 7 + 1 + 12 + 2 + 128 + 2 + 4 + 2;
 
     task automatic load(input string file);
         int fd, n;
@@ -166,7 +173,7 @@ module filam_channel (
 
     // Sample-and-hold: pedestal and drift interpolated between the two simulated levels.
     function automatic real by_level(input real v, input real at_lo, input real at_hi);
-        return at_lo + (v - V_LO_SH) * (at_hi - at_lo) / (V_HI_SH - V_LO_SH);
+        return at_lo + (v - v_lo_sh) * (at_hi - at_lo) / (v_hi_sh - v_lo_sh);
     endfunction
 
     always @* OUT = out_of(IPH, VREF, CAL, RSEL, TRIM);
@@ -183,15 +190,26 @@ module filam_channel (
     always #1000 if (!SAMPLE && t_held > 0.0)
         HOLD = v_held + by_level(v_held, drift_lo, drift_hi) * ($realtime - t_held - 10e3) / 100e3;
 
-    // Comparator: decides at STROBE's rise while PRE_EN = 1, and holds the decision.
+    // Comparator: decides at STROBE's rise while PRE_EN = 1, and holds the decision. The first
+    // decision after PRE_EN rises follows the start-up auto-zero and has its own offset; every
+    // later one follows the auto-zero of the decision before it.
     initial COMP = 1'b0;
+    bit first_decision = 1'b0;
+    always @(posedge PRE_EN) first_decision = 1'b1;
+    function automatic real vcmp_of(input bit first);
+        return first ? vos_cmp_first + mm_vcmp_first : vos_cmp + mm_vcmp;
+    endfunction
     always @(posedge STROBE)
-        if (PRE_EN) COMP = (OUT - VREF - vos_cmp - mm_vcmp) > 0.0;
+        if (PRE_EN) begin
+            COMP = (OUT - VREF - vcmp_of(first_decision)) > 0.0;
+            first_decision = 1'b0;
+        end
 
     // ---- The calibration's ideal -------------------------------------------------------------
     // The code that brings the comparator's input nearest zero in running (CAL = 0) on R1,
     // the mirror's current left out (calibration cannot see it): what the search with its
-    // half unit aims at.
+    // half unit aims at. The later decisions' offset is the one that sets it: the first
+    // decides only the MSB trial.
     function automatic int ideal_code();
         real best, e;
         int c;

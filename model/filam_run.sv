@@ -2,10 +2,14 @@
 //
 //   +params=FILE     block parameters (scripts/model_bench.py writes them)
 //   +tcal_ns= +ts_ns= +ts0_ns= +trst_ns=   the fixture's timing (benches/lib/channel_fixture.inc)
-//   +mode=agree      1 uA on R2 from power-up; prints the third held value after READY
+//   +mode=agree      +iph=A +range=K (default 1e-6 on 2): that current from power-up on that
+//                    range; prints the third held value after READY and the code; with
+//                    +trim_force=N the channel runs on code N from READY on (the logic's own
+//                    code is still printed)
 //   +mode=sweep      10 nA to 10 uA, 20 points a decade, on every range that covers a point
 //   +mode=cal        +draws=N +seed=S +sigmas=FILE: N power-ups, each with mismatch drawn from
-//                    the sigmas; records the code at each step and the residual on R1 and R3
+//                    the sigmas; records the code at each step, the residual on R1 and R3 in
+//                    the dark, and the gain at 1 uA on R2 against a power-up with no mismatch
 //   +records=FILE    where sweep and cal write one line per point or draw
 // Lines that scripts/model_bench.py reads start with "model:"; an error ends the run with $fatal.
 `timescale 1ns/1ps
@@ -20,6 +24,9 @@ module filam_run;
     wire        cal, strobe, pre_en, sample, ready, comp;
     wire [3:1]  rsel;
     wire [5:0]  trim;
+    logic [5:0] trim_forced = 6'd0;
+    logic       force_on = 1'b0;
+    wire [5:0]  trim_ch = (force_on && ready === 1'b1) ? trim_forced : trim;
     wire [1:0]  hrange;
     wire        stup;
     real        out, hold;
@@ -31,7 +38,7 @@ module filam_run;
     );
 
     filam_channel u_ch (
-        .IPH(iph), .VREF(vref), .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe),
+        .IPH(iph), .VREF(vref), .CAL(cal), .RSEL(rsel), .TRIM(trim_ch), .STROBE(strobe),
         .PRE_EN(pre_en), .SAMPLE(sample), .COMP(comp), .OUT(out), .HOLD(hold)
     );
 
@@ -114,14 +121,24 @@ module filam_run;
         $finish;
     end
 
-    // ---- agree: 1 uA on R2 from power-up, the third hold after READY ---------------------
+    // ---- agree: a current from power-up on its range, the third hold after READY ----------
     task automatic run_agree;
         real v;
-        iph = 1e-6;
-        range_pins = 2'b10;
+        int k, n;
+        if (!$value$plusargs("iph=%f", iph)) iph = 1e-6;
+        if (!$value$plusargs("range=%d", k)) k = 2;
+        if (k < 1 || k > 3) $fatal(1, "filam_run: range %0d is not 1, 2 or 3", k);
+        if ($value$plusargs("trim_force=%d", n)) begin
+            if (n < 0 || n > 63) $fatal(1, "filam_run: code %0d is not 0..63", n);
+            trim_forced = n[5:0];
+            force_on = 1'b1;
+        end
+        range_pins = k[1:0];
         power_up(t_rst - $realtime);              // RST_N released at the fixture's time
         repeat (3) next_held(v);
-        $display("model: agree hold_mv = %.6f trim = %0d hrange = %b", (v - vref) * 1e3, trim, hrange);
+        if (hrange !== k[1:0]) $fatal(1, "filam_run: held range %b, not %0d", hrange, k);
+        $display("model: agree hold_mv = %.6f trim = %0d hrange = %b running_code = %0d",
+                 (v - vref) * 1e3, trim, hrange, trim_ch);
     endtask
 
     // ---- sweep: each range, every point that it covers --------------------------------------
@@ -149,39 +166,53 @@ module filam_run;
         $display("model: sweep done trim = %0d", trim);
     endtask
 
-    // ---- cal: power-ups with drawn mismatch, residual on R1 and R3 --------------------------
+    // ---- cal: power-ups with drawn mismatch, residual on R1 and R3, gain under light -------
+    // One power-up: calibration in the dark on R1, a hold on R1, then R3, then 1 uA on R2; the
+    // code at each strobe in step, their count in nstep.
+    logic [5:0] step [0:5];
+    int nstep;
+    task automatic cal_power_up(output real v1, output real v3, output real v2);
+        iph = 0.0;
+        range_pins = 2'b01;
+        nstep = 0;
+        fork
+            power_up(2.0 * t_cal);
+            forever @(posedge strobe) begin if (nstep < 6) step[nstep] = trim; nstep++; end
+        join_any
+        disable fork;
+        next_held(v1);
+        use_range(2'b11);
+        next_held(v3);
+        use_range(2'b10);
+        @(negedge sample);                        // the light arrives right after a hold edge
+        iph = 1e-6;
+        next_held(v2);
+    endtask
+
     task automatic run_cal;
         int draws, code_ideal;
         string sig;
-        real v1, v3, r1, r3;
-        logic [5:0] step [0:5];
-        int nstep;
+        real v1, v3, v2, v2_ref, r1, r3, g2;
         if (!$value$plusargs("draws=%d", draws)) $fatal(1, "filam_run: no +draws");
         if (!$value$plusargs("seed=%d", seed)) $fatal(1, "filam_run: no +seed");
         if (!$value$plusargs("sigmas=%s", sig)) $fatal(1, "filam_run: no +sigmas");
         read_sigmas(sig);
-        $fdisplay(fd, "# draw vos_mv vcmp_mv i0_na ratio_pct code_step1..6 code ideal res_r1_na res_r3_na");
-        iph = 0.0;
+        // the reference: the same power-up with no mismatch drawn
+        cal_power_up(v1, v3, v2_ref);
+        if (v2_ref - vref <= 0.0) $fatal(1, "filam_run: no signal at 1 uA on R2");
+        $fdisplay(fd, "# draw vos_mv vcmp_mv i0_na ratio_pct code_step1..6 code ideal res_r1_na res_r3_na gain_r2_pct");
         for (int d = 0; d < draws; d++) begin
             draw_mismatch(gauss(s_vos));
             code_ideal = u_ch.ideal_code();
-            range_pins = 2'b01;
-            nstep = 0;
-            fork
-                power_up(2.0 * t_cal);
-                forever @(posedge strobe) begin if (nstep < 6) step[nstep] = trim; nstep++; end
-            join_any
-            disable fork;
-            next_held(v1);
-            r1 = (v1 - vref) / gain_of(1, 10e-9);
-            use_range(2'b11);
-            next_held(v3);
-            r3 = (v3 - vref) / gain_of(3, 1e-6);
+            cal_power_up(v1, v3, v2);
             if (nstep != 6) $fatal(1, "filam_run: %0d strobes in a calibration, not 6", nstep);
-            $fdisplay(fd, "%0d %.4f %.4f %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %.5f %.4f", d,
+            r1 = (v1 - vref) / gain_of(1, 10e-9);
+            r3 = (v3 - vref) / gain_of(3, 1e-6);
+            g2 = ((v2 - vref) / (v2_ref - vref) - 1.0) * 100.0;
+            $fdisplay(fd, "%0d %.4f %.4f %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %.5f %.4f %.5f", d,
                       u_ch.mm_vos * 1e3, u_ch.mm_vcmp * 1e3, u_ch.mm_i0 / u_ch.ratio_pt[0] * 1e9,
                       u_ch.mm_ratio * 100.0, step[0], step[1], step[2], step[3], step[4], step[5],
-                      trim, code_ideal, r1 * 1e9, r3 * 1e9);
+                      trim, code_ideal, r1 * 1e9, r3 * 1e9, g2);
         end
         $display("model: cal done draws = %0d", draws);
     endtask

@@ -100,17 +100,19 @@ def worst_half_decade(rec, step=10, r_nominal=R_NOMINAL):
 
 
 def read_cal(text):
-    """Calibration records -> list of dicts (code steps, code, ideal, residuals in nA)."""
+    """Calibration records -> list of dicts (code steps, code, ideal, residuals in nA, the gain
+    at 1 uA on R2 in % against the power-up with no mismatch)."""
     out = []
     for line in text.splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         f = line.split()
-        if len(f) != 15:
+        if len(f) != 16:
             raise ValueError(f"garbled calibration record: {line!r}")
         out.append({"draw": int(f[0]), "vos_mv": float(f[1]), "vcmp_mv": float(f[2]),
                     "steps": [int(x) for x in f[5:11]], "code": int(f[11]),
-                    "ideal": int(f[12]), "r1_na": float(f[13]), "r3_na": float(f[14])})
+                    "ideal": int(f[12]), "r1_na": float(f[13]), "r3_na": float(f[14]),
+                    "gain_r2_pct": float(f[15])})
     if not out:
         raise ValueError("no calibration records")
     return out
@@ -123,6 +125,55 @@ def cal_figures(recs):
     r3 = max(abs(r["r3_na"]) for r in recs)
     miss = sum(1 for r in recs if abs(r["code"] - r["ideal"]) > 1)
     return r1, r3, miss
+
+
+def gain_figures(recs):
+    """Worst |gain error| and its sigma over the draws (%), at 1 uA on R2 under light."""
+    g = [r["gain_r2_pct"] for r in recs]
+    if len(g) < 2:
+        raise ValueError("a sigma needs two draws or more")
+    mean = sum(g) / len(g)
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in g) / (len(g) - 1))
+    return max(abs(x) for x in g), sigma
+
+
+def read_params(text):
+    """A parameter file ('name = value' lines, '#' comments) as a dict. A garbled line or a
+    name given twice fails; so does a file with no parameter."""
+    out = {}
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        m = _FIGURE.match(line)
+        if not m:
+            raise ValueError(f"garbled parameter line: {line!r}")
+        if m.group(1) in out:
+            raise ValueError(f"parameter {m.group(1)} given twice")
+        out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise ValueError("no parameters")
+    return out
+
+
+def stale_params(committed, fresh, rel=1e-6):
+    """Names whose committed value differs from the fresh one by more than rel of the larger,
+    and names that only one of the two has: the committed file no longer matches the run."""
+    names = sorted(set(committed) | set(fresh))
+    out = []
+    for n in names:
+        if n not in committed or n not in fresh:
+            out.append(n)
+        elif abs(committed[n] - fresh[n]) > rel * max(abs(committed[n]), abs(fresh[n])):
+            out.append(n)
+    return out
+
+
+def trim_diff(model_code, transistor_code):
+    """Codes between the model's calibrated trim code and the transistors' (both 0..63)."""
+    for c in (model_code, transistor_code):
+        if c != int(c) or not 0 <= c <= 63:
+            raise ValueError(f"not a trim code: {c!r}")
+    return abs(int(model_code) - int(transistor_code))
 
 
 def error_pct(model, transistors):

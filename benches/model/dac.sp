@@ -1,13 +1,21 @@
 model_dac: the trim DAC's output currents for the channel model, every code, CAL = 0 and 1
-* filam_trimdac alone as in benches/trimdac.sp: 0.5 uA sunk from IB_DAC, FA and FB held at 0.3 V
-* by bench sources, code bits and CAL through 1 kOhm. Prints, in nA (currents the DAC drives
-* into FA and into FB):
-*   ifa_na, ifb_na        at code 32, CAL = 0 (the op-amp's working point in model_tia)
+* filam_trimdac biased by filam_bias from the chip's 1 uA reference (IB_DAC, as the top netlist
+* connects it), FA and FB held by bench sources at the voltages that the transimpedance stage holds
+* them at (vfa_v, vfb_v: set by the model bench from model_tia, code 32 on R1), code bits and CAL
+* through 1 kOhm. The DAC alone, since a code's operating point of the whole channel takes a second
+* against a few milliseconds here. Prints, in nA (currents the DAC drives into FA and into FB):
+*   ifa_na, ifb_na        at code 32, CAL = 0
 *   dac0_na_<code>, dac1_na_<code>   I(FA) - I(FB) at each code 0..63, CAL = 0 and 1
-VDD vdd 0 {vdd}
-IBD ib_dac 0 0.5u
-VFA fa 0 0.3
-VFB fb 0 0.3
+.include benches/lib/static_sources.inc
+.param vfa_v=0.3 vfb_v=0.3
+Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
+* the other blocks' bias branches end on the supply rails
+Va IB_A VDD 0
+Vop1 IB_OP1 VDD 0
+Vcmp IB_CMP VDD 0
+Vop2 IB_OP2 0 0
+VFA fa 0 {vfa_v}
+VFB fb 0 {vfb_v}
 VT0 t0s 0 0
 VT1 t1s 0 0
 VT2 t2s 0 0
@@ -22,12 +30,12 @@ RT3 t3s t3 1k
 RT4 t4s t4 1k
 RT5 t5s t5 1k
 RCAL cals cal 1k
-Xdut vdd 0 fa fb t0 t1 t2 t3 t4 t5 cal ib_dac filam_trimdac
+Xdut VDD 0 fa fb t0 t1 t2 t3 t4 t5 cal IB_DAC filam_trimdac
 
 .control
 set num_threads=1
 op
-let vdop = v(vdd)
+let vdop = v(VDD)
 set vdv = "$&vdop"
 * loop counters live in the const plot, which every later operating point can reach
 setplot const

@@ -1,97 +1,94 @@
 model_tia: the transimpedance stage's parameters for the channel model, each range
-* filam_tia_core with its sense network tied to the op-amp's input (SNS, as the product's
-* wrapper ties it), biased by filam_bias from the 1 uA reference, VREF through the chip's
-* 10 kOhm. The trim DAC is two bench sources into FA and FB at its code-32 currents (ifa_na,
-* ifb_na: set by the model bench from model_dac); I is drawn from SUM (the mirror's output).
-* Model: V_SNS = VREF + V_os - (OUT - VREF)/A, V_SNS = OUT - I R_k. Prints for k = 1..3:
-*   r_ohm_<k>     OUT to the sense point: slope of OUT - V_SNS against I, between two currents
+* The channel's blocks as the top netlist connects them (benches/model/front.inc), running: CAL = 0,
+* trim code 32, comparator off, S/H tracking into the ADC's 0.3 pF. The stage is the product's
+* wrapper filam_tia (its sense network on the op-amp's input, SNS), the trim DAC the product's,
+* the current into SUM the mirror's, read by the ammeter Vm_sum. Model:
+* V_SNS = VREF + V_os - (OUT - VREF)/A, V_SNS = OUT - I R_k. Prints for k = 1..3:
+*   r_ohm_<k>     OUT to the sense point: slope of OUT - V_SNS against I(SUM), between two currents
 *   a_<k>         the op-amp's gain, -dOUT/dV_SNS between the same two currents
 *   vos_uv_<k>    V_os at the lower current, with the DAC at code 32, CAL = 0
-*   kt_uv_na_<k>  change of V_os per nA of I(FA) - I(FB), from -100 to +100 nA about code 32
-*   vhi_v, vlo_v  OUT on R1 with 2 uA drawn from SUM and with 0.2 uA pushed into it
-.option reltol=1e-6 vntol=1e-10
-.include benches/lib/static_sources.inc
-.include spice/filam_bias.spice
-Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP filam_bias
-* the other blocks' bias branches end on the supply rails
-Va IB_A VDD 0
-Vdac IB_DAC VDD 0
-Vcmp IB_CMP VDD 0
-Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNS SNS filam_tia_core
-Iin SUM 0 0
-Ifa 0 FA {ifa_na*1n}
-Ifb 0 FB {ifb_na*1n}
-Vr1 R1 0 0
-Vr2 R2 0 0
-Vr3 R3 0 0
+*   kt_uv_na_<k>  change of V_os per nA of I(FA) - I(FB): bench sources Ikta, Iktb add +-50 nA
+*                 beside the DAC's own currents, at the lower current
+*   vhi_v, vlo_v  OUT on R1 at IPH = 0.5 uA (2 uA sunk from SUM), and with 0.2 uA pushed into SUM
+*                 by the bench source Itst at IPH = 0
+*   vfa_v, vfb_v  FA and FB at code 32 on R1 at 10 nA, where model_dac holds the DAC's outputs
+.include benches/model/front.inc
+VSMP SAMPLE 0 {vdd}
+XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+Ikta 0 FA 0
+Iktb 0 FB 0
+Itst 0 SUM 0
+.csparam vddp = {vdd}
 .control
 set num_threads=1
-op
-let vsup = v(VDD)
-set vsup = "$&vsup"
-let ifa0 = @ifa[dc]
-let ifb0 = @ifb[dc]
-set ifa0 = "$&ifa0"
-set ifb0 = "$&ifb0"
+let t = vddp
+set vsup = "$&t"
+* IPH at the lower and upper current of each range (I(SUM) is four times as much)
 foreach rg 1 2 3
   alter vr1 dc = 0
   alter vr2 dc = 0
   alter vr3 dc = 0
   alter vr$rg dc = $vsup
   if $rg = 1
-    set ia = 40n
-    set ib = 400n
+    set pa = 10n
+    set pb = 100n
   end
   if $rg = 2
-    set ia = 0.4u
-    set ib = 4u
+    set pa = 100n
+    set pb = 1u
   end
   if $rg = 3
-    set ia = 4u
-    set ib = 40u
+    set pa = 1u
+    set pb = 10u
   end
   * every operating point is a new plot: results are kept as shell variables
-  alter iin dc = $ia
+  alter iph dc = $pa
   op
   let t = v(OUT)
   set oa = "$&t"
-  let t = v(SNS)
+  let t = v(xtia.SNS)
   set sa = "$&t"
   let t = v(VREF)
   set vr = "$&t"
-  alter iin dc = $ib
+  let t = i(vm_sum)
+  set ia = "$&t"
+  if $rg = 1
+    let t = v(FA)
+    echo "vfa_v = $&t"
+    let t = v(FB)
+    echo "vfb_v = $&t"
+  end
+  alter iph dc = $pb
   op
-  let t = -(v(OUT) - $oa)/(v(SNS) - $sa)
+  let t = -(v(OUT) - $oa)/(v(xtia.SNS) - $sa)
   set av = "$&t"
-  let t = ((v(OUT) - v(SNS)) - ($oa - $sa))/($ib - $ia)
+  let t = ((v(OUT) - v(xtia.SNS)) - ($oa - $sa))/(i(vm_sum) - $ia)
   echo "r_ohm_$rg = $&t"
   echo "a_$rg = $av"
-  let t = 1e6*($sa - $vr + ($oa - $vr)/$av)
+  let t = $sa - $vr + ($oa - $vr)/$av
+  set vos = "$&t"
+  let t = 1e6*$vos
   echo "vos_uv_$rg = $&t"
-  * trim: I(FA) - I(FB) moved by +-100 nA about code 32, at the lower current
-  alter iin dc = $ia
-  alter ifa dc = $ifa0 + 50n
-  alter ifb dc = $ifb0 - 50n
+  * trim: I(FA) - I(FB) moved by +100 nA about code 32, at the lower current
+  alter iph dc = $pa
+  alter ikta dc = 50n
+  alter iktb dc = -50n
   op
-  let t = v(SNS) - v(VREF) + (v(OUT) - v(VREF))/$av
-  set vp = "$&t"
-  alter ifa dc = $ifa0 - 50n
-  alter ifb dc = $ifb0 + 50n
-  op
-  let t = ($vp - (v(SNS) - v(VREF) + (v(OUT) - v(VREF))/$av))*1e6/200
+  let t = (v(xtia.SNS) - v(VREF) + (v(OUT) - v(VREF))/$av - $vos)*1e6/100
   echo "kt_uv_na_$rg = $&t"
-  alter ifa dc = $ifa0
-  alter ifb dc = $ifb0
+  alter ikta dc = 0
+  alter iktb dc = 0
 end
 * the output's swing on R1
 alter vr1 dc = $vsup
 alter vr2 dc = 0
 alter vr3 dc = 0
-alter iin dc = 2u
+alter iph dc = 0.5u
 op
 let t = v(OUT)
 echo "vhi_v = $&t"
-alter iin dc = -0.2u
+alter iph dc = 0
+alter itst dc = 0.2u
 op
 let t = v(OUT)
 echo "vlo_v = $&t"

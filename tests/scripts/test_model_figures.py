@@ -102,9 +102,9 @@ class Slope(unittest.TestCase):
 
 
 CAL = ("# header\n"
-       "0 2.9 -0.09 0.01 0.35 32 48 40 36 38 37 36 37 0.02 -0.01\n"
-       "1 1.1 -0.17 0.09 0.71 32 48 40 36 34 35 34 34 0.30 -9.40\n"
-       "2 6.7 -0.10 -0.15 0.43 32 48 40 44 42 43 43 40 -0.50 5.50\n")
+       "0 2.9 -0.09 0.01 0.35 32 48 40 36 38 37 36 37 0.02 -0.01 0.35\n"
+       "1 1.1 -0.17 0.09 0.71 32 48 40 36 34 35 34 34 0.30 -9.40 0.71\n"
+       "2 6.7 -0.10 -0.15 0.43 32 48 40 44 42 43 43 40 -0.50 5.50 -1.06\n")
 
 
 class Calibration(unittest.TestCase):
@@ -127,6 +127,26 @@ class Calibration(unittest.TestCase):
             mf.read_cal("0 2.9 -0.09 0.01\n")
         with self.assertRaises(ValueError):
             mf.read_cal("# nothing\n")
+        # the old 15-field record (no gain under light) is refused
+        with self.assertRaises(ValueError):
+            mf.read_cal("0 2.9 -0.09 0.01 0.35 32 48 40 36 38 37 36 37 0.02 -0.01\n")
+
+    def test_gain_under_light(self):
+        worst, sigma = mf.gain_figures(mf.read_cal(CAL))
+        self.assertAlmostEqual(worst, 1.06)
+        # values 0.35, 0.71, -1.06: mean 0, sigma sqrt((0.35^2 + 0.71^2 + 1.06^2)/2)
+        self.assertAlmostEqual(sigma, math.sqrt((0.35**2 + 0.71**2 + 1.06**2) / 2), places=9)
+
+    def test_gain_worst_in_both_orders(self):
+        lines = CAL.splitlines()
+        swapped = "\n".join([lines[0], lines[3], lines[2], lines[1]]) + "\n"
+        a, b = mf.gain_figures(mf.read_cal(CAL)), mf.gain_figures(mf.read_cal(swapped))
+        self.assertEqual(a[0], b[0])
+        self.assertAlmostEqual(a[1], b[1], places=12)
+
+    def test_gain_needs_two_draws(self):
+        with self.assertRaises(ValueError):
+            mf.gain_figures(mf.read_cal(CAL.splitlines()[1] + "\n"))
 
 
 class Agreement(unittest.TestCase):
@@ -138,6 +158,60 @@ class Agreement(unittest.TestCase):
     def test_zero_reference_fails(self):
         with self.assertRaises(ValueError):
             mf.error_pct(1.0, 0.0)
+
+
+PARAMS = ("# Parameters, generated at tt\n"
+          "r_ohm_2 = 150406\n"
+          "vos_cmp_mv = -0.00390625\n"
+          "dac0_na_32 = 9.75083\n")
+
+
+class Params(unittest.TestCase):
+    def test_reads_and_matches_itself(self):
+        p = mf.read_params(PARAMS)
+        self.assertEqual(p["r_ohm_2"], 150406.0)
+        self.assertEqual(mf.stale_params(p, dict(p)), [])
+
+    def test_a_changed_value_is_stale_either_way(self):
+        p = mf.read_params(PARAMS)
+        q = dict(p, dac0_na_32=9.75083 * 2)
+        self.assertEqual(mf.stale_params(p, q), ["dac0_na_32"])
+        self.assertEqual(mf.stale_params(q, p), ["dac0_na_32"])
+        # a swapped sign on a small value is seen too
+        q = dict(p, vos_cmp_mv=0.00390625)
+        self.assertEqual(mf.stale_params(p, q), ["vos_cmp_mv"])
+
+    def test_last_digit_is_not_stale(self):
+        p = mf.read_params(PARAMS)
+        self.assertEqual(mf.stale_params(p, dict(p, r_ohm_2=150406.0001)), [])
+
+    def test_missing_or_extra_names_are_stale(self):
+        p = mf.read_params(PARAMS)
+        q = dict(p)
+        del q["r_ohm_2"]
+        self.assertEqual(mf.stale_params(p, q), ["r_ohm_2"])
+        self.assertEqual(mf.stale_params(q, p), ["r_ohm_2"])
+
+    def test_garbled_twice_or_empty_fails(self):
+        with self.assertRaises(ValueError):
+            mf.read_params("r_ohm_2 = lots\n")
+        with self.assertRaises(ValueError):
+            mf.read_params("r_ohm_2 = 1\nr_ohm_2 = 2\n")
+        with self.assertRaises(ValueError):
+            mf.read_params("# nothing\n")
+
+
+class Trim(unittest.TestCase):
+    def test_known_answer_both_orders(self):
+        self.assertEqual(mf.trim_diff(32, 33), 1)
+        self.assertEqual(mf.trim_diff(33, 32), 1)
+        self.assertEqual(mf.trim_diff(16, 48), 32)
+        self.assertEqual(mf.trim_diff(37, 37.0), 0)
+
+    def test_not_a_code_fails(self):
+        for a, b in ((64, 32), (-1, 32), (32, 31.5)):
+            with self.assertRaises(ValueError):
+                mf.trim_diff(a, b)
 
 
 if __name__ == "__main__":

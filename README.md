@@ -77,8 +77,17 @@ The project's own rows, same run:
 | r23_ratio (`signoff/filam_tia.toml`): R2/R3 of the core | 9.9 to 10.1 | 10.0006 | extracted |
 | kelvin_sense_r3 (`signoff/filam_tia.toml`): R3's force-switch drop kept out of the gain, 44 uA | at least 1 mV | 4.58 mV (ff_hot) | extracted |
 
-Both drawn cores pass DRC (KLayout and Magic) and LVS. `signoff/pending` holds only the stretch
-noise row, which gates nothing.
+Rows added since that run, from `signoff sim signoff/filam.toml model` and `model_agree` at each
+corner, 2026-12-23 (not yet in a CI run; `doc/datasheet/model.md`):
+
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| model_agree_r1 / r2 / r3: model against transistors at 10 nA on R1, 1 uA on R2, 10 uA on R3, the model on the transistors' code | at most 0.2 % | 0.244 % (ff_hot, **missed**, pending) / 0.021 % / 0.020 % (ff_hot) | model, extracted |
+| model_trim_r2, model_trim_r1_r3: the model's calibrated code against the transistors' | at most 1 code | 1 (ff_hot, a tie) | model, extracted |
+| model_params_tt: parameters in which model/params_tt.txt differs from the bench at tt | 0 | 0 | model |
+
+Both drawn cores pass DRC (KLayout and Magic) and LVS. `signoff/pending` holds the stretch
+noise row, which gates nothing, and model_agree_r1, which misses at ff_hot.
 
 Outside CI (its CPU budget), recorded:
 - `make mismatch` runs the offset over 30 mismatch samples and the slope over 10, at tt
@@ -88,6 +97,10 @@ Outside CI (its CPU budget), recorded:
 - `make crossings` runs each block's shortest bench, and the channel, at the four crossings
   beyond the corners. Every row for those corners holds (`doc/runs/crossings.md`).
 - `make model` runs the model alone on the committed tt parameters, in seconds.
+- `make params` regenerates `model/params_tt.txt` from the model bench at tt (row
+  model_params_tt fails until a circuit change is followed by it).
+- `make model-sigmas` runs the block mismatch runs behind the model's calibration sigmas
+  (`doc/runs/model_sigmas.md`).
 - `make flow` runs the logic's flow alone.
 
 The noise row is a stretch row. Its bench also prints an estimate of one held sample's noise
@@ -105,6 +118,7 @@ Planted faults (`tests/faults/`), each a patch applied to a copy, all caught in 
 | A range code taken from one CLK_S sample instead of two, in the RTL | logic_bench |
 | One unit of the input mirror left unconnected, in the layout script | LVS, `signoff/filam_aicm.toml` |
 | Every Kelvin sense switch drawn onto SUM, in the layout script | kelvin_sense_r3, `signoff/filam_tia.toml` |
+| The bias block's IB_DAC branch one unit instead of five (not yet in a CI run; `signoff sim` at tt on a patched copy) | model_cal_r3: the model's figure, 191.7 nA, with model_dac's table from the bias block |
 
 ## Two commands
 

@@ -12,69 +12,156 @@ model keeps the logic's timing and no transient of the analog blocks. Noise, the
 temperature within a run are not in the model. A run is at one corner: the one whose block
 simulations wrote its parameters.
 
+## Parameter decks
+
+Every deck simulates through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the input
+mirror and transimpedance cores extracted from their layout, the bias, trim DAC, S/H and
+comparator from their schematics. `benches/model/front.inc` is the channel's analog blocks as
+the top netlist connects them: `filam_bias` from the chip's 1 uA reference, the wrappers
+`filam_aicm` and `filam_tia` with the drawn cores inside, `filam_trimdac`, `filam_sh` and
+`filam_comp`, and the top netlist's wire loads. Three 0 V sources split SUM (mirror to stage),
+FA and FB (DAC to stage) so that a deck reads those currents; they carry no voltage. The logic's
+pins are static bench sources (running: CAL = 0, trim code 32, comparator off, STUP = 0);
+`tests/scripts/test_model_bench.py` holds front.inc's instances and wire loads to
+`spice/filam_channel.spice`, so a block moved or added at the top fails the test until the
+front end follows.
+
+| Deck | What it simulates | Prints |
+|---|---|---|
+| `benches/model/aicm.sp` | front.inc, S/H tracking into the ADC's 0.3 pF, IPH on the range that the channel bench selects for it (R1 below 99 nA, R2 to 1.05 uA, R3 above) | `i0_na` (dark, R1), `ratio_0..6` at 10 nA x 10^(n/2), `ical_na` (CAL = 1, 1 uA) |
+| `benches/model/tia.sp` | the same front end; the sense point is the wrapper's SNS; I(SUM) read by the ammeter; two bench sources add +-50 nA to FA and FB for the trim slope; one pushes 0.2 uA into SUM for the bottom of the swing | `r_ohm_k`, `a_k`, `vos_uv_k`, `kt_uv_na_k`, `vhi_v`, `vlo_v`, and `vfa_v`, `vfb_v` (FA, FB at code 32 on R1) |
+| `benches/model/dac.sp` | `filam_trimdac` biased by `filam_bias` (IB_DAC), FA and FB held at model_tia's `vfa_v`, `vfb_v` | `dac0_na_c`, `dac1_na_c`: I(FA) - I(FB) at every code, CAL = 0 and 1 |
+| `benches/model/sh.sp` | front.inc on R2, HOLD loaded by the shared ADC (`benches/lib/adc_load.inc`) precharged to the other end; two transients from the operating point, IPH = 100 nA and 1.1 uA | `ped_lo_mv`, `ped_hi_mv` (10 us after the edge), `drift_lo_mv`, `drift_hi_mv` (per 100 us), and the levels `sh_lo_v`, `sh_hi_v` |
+| `benches/comp_mc.sp` | `filam_comp` biased by `filam_bias` (IB_CMP), INP from a bench source through 200 Ohm, INN = V_REF through 10 kOhm; two strobes in the calibration's order, each bisected over 9 transients; no mismatch at a corner | `vos_first_mv` (first decision after PRE_EN), `vos_mv` (every later one) |
+
+The DAC is simulated alone because an operating point of the whole front end takes about a
+second (each needs gmin stepping), 128 codes about three minutes. Held at the stage's folding-node
+voltages it gives the whole front end's I(FA) - I(FB) within 0.011 nA at codes 0, 1, 31, 32 and
+63 (scratch dc sweep of the code on front.inc, tt, 2026-12-23). The comparator's INP is a bench
+source so that comp_mc can bisect its threshold; the same deck is the bench of the row
+comp_offset_sigma (30 samples at tt). Before these decks, `dac.sp` took an ideal 0.5 uA (the
+bias block gives 489 nA at tt), `comp_mc.sp` its own mirror and `tia.sp` the bare core fed by
+ideal sources (`doc/failures/model_decks_bench_bias.md`).
+
+`scripts/model_bench.py` writes the figures to `params.txt` in its run folder as `name = value`
+lines. The model reads them with `+params=FILE` and stops if one is missing or a line is
+garbled. No block figure is typed into the model.
+
 ## Equations
 
-| Block | Equation | Parameters (deck that prints them) |
+| Block | Equation | Parameters |
 |---|---|---|
-| input mirror | I_SUM = ratio(IPH) IPH + I_0, and 0 with CAL = 1 | `ratio_0..6`: I_SUM/IPH at 10 nA x 10^(n/2), interpolated in log IPH; `i0_na`: dark current sunk from SUM, the keep-alive residual and the photodiode's dark current (`benches/model/aicm.sp`) |
-| transimpedance stage | V_SNS = OUT - I_SUM R_k and V_SNS = V_REF + V_os - (OUT - V_REF)/A_k, so OUT - V_REF = (V_os + I_SUM R_k) A_k/(1 + A_k), clamped to [v_lo, v_hi] | `r_ohm_k`: OUT to the sense point; `a_k`: -dOUT/dV_SNS; `vos_uv_k`: V_os with the DAC at code 32; `kt_uv_na_k`: V_os per nA of I(FA) - I(FB); `vhi_v`, `vlo_v` (`benches/model/tia.sp`) |
-| trim DAC | V_os = vos_k + kt_k (I_trim(code, CAL) - I_trim(32, 0)), I_trim read from the code's own simulation | `dac0_na_c`, `dac1_na_c`: I(FA) - I(FB) at every code, CAL = 0 and 1; LSB, DNL and the CAL half unit are in the table itself (`benches/model/dac.sp`) |
-| comparator | COMP = (OUT - V_REF - V_os,cmp > 0) at STROBE's rise with PRE_EN = 1 | `vos_cmp_mv`: `benches/comp_mc.sp`'s decision threshold, no mismatch |
-| sample-and-hold | HOLD = OUT while SAMPLE = 1; at SAMPLE's fall OUT + ped(OUT), then drift(OUT) per 100 us; ped and drift linear between 0.56 V and 1.16 V | `ped_lo_mv`, `ped_hi_mv` (10 us after the edge), `drift_lo_mv`, `drift_hi_mv` (`benches/model/sh.sp`) |
+| input mirror | I_SUM = ratio(IPH) IPH + I_0, and 0 with CAL = 1 | `ratio_0..6`, interpolated in log IPH; `i0_na` (model_aicm) |
+| transimpedance stage | V_SNS = OUT - I_SUM R_k and V_SNS = V_REF + V_os - (OUT - V_REF)/A_k, so OUT - V_REF = (V_os + I_SUM R_k) A_k/(1 + A_k), clamped to [v_lo, v_hi] | `r_ohm_k`, `a_k`, `vos_uv_k` (V_os with the DAC at code 32), `kt_uv_na_k`, `vhi_v`, `vlo_v` (model_tia) |
+| trim DAC | V_os = vos_k + kt_k (I_trim(code, CAL) - I_trim(32, 0)), I_trim read from the code's own simulation | `dac0_na_c`, `dac1_na_c` (model_dac); LSB, DNL and the CAL half unit are in the table itself |
+| comparator | COMP = (OUT - V_REF - V_os,cmp > 0) at STROBE's rise with PRE_EN = 1; V_os,cmp is `vos_cmp_first` at the first strobe after PRE_EN rises (the MSB trial) and `vos_cmp` at the five later ones | `vos_cmp_first_mv`, `vos_cmp_mv` (comp_mc) |
+| sample-and-hold | HOLD = OUT while SAMPLE = 1; at SAMPLE's fall OUT + ped(OUT), then drift(OUT) per 100 us; ped and drift linear between the two levels model_sh held | `ped_lo_mv`, `ped_hi_mv`, `drift_lo_mv`, `drift_hi_mv`, `sh_lo_v`, `sh_hi_v` (model_sh) |
 
-Each deck simulates one block through the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The
-input mirror and the transimpedance stage are their extracted cores. The trim DAC, the
-comparator, the S/H and the bias are schematics. The deck's other blocks are bench sources.
-`scripts/model_bench.py` writes the figures to `params.txt` in its run folder as
-`name = value` lines. The model reads them with `+params=FILE` and stops if one is missing or a
-line is garbled. No block figure is typed into the model.
+## Mismatch in the calibration records
 
-`model/params_tt.txt` is one such file, generated by the bench at tt (2026-12-23 03:22 UTC) and
-committed with its generator. The model bench of the CI run at 04:01 UTC wrote the same values. `make model` and
-the logic bench (`tests/rtl/`) run on it.
+`tests/cases/model_mismatch.txt` gives each sigma with its run; all are 30-sample runs of the
+product's blocks at tt with the tool's fixed seeds, `make model-sigmas` (2026-12-23;
+`doc/runs/model_sigmas.md`), the sigma taken by `scripts/sample_stats.py` over the samples' logs.
 
-## What the bench prints (`model` in signoff/filam.toml)
+| Term | Sigma | Block run | How it is drawn |
+|---|---|---|---|
+| op-amp offset, DAC at code 32 | 4.48 mV | `vos_uv_1` of `benches/model/tia.sp` (front end, extracted cores): `signoff sim benches/mismatch.toml model_tia --corner tt --samples 30` | normal, added to vos_k; the DAC's code-32 share (~0.02 mV) is inside it and drawn again in the units |
+| comparator, later decisions | 0.126 mV | `vos_mv` of `benches/comp_mc.sp` (row comp_offset_sigma): `signoff sim signoff/filam.toml comp_mc --corner tt --samples 30` | normal |
+| comparator, first decision | difference 0.0041 mV | `vos_first_mv - vos_mv`, sample by sample, same run (the bisection's step is 0.0078 mV) | the later decisions' draw plus a normal difference |
+| dark residual at SUM | 0.098 nA at the input | `resid_na` of `benches/aicm_mc.sp` (extracted core with filam_bias; row aicm_resid_sigma): `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30` | normal, times ratio_0 |
+| mirror ratio | 0.73 % | `ratio_err_pct` of the same run | normal, relative, on every current |
+| one DAC unit | 1.0 % | the 31 -> 32 step of `benches/trimdac_mc.sp` (row trim_dnl; `doc/runs/dac_dnl.md`), 0.079 LSB over sqrt(63) | each bit's 2^b units: sqrt(2^b) unit sigmas |
 
-- `error_pct`: |model - transistors| / transistors for V_HOLD - V_REF at 1 uA on R2. The model's
-  value is the third held value after READY, read 10 us after its hold edge. The transistors'
-  value is `benches/channel.sp` at 1 uA, every block as transistors, in the same run. Row
-  `model_agreement`: at most 1 %.
+Not drawn, and why: the DAC's bias (IB_DAC, one mirror of five units against the reference's ten)
+scales every unit alike, so the search follows it and the residual stays within half of the
+step it has; the trim slope kt (0.77 uV/nA sigma over the 30 model_tia samples, 2.6 %) likewise
+scales the step; the op-amp gain and R_k mismatch move the gain, which no calibration row reads.
+
+Each record powers the channel up in the dark on R1 (the calibration), holds on R1, changes to
+R3 and holds, then changes to R2 at 1 uA and holds: the residuals on R1 and R3 are the offset
+rows' figures, and the gain at 1 uA against a power-up with no mismatch exercises the ratio term
+under light.
+
+## What the benches print
+
+Two command benches of `signoff/filam.toml`, which share nothing:
+
+- `model` (`python3 scripts/model_bench.py`): the decks, the model at 1 uA on R2, the sweep and
+  the records, and the transistor channel (`benches/channel.sp`) at 1 uA. The planted model
+  faults rerun this one.
+- `model_agree` (`python3 scripts/model_bench.py --points 10n,10u --no-records`): the decks, the
+  model and the channel at 10 nA on R1 and 10 uA on R3.
+
+Figures:
+
+- `error_pct`: |model - transistors| / transistors for V_HOLD - V_REF at 1 uA on R2, each on its
+  own calibrated code. The model's value is the third held value after READY, read 10 us after
+  its hold edge, as `benches/channel.sp` reads the transistors'. Row `model_agreement` (locked):
+  at most 1 %.
+- `error_r<k>_pct`: the same at each point, with the model running on the transistors'
+  calibrated code from READY on (`+trim_force`). Without mismatch the calibration ends on a tie
+  (the offset it trims is about 1 uV, the comparator's a few uV), so either code is right and two
+  codes a step apart differ by 0.64 mV, 1.2 % at 10 nA (`doc/failures/model_trim_tie.md`). Rows
+  `model_agree_r1`, `model_agree_r2`, `model_agree_r3`: at most 0.2 %. `error_own_r<k>_pct` is the
+  same on the model's own code, printed only.
+- `trim_diff`: codes between the model's calibrated code and the transistors', worst of the
+  bench's points. Rows `model_trim_r2` (bench model) and `model_trim_r1_r3` (model_agree): at
+  most 1.
 - `sweep_slope_pct`: the worst |slope - 1| over 10 nA to 10 uA. Points are 20 a decade on every
   range that covers them (R1 10 to 110 nA, R2 100 nA to 1.1 uA, R3 1 to 11 uA). Every pair half
   a decade apart is judged, including pairs across a change of range, with each held value
   divided by its range's nominal resistance. Row `model_sweep_slope`: at most 4 %.
 - `cal_r1_na`, `cal_r3_na`: the worst input-referred offset after calibration over 1,000
-  power-ups with seeded mismatch. The residual is (HOLD - V_REF) at IPH = 0, divided by the
-  range's model transimpedance. The sigmas come from the block mismatch runs
-  (`tests/cases/model_mismatch.txt`, each with its run): op-amp offset, comparator offset, dark
-  residual, mirror ratio, DAC units. Rows `model_cal_r1` (at most 1 nA) and `model_cal_r3`
-  (at most 60 nA).
-- `cal_code_miss`: draws whose code lies more than one code from the model's ideal. The ideal
-  is the code that brings the comparator's input nearest zero in running on R1 with no mirror
-  current. This figure is printed only; no row judges it.
+  power-ups with seeded mismatch: (HOLD - V_REF) at IPH = 0 over the range's model
+  transimpedance. Rows `model_cal_r1` (at most 1 nA) and `model_cal_r3` (at most 60 nA).
+- `cal_gain_pct`, `cal_gain_sigma_pct`: worst |gain error| and its sigma at 1 uA on R2 over the
+  same power-ups; printed only.
+- `cal_code_miss`: draws whose code lies more than one code from the model's ideal (the code
+  that brings the later decisions' comparator input nearest zero on R1 with no mirror current);
+  printed only.
+- `params_tt_stale` (tt only): parameters in which the committed `model/params_tt.txt` differs
+  from this run's `params.txt` by more than 1e-6 of the larger, or that only one of them has.
+  Row `model_params_tt`: 0. `make params` regenerates the file (the model bench at tt, its
+  `params.txt` copied over the committed one).
 
 ## Figures
 
-Model, parameters from the extracted cores and the schematic blocks at each corner: the bench
-`model` in `signoff run signoff/filam.toml`, `.ci/run` on a clean clone, 2026-12-23 03:37 to
-03:59 UTC. The same figures came from `signoff sim signoff/filam.toml model --corner tt` and
-`--corner ss_cold,ff_hot` earlier that day.
+Model, parameters from the extracted cores and the schematic blocks at each corner, against
+the transistor channel with the extracted cores. Runs: `signoff sim signoff/filam.toml model
+--corner C -j 2` and `signoff sim signoff/filam.toml model_agree --corner C -j 2` for C = tt,
+ss_cold, ff_hot, 2026-12-23 07:43 to 08:02 UTC.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model, V_HOLD - V_REF at 1 uA on R2, mV | 601.25 | 670.51 | 529.48 |
-| transistors, the same, mV | 601.06 | 670.27 | 528.67 |
-| error_pct | 0.031 | 0.037 | 0.154 |
-| sweep_slope_pct | 0.51 | 0.40 | 0.16 |
-| cal_r1_na, worst of 1,000 | 0.379 | 0.365 | 0.402 |
-| cal_r3_na, worst of 1,000 | 13.7 | 11.5 | 17.0 |
+| model / transistors, V_HOLD - V_REF at 10 nA on R1, mV | 59.766 / 59.682 | 66.739 / 66.697 | 52.471 / 52.343 |
+| error_r1_pct (row model_agree_r1, at most 0.2) | 0.142 | 0.063 | **0.244, missed** |
+| model / transistors at 1 uA on R2, mV | 601.14 / 601.06 | 670.30 / 670.27 | 528.78 / 528.67 |
+| error_r2_pct (row model_agree_r2) | 0.013 | 0.006 | 0.021 |
+| error_pct, each on its own code (row model_agreement, at most 1) | 0.013 | 0.006 | 0.142 |
+| model / transistors at 10 uA on R3, mV | 600.95 / 600.88 | 670.10 / 670.06 | 528.58 / 528.48 |
+| error_r3_pct (row model_agree_r3) | 0.012 | 0.006 | 0.020 |
+| calibrated code, model / transistors (rows model_trim_r2, model_trim_r1_r3) | 32 / 32 | 32 / 32 | 31 / 32 at every point |
+| sweep_slope_pct | 0.51 | 0.40 | 0.17 |
+| cal_r1_na, worst of 1,000 | 0.390 | 0.427 | 0.440 |
+| cal_r3_na, worst of 1,000 | 13.8 | 11.6 | 17.0 |
+| cal_gain_pct / cal_gain_sigma_pct | 2.84 / 0.690 | 2.85 / 0.691 | 2.94 / 0.692 |
 | codes more than one from the ideal | 0 | 0 | 0 |
+| params_tt_stale | 0 | | |
 
-The worst slope pair at tt is 31.6 nA on R1 to 100 nA on R2, a change of range; the
-transistors' slope bench finds the same pair worst (0.58 %, `benches/slope.sp`). The model reads
-0.15 % above the transistors at ff_hot, the largest difference of the three corners. Its cause
-was not traced. The block decks differ from the channel in a few known ways: the S/H is driven
-through 200 Ohm, the DAC's outputs are held at 0.3 V, and SUM is held at 0.5 V. At tt, 993 of the
+The model's OUT agrees with the channel's within 5 uV at 10 nA and 1 uA (tt); the difference of
+the held values is the S/H's pedestal, which the channel's runs read 0.07 to 0.14 mV larger
+than model_sh (`doc/failures/model_sh_pedestal.md`, not traced). At 10 nA on R1 that is 0.14 %
+at tt and 0.24 % at ff_hot, where model_agree_r1 misses: it stands in `signoff/pending`.
+
+CPU, `time` over each `signoff sim` above (user + system, one corner, `-j 2`): `model` 1.77 /
+1.89 / 1.97 CPU minutes at tt / ss_cold / ff_hot (the bench before these decks: 0.98 at tt),
+`model_agree` 2.28 / 2.07 / 2.15. The decks take about 70 s of a corner (aicm 15, tia 17, dac
+11, sh 16, comp 12 s), the channel 23 s a current at tt, the model 3.5 s. In a whole `signoff
+run` that adds about 2.7 CPU minutes to `model` over the three corners, 6.5 for `model_agree`,
+2.7 to the R2 jumper fault's three reruns of `model` and 5.6 for the new fault's: about 17.5 CPU
+minutes in all.
+
+The worst slope pair at tt is 316 nA on R2 to 1 uA on R3, a change of range. At tt, 993 of the
 1,000 draws land on the ideal code and 7 land one code off, from the DAC units' mismatch.
 
 ![transfer](model_transfer.png)
@@ -82,24 +169,40 @@ through 200 Ohm, the DAC's outputs are held at 0.3 V, and SUM is held at 0.5 V. 
 The model's full sweep at tt (lines and small marks) with the transistor channel's nine points
 (black), from `signoff run signoff/filam.toml` in `.ci/run`, 2026-12-23
 (`benches/slope.sp`, extracted cores; the CI run of 02:26 UTC, whose slope figures the
-03:37 run repeats). The pairs that cross a change of range (triangles)
-carry the ranges' resistor ratio.
+03:37 run repeats), with the parameters of that run's decks. The pairs that cross a change of
+range (triangles) carry the ranges' resistor ratio.
 
 ![calibration](cal_record.png)
 
 The search's code at each step for the first 40 draws, and the residuals of all 1,000 (model,
-tt).
+tt, the sigmas before `make model-sigmas`).
 
 Plots: `make model` writes both into `build/model`. The datasheet's copies add the transistor
 points: `python3 scripts/model_plots.py --model build/model/model --slope
 <run>/spec/slope/tt/run.log --offset <mismatch run>/spec/offset --startup
-<model run>/channel/startup.txt --out doc/datasheet`.
+<model run>/channel_1u/startup.txt --out doc/datasheet`.
 
-## Planted fault
+## Committed parameters
 
-`tests/faults/layout_r2_jumper_from_55.patch` draws R2's jumper over R3 from strip 55 instead of 56 in
-`layout/filam_tia_core.tcl`, which leaves R2 with eight units. With the patch, the extracted core
-gives the model R2 = 120 kOhm, and `sweep_slope_pct` reads 20.07 % at tt (row: at most 4 %).
-`error_pct` stays at 0.034 % (480.89 against 480.73 mV), because the model follows the drawn
-block. Run: the model bench at tt on a patched copy, 2026-12-23; in the CI run above
-(`signoff run`'s faults check) the fault reads 19.42 to 20.07 % over the three corners.
+`model/params_tt.txt` is the `params.txt` of `signoff sim signoff/filam.toml model --corner tt`
+(2026-12-23 07:22 UTC), which `make params` regenerates. `make model` and the logic bench
+(`tests/rtl/`) run on it, and row `model_params_tt` fails when a circuit change moves any of
+its values. A rerun of the bench at tt reproduced every value (params_tt_stale = 0).
+
+## Planted faults
+
+`tests/faults/bias_dac_one_unit.patch` draws the bias block's IB_DAC branch as one unit instead
+of five, in `spice/filam_bias.spice`: 100 nA instead of 500 nA, so the DAC's units shrink to
+2 nA and its range to a fifth. model_dac, now biased by filam_bias, prints the smaller table,
+and the model's records leave the larger offsets untrimmed: row model_cal_r3 (at most 60 nA).
+Run: the model bench at tt on a patched copy of the project (`patch -p1`, `make rtl layout`,
+`signoff sim signoff/filam.toml model --corner tt -j 2`), 2026-12-23: the DAC's full scale
+reads +-89.6 nA (+-616.3 nA without the fault), cal_r3_na 191.7 nA (13.8) and cal_r1_na
+1.95 nA (0.39), so model_cal_r3 and model_cal_r1 both miss; model_params_tt misses too (153
+parameters moved). The agreement stays at 0.013 % (601.40 against 601.32 mV), because the model
+follows the circuit, and both sides calibrate to code 32.
+
+`tests/faults/layout_r2_jumper_from_55.patch` draws R2's jumper over R3 from strip 55 instead of
+56 in `layout/filam_tia_core.tcl`, which leaves R2 with eight units. With the patch, the
+extracted core gives the model R2 = 120 kOhm, and `sweep_slope_pct` read 20.07 % at tt (row: at
+most 4 %) in the CI run of 03:37 UTC, before these decks; not rerun since.
