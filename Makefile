@@ -83,7 +83,10 @@ model:
 # the committed tt parameters, as the model bench prints them at tt (row model_params_tt)
 params: rtl layout
 	rm -rf build/params_tt
-	signoff sim signoff/filam.toml model --corner tt -j 2 --out build/params_tt
+	# the row model_params_tt misses while the committed file is stale, which is why this runs:
+	# the exit status is not the verdict here, the parameter file written is
+	signoff sim signoff/filam.toml model --corner tt -j 2 --out build/params_tt || true
+	test -s build/params_tt/spec/model/tt/params.txt
 	cp build/params_tt/spec/model/tt/params.txt model/params_tt.txt
 
 # the sigmas of the model's calibration records: op-amp offset (model_tia), comparator offset

@@ -17,3 +17,12 @@
   step 20 ns, 100 ns and 1 us; track 50 and 100 us), against `startup.txt` of the channel runs
   of the model benches, `signoff sim signoff/filam.toml model_agree --corner tt` and
   `--corner ff_hot`, 2026-12-23.
+- Further attempts, scratch copies of benches/model/sh.sp through a scratch configuration,
+  2026-12-23, tt and ff_hot (ped_lo_mv): on R1 at 10 nA instead of R2 at 100 nA, -0.190 and
+  -0.245 mV, the R2 figures to the last digit (the range's output impedance plays no part);
+  SAMPLE driven straight from its source, as the logic's bridge drives it in the channel,
+  instead of through 1 kOhm, unchanged; gear with the fixture's 1 us largest step, -0.420 and
+  -1.029 mV. The trapezoidal figures do not move with the step (20 ns to 100 ns) and the gear
+  ones do, so the channel's own gear-integrated pedestal (-0.38 mV at ff_hot) is the less
+  certain of the two; the row stays pending with its best figure, 0.243 % at ff_hot.
+
