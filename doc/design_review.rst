@@ -7,7 +7,9 @@ first circuit's review (B1 to B5, with 30-sample runs, runs at the crossings and
 randomly timed range changes), the review of the range-timing change that fixed B4 (T1, T2)
 and the review of the comparator's offset storage that fixed B1 (T3 to T7, with runs of the
 comparator's benches and scratch decks at the three corners and two crossings) follow in the
-same table. Each row says what the circuit does about the case and which bench, row or test
+same table, then the review of the signed-off channel with its drawn cores (E1 to E9: every
+netlist, both layout scripts and their extractions, the model and its decks, the logic, with
+``.ci/run``, model-bench mutants, logic mutants and a wire-resistance extraction run). Each row says what the circuit does about the case and which bench, row or test
 covers it. A "row" is a row of ``signoff/filam.toml``, its locked limits or
 ``benches/mismatch.toml``. Figures of R1 to C4 are from the schematic; figures of B1 to T7
 say whether they come from the schematic or from the channel with the extracted input mirror
@@ -233,6 +235,101 @@ and transimpedance cores, and name their record in ``doc/runs/`` or a block data
      - misleading record
      - B1, B2 and B5 rows; ``doc/runs/offset_mc.md``; runs re-cited.
      - this table
+   * - E1
+     - Review of the signed-off channel: power-up in the dark at ss_cold, 2 mismatch samples:
+       IN reaches VREF only near 495 us and overshoots; the first calibrated hold (859 us)
+       reads +8.05 nA on R1. The offset bench read the fifth hold, so the row passed.
+     - the first calibrated sample is wrong at a corner
+     - The input mirror's PMOS bias gates, pulled up by the supply ramp, came down only at
+       ~90 us, and then the ~7 nA keep-alive alone charged IN. A start-up in ``filam_bias``:
+       while the logic's new output STUP is 1 (reset to the fourth CLK_CAL edge) IB_A is
+       ~4.6 x larger, so the gates come down within ~10 us and the keep-alive charges IN
+       within the start-up. The offset bench reads R1 at the first calibrated hold
+       (``doc/failures/aicm_dark_start.md``, ``doc/datasheet/bias.md``).
+     - row ``dark_start_r1`` (5 mismatch samples at ss_cold and ff_hot, with 2 and 5 pF:
+       at most 0.381 nA, extracted); ``offset_r1`` at the first calibrated hold (0.145 nA);
+       RTL test (STUP's edges)
+   * - E2
+     - Review of the signed-off channel: input loop at 10 nA with a 5 pF photodiode, 41.4 deg
+       at ff_hot on the extracted core; no photodiode capacitance stated.
+     - no margin for a real photodiode
+     - The datasheet accepts 1 to 5 pF; the OTA tail is four bias units in series (0.32 of a
+       unit by ratio, 4.5 nA at tt), which lowers GBW to ~3.1 kHz; the start-up of E1 is
+       sized with 5 pF at ss_cold.
+     - rows ``pm_input_10n_5pf`` and ``pm_input_10u_5pf`` (53.2 and 88.5 deg worst, ff_hot,
+       extracted); ``pm_input_10n`` at 2 pF 63.5 deg; ``dark_start_r1`` with 5 pF
+   * - E3
+     - Review of the signed-off channel: R3's force and sense switches tap a shared K3 track
+       beyond R3's head; single-cut vias and 28 um of metal3 stay in the gain; with wire
+       resistance extracted R2/R3 reads 9.978.
+     - gain and range ratio error hidden by capacitance-only extraction
+     - Each range's sense has its own track from the resistor's head, OUT is taken on the
+       heads, three-cut stacks on every head (``doc/failures/tia_kelvin_shared_track.md``).
+     - scratch wire-resistance run of ``tia_gain`` (``doc/runs/tia_kelvin_rx.md``: R2/R3
+       -0.30 % before, -0.018 % after, against the capacitance-only figure); rows
+       ``r23_ratio``, ``kelvin_sense_r3`` and their layout fault
+   * - E4
+     - Review of the signed-off channel: in the input mirror's layout RUN runs beside G
+       (17.3 fF) and SUM (18.0 fF); the small release kick was an accidental cancellation.
+     - release kick depends on track order
+     - Tracks cut to their pins' span; RUN, CAL and CALT in their own channel with a VDD track
+       between them and G, SUM; a VSS track between D4 and IN, G. RUN-G now 0.07 fF, RUN-SUM
+       0.33 fF (at MSr itself). The kick keeps the schematic's sign, 1.4 to 1.5 x its size
+       (``doc/failures/aicm_layout_run_beside_g.md``).
+     - rows ``release_kick`` (G's excursion at most 10 mV: 2.8 to 6.4 mV, extracted) and
+       ``release_first_hold`` (the first hold at 10 nA at most 0.3 %: 0.008 to 0.084 %);
+       coupling table in ``doc/datasheet/aicm.md``
+   * - E5
+     - Review of the signed-off channel: the VCP diode MPvp gives V_SD(MM) 0.58 to 0.75 V, not
+       the ~0.3 V its comment claims, so MKD keeps 80 mV at ff_hot, the smallest headroom.
+     - thinnest margin rests on a wrong reason
+     - MPvp as lvt: V_SD(MM) 0.27 to 0.34 V (``doc/failures/tia_vcp_diode.md``). The smallest
+       headroom is now the folding sinks' and MCA's, 97.4 mV at ss_cold (79.8 before); the
+       aim of 120 mV is not reached: X at 0.385 V at ss_cold leaves ~106 mV each to MCA and
+       the sink, and more needs a wider output device or larger sinks.
+     - row ``tia_headroom`` (at least 50 mV: 97.4 mV worst, extracted)
+   * - E6
+     - Review of the signed-off channel: the model's parameter decks biased blocks from ideal
+       sources or their own mirrors and bypassed the wrappers; three circuit changes left the
+       parameters byte-identical.
+     - the model cannot follow the circuit
+     - Every parameter deck instantiates the product's blocks with ``filam_bias`` and the
+       wrappers (``benches/model/front.inc``, checked against the top netlist by a test).
+     - planted fault ``bias_dac_one_unit`` (IB_DAC one unit instead of five), caught by
+       ``model_cal_r3`` (191.7 nA against 60 at tt); ``doc/datasheet/model.md``
+   * - E7
+     - Review of the signed-off channel: ``model_agreement`` is judged at one point against 1 %
+       while the model's error is 0.03 %, and the trim codes are not compared.
+     - a weak comparison
+     - Rows at 10 nA on R1, 1 uA on R2 and 10 uA on R3 within 0.2 %, on the transistors'
+       trim code, and the model's own code within one of the transistors'.
+     - rows ``model_agree_r1`` .. ``r3``, ``model_trim_r2``, ``model_trim_r1_r3``;
+       ``model_agree_r1`` misses at ff_hot (0.243 %), pending with its attempts
+       (``doc/failures/model_sh_pedestal.md``)
+   * - E8
+     - Review of the signed-off channel: the calibration records ran at IPH = 0, took sigmas
+       from channel samples, left the DAC's bias and the comparator's first decision undrawn;
+       nothing checked the committed parameters.
+     - the record does not test what it claims
+     - Each sigma from a cited block mismatch run of the product's blocks
+       (``doc/runs/model_sigmas.md``); the comparator's first decision drawn; the mirror-ratio
+       term exercised at 1 uA on R2; the DAC's bias and trim slope stated as not drawn.
+     - rows ``model_cal_r1``, ``model_cal_r3``; row ``model_params_tt`` (the committed
+       ``model/params_tt.txt`` against the model bench at tt)
+   * - E9
+     - Lesser items of the same review: the feedback MIMs' bottom plates on K; the mirror's
+       tap rings of li with one contact; the CAL inverters in the OTA's n-well; wrong figures
+       in comments (IB_A 70.6 nA, not 100; g_m1 33.5 uS and GBW ~1.3 MHz; MSr 183 Ohm at
+       ss_cold); the OTA tail set by a narrow device's threshold shift; the README without a
+       block diagram; the RTL's first line a label; no antenna rules run; the comparator's
+       second decision used for all six strobes.
+     - records and lesser layout faults
+     - K on the MIMs' top plates; tap rings with a contact every 0.48 um; the CAL inverters in
+       their own n-well; comments and datasheets corrected from operating points; the tail
+       by ratio (E2); a block diagram in the README; the RTL's first line a sentence; ``make
+       antenna`` (Magic's antenna rules on both drawn cores: 0, from 16 on the old mirror
+       layout) in ``make test``; the model draws the first decision apart.
+     - ``make antenna``; ``tia_op``; ``doc/datasheet/aicm.md``, ``tia.md``, ``bias.md``
 
 Observation from the review of the B4 change, older than it and not a fault of the bench
 timing: in Icarus, RST_N low from time 0 and released before the first CLK_CAL fall (40 us)

@@ -1,4 +1,4 @@
-// filam_ctrl: calibration, range and sample timing of the Filam channel (doc/datasheet/ctrl.md)
+// filam_ctrl runs the channel's calibration, range changes and sample timing (doc/datasheet/ctrl.md).
 `timescale 1ns/1ps
 
 module filam_ctrl (
