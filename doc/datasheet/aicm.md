@@ -119,35 +119,41 @@ stage at the three corners, schematic, 2026-12-23: tail 4.50 / 3.74 / 5.34 nA, g
 ## Figures
 
 Corners as in `signoff/filam.limits.toml`: tt (27 C, 1.8 V); ss_cold (ss, 0 C, 1.62 V, res and
-cap high); ff_hot (ff, 70 C, 1.98 V, res and cap low). All runs on 2026-12-22.
+cap high); ff_hot (ff, 70 C, 1.98 V, res and cap low). **Extracted**: the channel (or the core)
+with the input mirror and transimpedance cores extracted from their drawn layout, the other
+blocks schematic; signoff prints "on the schematic" for these runs since four blocks are not
+drawn. Unless a row names another command, the figures are from `signoff run
+signoff/filam.toml -j 6` on this design, 2026-12-23, 07:41 to 07:52 UTC.
 
-| Figure | tt | ss_cold | ff_hot | Netlist | Command |
-|---|---|---|---|---|---|
-| dark residual resid_na, 30 samples: mean / sigma | 0.024 / 0.086 nA | | | schematic | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --schematic --samples 30 -j 2` |
-| the same, sigma (row aicm_resid_sigma, at most 0.13 nA) | 0.098 nA | | | extracted | `signoff run signoff/filam_aicm.toml -j 2` |
-| resid_na without mismatch | 0.009 nA | 0.006 nA | 0.014 nA | schematic | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt,ss_cold,ff_hot --schematic` |
-| ratio error at 1 uA, 30 samples: mean / sigma | 0.22 / 0.51 % | | | schematic | as the first row |
-| pm_input_10n | 61.6 deg | 66.6 deg | 55.5 deg | schematic | `signoff sim signoff/filam.toml loop_input --corner tt,ss_cold,ff_hot --schematic -j 2` |
-| pm_input_10u | 89.3 deg | 89.4 deg | 89.1 deg | schematic | as above |
-| pm_input_10n / 10u | 58.3 / 85.8 deg | 63.7 / 86.4 deg | 51.7 / 85.1 deg | extracted core in the channel | `signoff sim build/aicm/try.toml loop_input --corner tt` (then `ss_cold,ff_hot`) `-j 2` |
-| dark_pkpk_na (row dark_stable, at most 0.1) | 1.7e-5 nA | 1.7e-5 nA | 1.7e-5 nA | schematic | `signoff sim signoff/filam.toml dark --corner tt,ss_cold,ff_hot --schematic -j 2` |
-| dark_pkpk_na | 5e-5 nA | | | extracted core in the channel | `signoff sim build/aicm/try.toml dark --corner tt -j 2` |
-| tia_headroom (the mirror's and op-amp's devices) | 78.9 mV | 84.9 mV | 73.0 mV | schematic | `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot --schematic -j 2` |
-| offset r1_na, 10 samples: largest; signed mean / sigma | 0.366 nA; 0.042 / 0.185 nA | | | schematic | `signoff sim signoff/filam.toml offset --corner tt --schematic --samples 10 -j 2` |
-| offset r1_na, samples 1 to 10: largest; signed mean / sigma | 0.465 nA; 0.008 / 0.308 nA | | | extracted core in the channel | `signoff sim build/aicm/try.toml offset --corner tt -j 2` (stopped after sample 10) |
-| start-up at 10 uA: t_first_us; first hold against settled | | 859 us; -0.5 % | | schematic | `signoff sim signoff/filam.toml channel --corner ss_cold --at iph=10u --schematic` |
+| Figure | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|
+| pm_input_10n / pm_input_10u, bench's 2 pF | 68.8 / 88.8 deg | 73.2 / 89.0 deg | 63.5 / 88.6 deg | extracted |
+| pm_input_10n_5pf / pm_input_10u_5pf, 5 pF photodiode | 59.9 / 88.8 deg | 65.9 / 89.0 deg | 53.2 / 88.5 deg | extracted |
+| pm_input_10n / pm_input_10u, 1 pF photodiode | 72.3 / 88.9 deg | 75.9 / 89.0 deg | 68.0 / 88.7 deg | extracted |
+| pm_input_10n with 5 pF, a fifth tail unit (not taken) | 63.9 deg | 69.4 deg | 57.6 deg | schematic |
+| release kick on G at 10 nA, g_kick_mv (row release_kick, at most 10) | 4.40 mV | 2.75 mV | 6.40 mV | extracted |
+| first hold against the settled third at 10 nA, first_err_pct (row release_first_hold, at most 0.3) | 0.013 % | 0.008 % | 0.084 % | extracted |
+| the same two on the schematic | -3.0 mV; 0.02 % | -1.9 mV; 0.01 % | -4.5 mV; 0.13 % | schematic |
+| first calibrated hold in the dark, 5 mismatch samples, largest (row dark_start_r1, at most 1 nA): 2 pF / 5 pF | | 0.166 / 0.381 nA | 0.169 / 0.357 nA | extracted |
+| offset_r1 at the first calibrated hold, 10 samples, largest | 0.145 nA | | | extracted |
+| start-up t_first_us at 10 nA, 1 uA, 10 uA | 859.0 us | 859.0 us | 859.0 us | extracted |
+| dark_pkpk_na (row dark_stable, at most 0.1) | 0 nA | 1.7e-5 nA | 0 nA | extracted |
+| tia_headroom (row, at least 50 mV; the op-amp's devices set it) | 106.9 mV | 97.4 mV | 99.8 mV | extracted |
+| dark residual resid_na, 30 samples: range; sigma (row aicm_resid_sigma, at most 0.13) | -0.168 to 0.186 nA; 0.075 nA | | | extracted core alone |
+| ratio error at 1 uA, 30 samples: range; sigma | -0.94 to 1.00 %; 0.56 % | | | extracted core alone |
 
-The 10-sample offset runs above were made before the comparator stored its offset (design
-review B1): they put offset_r1 at |mean| + 3 sigma = 0.60 nA (schematic) and 0.93 nA (extracted
-core; every sample within the 1 nA row, the extracted netlist's devices draw their mismatch in
-another order). With the comparator's fix, over 30 samples with the extracted core
-(`make mismatch`, 2026-12-23, `doc/runs/offset_mc.md`): signed mean -0.012 nA, sigma
-0.084 nA, |mean| + 3 sigma 0.265 nA, largest 0.193 nA, inside the 0.5 nA that design review
-B2 asked. The mirror core alone reads 0.098 nA sigma on its own bench (aicm_resid_sigma); the
-channel run draws its samples separately, and 30 samples bound a sigma only to about +-13 %.
+The 1 pF row: `signoff sim signoff/filam.toml loop_input --corner tt,ss_cold,ff_hot --at
+cpd=1p`, 2026-12-23. The last two rows: `signoff run signoff/filam_aicm.toml -j 2` and `signoff sim
+signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j 2`, 2026-12-23. The schematic
+figures: `signoff sim signoff/filam.toml loop_input channel --corner tt,ss_cold,ff_hot
+--schematic` (with `--at cpd=5p`, `--at iph=10n`), 2026-12-23. With the RUN couplings gone
+(Layout, below) the extracted kick keeps the schematic's sign and is 1.4 to 1.5 times its size;
+the rest of D4's coupling to G (8.2 fF beside MN_out's own C_gd) adds to it.
 
-The larger mirror gate slows the start-up slew at 10 uA: at ss_cold the first calibrated hold
-is 0.5 % from the settled value (0.0 % with the first mirror), inside the start-up row's 1 %.
+With a 5 pF photodiode the dark loop settles the step at STUP's fall more slowly: the first
+calibrated hold in the dark without mismatch lies within 0.3 nA of the settled value at every
+corner (schematic sweep, `doc/datasheet/bias.md`), within 0.02 nA with 2 pF. The 30-sample
+offset record at the first calibrated hold is `doc/runs/offset_mc.md` (`make mismatch`).
 
 ## Layout
 
@@ -225,29 +231,3 @@ extracted):
 
 RUN-SUM's 0.33 fF is at MSr, whose gate is RUN and source SUM. Of the analog nets, D4 to G
 fell from 25.6 to 8.2 fF and D4 to IN from 36.4 to 0.08 fF.
-
-Figures on this extraction (the input mirror and transimpedance cores extracted, the other
-blocks from their schematic; signoff prints "on the schematic" for these runs since four
-blocks are not drawn), 2026-12-23:
-
-| Figure | tt | ss_cold | ff_hot | Command |
-|---|---|---|---|---|
-| pm_input_10n / pm_input_10u, bench's 2 pF | 68.8 / 88.8 deg | 73.2 / 89.0 deg | 63.5 / 88.6 deg | `signoff sim signoff/filam.toml loop_input --corner tt,ss_cold,ff_hot -j 2` |
-| the same, 5 pF photodiode | 59.9 / 88.8 deg | 65.9 / 89.0 deg | 53.2 / 88.5 deg | as above with `--at cpd=5p` |
-| release kick on G at 10 nA: g_kick_mv / g_kick_signed_mv | 4.40 / -4.40 mV | 2.75 / -2.75 mV | 6.40 / -6.40 mV | `signoff sim signoff/filam.toml channel --corner tt,ss_cold,ff_hot --at iph=10n -j 2` |
-| first calibrated hold against the settled third at 10 nA, first_err_pct | 0.013 % | 0.009 % | 0.085 % | as above |
-| dark_pkpk_na (row dark_stable, at most 0.1) | 0 nA | 1.7e-5 nA | 0 nA | `signoff sim signoff/filam.toml dark --corner tt,ss_cold,ff_hot -j 2` |
-| tia_headroom (row, at least 50 mV); smallest in this core (MNa4) | 106.9 mV; 352.7 mV | 97.4 mV; 399.2 mV | 79.8 mV; 286.7 mV | `signoff sim signoff/filam.toml tia_op --corner tt,ss_cold,ff_hot -j 2` |
-| dark residual resid_na, 30 samples: range; sigma | -0.168 to 0.186 nA; 0.075 nA | | | `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j 2` |
-| ratio error at 1 uA, 30 samples: range; sigma | -0.94 to 1.00 %; 0.56 % | | | as above |
-
-These replace the extracted rows of the Figures table above, which were run on the layout
-before. On the schematic the release kick is -3.0 / -1.9 / -4.5 mV and first_err_pct 0.02 /
-0.01 / 0.13 % (tt / ss_cold / ff_hot): with RUN's couplings gone the extracted kick keeps the
-schematic's sign and is 1.4 to 1.5 times its size, the rest of D4's coupling to G (8.2 fF
-beside MN_out's own C_gd) adding to it; it stays under 10 mV and the first hold's error under
-0.3 % at every corner. The phase margins are within 0.3 deg of the schematic's (63.8 and
-53.0 deg at ff_hot for 2 and 5 pF). The same 30-sample draw gave 0.099 nA sigma on an earlier
-state of this layout without the VSS track over the mirror: the extracted netlist's devices draw
-their mismatch in another order when the geometry changes, and 30 samples bound a sigma only to
-about +-13 %.
