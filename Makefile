@@ -85,16 +85,16 @@ params: rtl layout
 	rm -rf build/params_tt
 	# the row model_params_tt misses while the committed file is stale, which is why this runs:
 	# the exit status is not the verdict here, the parameter file written is
-	signoff sim signoff/filam.toml model --corner tt -j 2 --out build/params_tt || true
+	signoff sim signoff/filam.toml model --corner tt -j $$(nproc) --out build/params_tt || true
 	test -s build/params_tt/spec/model/tt/params.txt
 	cp build/params_tt/spec/model/tt/params.txt model/params_tt.txt
 
 # the sigmas of the model's calibration records: op-amp offset (model_tia), comparator offset
 # and its first decision (comp_mc), the mirror's dark residual and ratio (aicm_mc, extracted core)
 model-sigmas: rtl layout
-	signoff sim benches/mismatch.toml model_tia --corner tt --samples 30 -j 2 --out build/model_sigmas/tia
-	signoff sim signoff/filam.toml comp_mc --corner tt --samples 30 -j 2 --out build/model_sigmas/comp
-	signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j 2 --out build/model_sigmas/aicm
+	signoff sim benches/mismatch.toml model_tia --corner tt --samples 30 -j $$(nproc) --out build/model_sigmas/tia
+	signoff sim signoff/filam.toml comp_mc --corner tt --samples 30 -j $$(nproc) --out build/model_sigmas/comp
+	signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30 -j $$(nproc) --out build/model_sigmas/aicm
 	python3 scripts/sample_stats.py build/model_sigmas/tia/spec/model_tia tt vos_uv_1 vos_uv_3
 	python3 scripts/sample_stats.py build/model_sigmas/comp/spec/comp_mc tt vos_mv vos_first_mv \
 	  --diff vos_first_mv-vos_mv

@@ -60,21 +60,21 @@ garbled. No block figure is typed into the model.
 ## Mismatch in the calibration records
 
 `tests/cases/model_mismatch.txt` gives each sigma with its run; all are 30-sample runs of the
-product's blocks at tt with the tool's fixed seeds, `make model-sigmas` (2026-12-23;
+product's blocks at tt with the tool's fixed seeds, `make model-sigmas` (2026-12-23, 08:20 UTC;
 `doc/runs/model_sigmas.md`), the sigma taken by `scripts/sample_stats.py` over the samples' logs.
 
 | Term | Sigma | Block run | How it is drawn |
 |---|---|---|---|
-| op-amp offset, DAC at code 32 | 4.48 mV | `vos_uv_1` of `benches/model/tia.sp` (front end, extracted cores): `signoff sim benches/mismatch.toml model_tia --corner tt --samples 30` | normal, added to vos_k; the DAC's code-32 share (~0.02 mV) is inside it and drawn again in the units |
-| comparator, later decisions | 0.126 mV | `vos_mv` of `benches/comp_mc.sp` (row comp_offset_sigma): `signoff sim signoff/filam.toml comp_mc --corner tt --samples 30` | normal |
-| comparator, first decision | difference 0.0041 mV | `vos_first_mv - vos_mv`, sample by sample, same run (the bisection's step is 0.0078 mV) | the later decisions' draw plus a normal difference |
-| dark residual at SUM | 0.098 nA at the input | `resid_na` of `benches/aicm_mc.sp` (extracted core with filam_bias; row aicm_resid_sigma): `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30` | normal, times ratio_0 |
-| mirror ratio | 0.73 % | `ratio_err_pct` of the same run | normal, relative, on every current |
+| op-amp offset, DAC at code 32 | 3.72 mV | `vos_uv_1` of `benches/model/tia.sp` (front end, extracted cores): `signoff sim benches/mismatch.toml model_tia --corner tt --samples 30` | normal, added to vos_k; the DAC's code-32 share (~0.02 mV) is inside it and drawn again in the units |
+| comparator, later decisions | 0.132 mV | `vos_mv` of `benches/comp_mc.sp` (row comp_offset_sigma): `signoff sim signoff/filam.toml comp_mc --corner tt --samples 30` | normal |
+| comparator, first decision | difference 0.0058 mV | `vos_first_mv - vos_mv`, sample by sample, same run (the bisection's step is 0.0078 mV) | the later decisions' draw plus a normal difference |
+| dark residual at SUM | 0.075 nA at the input | `resid_na` of `benches/aicm_mc.sp` (extracted core with filam_bias; row aicm_resid_sigma): `signoff sim signoff/filam_aicm.toml aicm_mc --corner tt --samples 30` | normal, times ratio_0 |
+| mirror ratio | 0.56 % | `ratio_err_pct` of the same run | normal, relative, on every current |
 | one DAC unit | 1.0 % | the 31 -> 32 step of `benches/trimdac_mc.sp` (row trim_dnl; `doc/runs/dac_dnl.md`), 0.079 LSB over sqrt(63) | each bit's 2^b units: sqrt(2^b) unit sigmas |
 
 Not drawn, and why: the DAC's bias (IB_DAC, one mirror of five units against the reference's ten)
 scales every unit alike, so the search follows it and the residual stays within half of the
-step it has; the trim slope kt (0.77 uV/nA sigma over the 30 model_tia samples, 2.6 %) likewise
+step it has; the trim slope kt (0.62 uV/nA sigma over the 30 model_tia samples, 2.1 %) likewise
 scales the step; the op-amp gain and R_k mismatch move the gain, which no calibration row reads.
 
 Each record powers the channel up in the dark on R1 (the calibration), holds on R1, changes to
