@@ -29,9 +29,11 @@ Xadc HOLD VDD 0 cn cp pn pp pch filam_adc_load
 .save v(HOLD) v(OUT)
 .csparam thv = {th}
 .csparam vddp = {vdd}
-* the largest step: 100 ns gave the figures of 20 ns to the last printed digit (tt, 2026-12-23),
-* in a third of the time. Trapezoidal, as benches/droop.sp: with gear (the channel fixture's
-* method) the pedestal read -0.99 mV at ff_hot against -0.25 mV (doc/failures/model_sh_pedestal.md)
+* gear, as the channel fixture, with a charge tolerance of 1e-17 C: ngspice's default (1e-14 C) is
+* larger than the ~1.5 fC that makes the pedestal, which then moved with the method and the step
+* (doc/failures/model_sh_pedestal.md); with it, 1e-18 C and a largest step of 1 us give the same
+* figures within 3 uV. Largest step 100 ns
+.option method=gear chgtol=1e-17
 .csparam tmx = 100n
 .control
 set num_threads=1

@@ -61,7 +61,14 @@ schematic; the table's figures are this run's.
 The droop is nearly equal at every corner, which points to the 0.66 V step on OUT 4 us into
 the hold coupling through the off switch (~0.5 fF) rather than to leakage. The pedestal is nearly the same at
 both ends of the swing (constant V_GS); it is not seen by calibration and counts in the
-offset budget (0.4 mV).
+offset budget (0.4 mV). The `pedestal_mv` figures above are the droop bench's, which runs the
+trapezoidal rule with ngspice's default charge tolerance (1e-14 C), larger than the ~1.5 fC
+that makes the pedestal: they move with that tolerance (0.196 to 0.325 mV at tt), so they are
+not converged figures. With gear and a tolerance of 1e-17 C, converged in step and tolerance,
+the pedestal is -0.273 mV at tt, -0.180 mV at ss_cold and -0.372 mV at ff_hot at the bottom
+of the swing (`benches/model/sh.sp`, the channel's blocks, 2026-12-23), and the channel bench
+gives the same within 10 uV (`doc/failures/model_sh_pedestal.md`). The droop row's own figure
+does not move with the tolerance.
 
 ## Conditions and limits
 
