@@ -303,9 +303,10 @@ and transimpedance cores, and name their record in ``doc/runs/`` or a block data
      - a weak comparison
      - Rows at 10 nA on R1, 1 uA on R2 and 10 uA on R3 within 0.2 %, on the transistors'
        trim code, and the model's own code within one of the transistors'.
-     - rows ``model_agree_r1`` .. ``r3``, ``model_trim_r2``, ``model_trim_r1_r3``;
-       ``model_agree_r1`` misses at ff_hot (0.243 %), pending with its attempts
-       (``doc/failures/model_sh_pedestal.md``)
+     - rows ``model_agree_r1`` .. ``r3`` (at most 0.006 %), ``model_trim_r2``,
+       ``model_trim_r1_r3`` (at most one code, a tie at ff_hot). ``model_agree_r1`` first read
+       0.243 % at ff_hot: the S/H deck's pedestal, a ~1.5 fC charge, sat below ngspice's default
+       charge tolerance; it now runs gear with 1e-17 C (``doc/failures/model_sh_pedestal.md``)
    * - E8
      - Review of the signed-off channel: the calibration records ran at IPH = 0, took sigmas
        from channel samples, left the DAC's bias and the comparator's first decision undrawn;

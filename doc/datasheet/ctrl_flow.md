@@ -15,17 +15,16 @@ at 25 kHz and 5 kHz and RANGE, COMP and RST_N at 0.1 transitions a CLK_CAL perio
 (`flow/filam_ctrl/figures.tcl`). Setup slack is the 1 us that the SDC gives each output after
 a falling edge, less the path: the logic runs at a small part of its speed.
 
-Figures of run `NUM_CORES=2 make flow` (2026-12-23 03:16 UTC, 2 min 15 s wall, 3 min 8 s CPU):
+Figures of the sign-off bench `flow` in `signoff run signoff/filam.toml`, `.ci/run` on a clean
+clone with NUM_CORES = 8, 2026-12-23 08:34 to 08:45 UTC, on the logic with its STUP output:
 
 | Figure | slow | fast | judged |
 |---|---|---|---|
 | routing DRC errors + antenna-violating nets | | | 0 |
-| worst setup slack, ns | 997.374 (HRANGE vs CLK_S) | 999.084 | 997.374 |
-| worst hold slack, ns | 0.706 | 0.226 | 0.226 |
-| standard-cell area (tap cells in, fill out), um2 | | | 2013.18 |
-| power, uW | 1.394 | | 1.394 |
+| worst setup slack, ns | 997.359 | 999.069 | 997.359 |
+| worst hold slack, ns | 0.684 | 0.218 | 0.218 |
+| standard-cell area (tap cells in, fill out), um2 | | | 2064.48 |
+| power, uW | 1.418 | | 1.418 |
 
-The same figures came from the sign-off bench `flow` in `signoff run signoff/filam.toml`,
-`.ci/run` on a clean clone with NUM_CORES = 8, 2026-12-23 03:37 to 03:59 UTC: violations 0,
-setup slack 997.374 ns (slow) and 999.084 ns (fast), hold slack 0.706 ns (slow) and 0.226 ns
-(fast), area 2013.18 um2, power 1.394 uW.
+Before the STUP output (the same bench, 2026-12-23 03:37 UTC): setup slack 997.374 ns, hold slack
+0.226 ns (fast), area 2013.18 um2, power 1.394 uW.

@@ -8,7 +8,7 @@ ADC at 5 kS/s:
 Each range spans 60 to 660 mV above V_REF = 0.5 V. The log-log slope between points half a
 decade apart stays within 4 % of unity, range changes included. At power-up the channel cancels
 its own offset with a 6-bit successive-approximation search of a trim code. It is built from
-SKY130 1.8 V devices only and draws 47 uW at 1 uA.
+SKY130 1.8 V devices only and draws 47 uW at 1 uA. It accepts a photodiode of 1 to 5 pF.
 
 - Active input mirror: an OTA holds the photodiode node at V_REF and drives an NMOS mirror of
   ratio 4. During calibration the mirror's output is steered to VDD, so the input loop stays
@@ -27,7 +27,7 @@ Block datasheets: `aicm.md` (input mirror), `tia.md` (transimpedance stage), `tr
 `model.md` (real-number model). Block conventions: `doc/interfaces.md`.
 
 **Where the figures come from.** Unless a line names another run, figures come from
-`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 03:37 to 03:59 UTC.
+`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 08:34 to 08:45 UTC.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). **Extracted** means the channel ran with the input mirror and the
 transimpedance core extracted from their drawn layout (Magic, capacitance only), and the bias,
@@ -90,28 +90,32 @@ Extracted unless marked; min / typ / max over the three corners (typ = tt).
 | Parameter | Conditions | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
 | Log-log slope, worst half-decade pair | 10 nA to 10 uA, range changes included, 9 points | | 0.58 % | 0.81 % (ff_hot, pair BD) | within 4 % |
-| The same, model, full sweep | 20 points a decade, every covering range | 0.16 % | 0.51 % | 0.51 % | within 4 % |
-| The same under mismatch | 10 samples, tt | 0.06 % | | 0.84 % | within 4 % |
+| The same, model, full sweep | 20 points a decade, every covering range | 0.09 % | 0.59 % | 0.59 % | within 4 % |
+| The same under mismatch | 10 samples, tt | 0.33 % | | 0.98 % | within 4 % |
 | Transimpedance at 1 uA on R2 | (V_HOLD - V_REF)/IPH | 528.7 kOhm | 601.1 kOhm | 670.3 kOhm | 582 to 618 (tt), 480 to 720 |
-| Offset after calibration, R1 | 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -0.012 / 0.084 / 0.265 nA | 0.193 nA | within 1 nA |
-| Offset after calibration, R3 | 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -3.75 / 4.16 / 16.2 nA | 10.6 nA | within 60 nA |
-| Offset before calibration (trim at mid-code) | 30 samples, tt, magnitude, R1 / R3 | 0.026 / 2.6 nA | | 1.35 / 135 nA | reported |
-| Offset after calibration, model | 1,000 seeded power-ups, worst R1 / R3 | 0.365 / 11.5 nA | 0.379 / 13.7 nA | 0.402 / 17.0 nA | 1 / 60 nA |
-| Phase margin, input loop | 10 nA / 10 uA | 51.7 / 85.1 deg | 58.3 / 85.8 deg | | at least 45 deg |
-| Phase margin, transimpedance loop | R1 / R2 / R3 | 72.9 / 59.2 / 71.9 deg | 79.4 / 66.6 / 78.2 deg | | at least 45 deg |
+| Offset after calibration, R1 | first calibrated hold, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -0.050 / 0.100 / 0.351 nA | 0.269 nA | within 1 nA |
+| The same after a power-up in the dark | first calibrated hold, 5 samples each, ss_cold and ff_hot, 2 pF / 5 pF photodiode | | | 0.169 / 0.381 nA | within 1 nA |
+| Offset after calibration, R3 | first hold on R3, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -4.38 / 4.28 / 17.2 nA | 12.0 nA | within 60 nA |
+| Offset before calibration (trim at mid-code) | 30 samples, tt, magnitude, R1 / R3 | 0.009 / 0.9 nA | | 1.18 / 118 nA | reported |
+| Offset after calibration, model | 1,000 seeded power-ups, worst R1 / R3 | 0.318 / 12.1 nA | 0.391 / 15.9 nA | 0.391 / 19.4 nA | 1 / 60 nA |
+| Phase margin, input loop | 10 nA / 10 uA, 2 pF photodiode | 63.5 / 88.6 deg | 68.8 / 88.8 deg | | at least 45 deg |
+| The same, 5 pF / 1 pF photodiode | 10 nA | 53.2 / 68.0 deg | 59.9 / 72.3 deg | | at least 45 deg (5 pF) |
+| Release kick on G, and what the first hold keeps of it | 10 nA | | 4.4 mV; 0.013 % | 6.4 mV; 0.084 % | 10 mV; 0.3 % |
+| Phase margin, transimpedance loop | R1 / R2 / R3 | 72.6 / 60.5 / 72.6 deg | 79.3 / 67.8 / 79.1 deg | | at least 45 deg |
 | Held-value droop over 100 us | both ends of the swing (S/H schematic) | | 0.086 mV | 0.088 mV | at most 1 mV |
 | Supply ramp to first calibrated sample | 10 nA, 1 uA, 10 uA, measured | | 859.0 us | 859.0 us | within 1000 us |
-| Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.3 uW | | at most 90 uW |
-| Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.39 uW | |
-| Power, channel | analog (tt) plus logic (slow corner) | | 48.7 uW | | at most 90 uW |
-| Input noise, 10 Hz to 2.5 kHz | 10 nA on R1, .noise, shot noise excluded | 7.86 pA | 8.15 pA | 8.59 pA | 6 pA (stretch, missed) |
-| Comparator offset | 30 samples, latch included (schematic) | | sigma 0.131 mV | | sigma at most 0.4 mV |
+| Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.4 uW | | at most 90 uW |
+| Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.42 uW | |
+| Power, channel | analog (tt) plus logic (slow corner) | | 48.8 uW | | at most 90 uW |
+| Input noise, 10 Hz to 2.5 kHz | 10 nA on R1, .noise, shot noise excluded | 7.78 pA | 8.11 pA | 8.58 pA | 6 pA (stretch, missed) |
+| Comparator offset | 30 samples, latch included (schematic) | | sigma 0.132 mV | | sigma at most 0.4 mV |
 | Trim DAC DNL | 30 samples (schematic) | | | 0.17 LSB | at most 0.5 LSB |
 | R2/R3 ratio | array alone, 30 samples (schematic) | | sigma 0.22 % | | sigma at most 0.5 % |
-| Model against transistors | (V_HOLD - V_REF) at 1 uA on R2 | | 0.031 % | 0.154 % (ff_hot) | at most 1 % |
+| Model against transistors | (V_HOLD - V_REF) at 1 uA on R2, each on its own code | | 0.001 % | 0.120 % (ff_hot, codes 31 / 32) | at most 1 % |
+| The same on the transistors' code | 10 nA on R1, 1 uA on R2, 10 uA on R3 | | 0.001 % | 0.006 % | at most 0.2 % |
 
 The mismatch rows come from three runs: `make mismatch` (30 offset samples and 10 slope samples,
-2026-12-23, `doc/runs/offset_mc.md`), the model bench (`doc/datasheet/model.md`), and the rows
+2026-12-23 08:10 UTC, `doc/runs/offset_mc.md`), the model bench (`doc/datasheet/model.md`), and the rows
 that the CI run itself samples. The logic's power comes from the flow bench in the same run
 (`ctrl_flow.md`); the flow has no typical-corner Liberty, so the logic's figure at tt is not
 known and the slow corner's stands in. The corners move res_high_po by about 14 %, so the
@@ -123,15 +127,15 @@ beyond the three corners (`doc/runs/crossings.md`) the gain runs from 501.9 to 7
 ![transfer](model_transfer.png)
 
 Transfer and |slope - 1| over the full sweep: the model at tt (lines and small marks), with the
-transistor channel's nine slope points (black; `benches/slope.sp`, extracted, the CI run of
-02:26 UTC the same day, whose slope figures the run above repeats to the last digit). Pairs across a change of range (triangles) carry the two ranges' resistor ratio against
+transistor channel's nine slope points (black; `benches/slope.sp`, extracted, the CI run above,
+2026-12-23 08:34 UTC). Pairs across a change of range (triangles) carry the two ranges' resistor ratio against
 the nominal 10. The pairs that start at the bottom of a range come next: there the output is
 60 mV above V_REF, and each mV of residual offset moves such a pair by about 1 %.
 
 ![offset](offset_hist.png)
 
 Offset after calibration over the 30 mismatch samples of `make mismatch` (transistors, tt,
-extracted cores).
+extracted cores, 2026-12-23 08:10 UTC; R1 at the first calibrated hold).
 
 ![calibration](cal_record.png)
 
@@ -141,8 +145,8 @@ sigmas (`tests/cases/model_mismatch.txt`).
 
 ![start-up](startup.png)
 
-Start-up at 1 uA on R2 (transistors, tt, extracted;
-`signoff sim signoff/filam.toml channel --corner tt --at iph=1u`, 2026-12-23). The supply ramps
+Start-up at 1 uA on R2 (transistors, tt, extracted; the model bench's channel run at tt in the
+CI run above). The supply ramps
 in 20 us and RST_N is released at 50 us. Calibration (CAL) runs from 100 to 500 us, READY rises
 at 660 us, and the first calibrated sample is held at 859 us.
 
@@ -179,11 +183,12 @@ Plots: `scripts/model_plots.py` (transfer, offset, calibration, start-up) and
 
 - Layout of the bias, trim DAC, S/H and comparator. These blocks are simulated from their
   schematic with estimated wire loads.
-- Mismatch at ss_cold and ff_hot. The mismatch rows run at tt, as the specification's offset
-  rows do.
+- Mismatch at ss_cold and ff_hot beyond the dark start: the mismatch rows run at tt, as the
+  specification's offset rows do; `dark_start_r1` draws 5 samples at each of the two.
 - The charge that the comparator's auto-zero puts on V_REF, probed in the channel.
 - Noise in a held sample. ngspice has no periodic noise analysis, so the held-sample figure (31
-  to 48 pA) is an estimate. The stretch noise row (6 pA) is missed at 7.9 to 8.6 pA.
+  to 48 pA) is an estimate. The stretch noise row (6 pA) is missed at 7.8 to 8.6 pA; the input
+  mirror's own devices set it (`doc/runs/noise_breakdown.md`).
 - The logic's power at the typical corner, and the logic as a gate-level netlist in the analog
   co-simulation. The channel benches run the RTL in Icarus through d_cosim.
 - Settling in the model: it holds the logic's timing, not the analog transients (`model.md`).

@@ -127,39 +127,39 @@ Figures:
 ## Figures
 
 Model, parameters from the extracted cores and the schematic blocks at each corner, against
-the transistor channel with the extracted cores. Runs: `signoff sim signoff/filam.toml model
---corner C -j 2` and `signoff sim signoff/filam.toml model_agree --corner C -j 2` for C = tt,
-ss_cold, ff_hot, 2026-12-23 07:43 to 08:02 UTC.
+the transistor channel with the extracted cores. Run: the benches `model` and `model_agree` in
+`signoff run signoff/filam.toml`, `.ci/run` on a clean clone, 2026-12-23 08:34 to 08:45 UTC.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model / transistors, V_HOLD - V_REF at 10 nA on R1, mV | 59.766 / 59.682 | 66.739 / 66.697 | 52.471 / 52.343 |
-| error_r1_pct (row model_agree_r1, at most 0.2) | 0.142 | 0.063 | **0.244, missed** |
-| model / transistors at 1 uA on R2, mV | 601.14 / 601.06 | 670.30 / 670.27 | 528.78 / 528.67 |
-| error_r2_pct (row model_agree_r2) | 0.013 | 0.006 | 0.021 |
-| error_pct, each on its own code (row model_agreement, at most 1) | 0.013 | 0.006 | 0.142 |
-| model / transistors at 10 uA on R3, mV | 600.95 / 600.88 | 670.10 / 670.06 | 528.58 / 528.48 |
-| error_r3_pct (row model_agree_r3) | 0.012 | 0.006 | 0.020 |
+| model on the transistors' code / transistors, V_HOLD - V_REF at 10 nA on R1, mV | 59.684 / 59.684 | 66.697 / 66.701 | 52.345 / 52.345 |
+| error_r1_pct (row model_agree_r1, at most 0.2) | 0.0012 | 0.0060 | 0.0012 |
+| model / transistors at 1 uA on R2, mV | 601.068 / 601.062 | 670.277 / 670.273 | 528.668 / 528.670 |
+| error_r2_pct (row model_agree_r2) | 0.0010 | 0.0007 | 0.0004 |
+| error_pct, each on its own code (row model_agreement, at most 1) | 0.0010 | 0.0007 | 0.1201 |
+| model / transistors at 10 uA on R3, mV | 600.871 / 600.875 | 670.063 / 670.065 | 528.468 / 528.477 |
+| error_r3_pct (row model_agree_r3) | 0.0006 | 0.0002 | 0.0017 |
 | calibrated code, model / transistors (rows model_trim_r2, model_trim_r1_r3) | 32 / 32 | 32 / 32 | 31 / 32 at every point |
-| sweep_slope_pct | 0.51 | 0.40 | 0.17 |
-| cal_r1_na, worst of 1,000 | 0.390 | 0.427 | 0.440 |
-| cal_r3_na, worst of 1,000 | 13.8 | 11.6 | 17.0 |
-| cal_gain_pct / cal_gain_sigma_pct | 2.84 / 0.690 | 2.85 / 0.691 | 2.94 / 0.692 |
+| sweep_slope_pct | 0.59 | 0.44 | 0.09 |
+| cal_r1_na, worst of 1,000 | 0.391 | 0.318 | 0.362 |
+| cal_r3_na, worst of 1,000 | 15.9 | 12.1 | 19.4 |
+| cal_gain_pct / cal_gain_sigma_pct | 2.16 / 0.532 | 2.17 / 0.531 | 2.26 / 0.532 |
 | codes more than one from the ideal | 0 | 0 | 0 |
 | params_tt_stale | 0 | | |
 
-The model's OUT agrees with the channel's within 5 uV at 10 nA and 1 uA (tt); the difference of
-the held values is the S/H's pedestal, which the channel's runs read 0.07 to 0.14 mV larger
-than model_sh (`doc/failures/model_sh_pedestal.md`, not traced). At 10 nA on R1 that is 0.14 %
-at tt and 0.24 % at ff_hot, where model_agree_r1 misses: it stands in `signoff/pending`.
+The agreement rows compare the model run on the transistors' calibrated code, since without
+mismatch the calibration ends on a tie at ff_hot (the comparator's input within a few uV of
+zero at code 31.5), and one code is 0.64 mV, 1.2 % at 10 nA; each side's own code is printed
+too (`error_own_*`). The agreement at 10 nA on R1 first read 0.14 to 0.24 %: the S/H deck's
+pedestal, a ~1.5 fC charge, sat below ngspice's default charge tolerance and moved with the
+solver; `benches/model/sh.sp` now integrates with gear and chgtol = 1e-17 C, and agrees with the
+channel's (`doc/failures/model_sh_pedestal.md`).
 
-CPU, `time` over each `signoff sim` above (user + system, one corner, `-j 2`): `model` 1.77 /
-1.89 / 1.97 CPU minutes at tt / ss_cold / ff_hot (the bench before these decks: 0.98 at tt),
-`model_agree` 2.28 / 2.07 / 2.15. The decks take about 70 s of a corner (aicm 15, tia 17, dac
-11, sh 16, comp 12 s), the channel 23 s a current at tt, the model 3.5 s. In a whole `signoff
-run` that adds about 2.7 CPU minutes to `model` over the three corners, 6.5 for `model_agree`,
-2.7 to the R2 jumper fault's three reruns of `model` and 5.6 for the new fault's: about 17.5 CPU
-minutes in all.
+CPU, `time` over each `signoff sim` on the branch before the merge (user + system, one corner,
+`-j 2`): `model` 1.77 / 1.89 / 1.97 CPU minutes at tt / ss_cold / ff_hot (the bench before these
+decks: 0.98 at tt), `model_agree` 2.28 / 2.07 / 2.15. The decks take about 70 s of a corner
+(aicm 15, tia 17, dac 11, sh 16, comp 12 s), the channel 23 s a current at tt, the model 3.5 s.
+The whole CI run above took 70 CPU minutes of machine busy time.
 
 The worst slope pair at tt is 316 nA on R2 to 1 uA on R3, a change of range. At tt, 993 of the
 1,000 draws land on the ideal code and 7 land one code off, from the DAC units' mismatch.
@@ -168,14 +168,14 @@ The worst slope pair at tt is 316 nA on R2 to 1 uA on R3, a change of range. At 
 
 The model's full sweep at tt (lines and small marks) with the transistor channel's nine points
 (black), from `signoff run signoff/filam.toml` in `.ci/run`, 2026-12-23
-(`benches/slope.sp`, extracted cores; the CI run of 02:26 UTC, whose slope figures the
-03:37 run repeats), with the parameters of that run's decks. The pairs that cross a change of
+(`benches/slope.sp`, extracted cores; the CI run of 08:34 UTC), with the parameters of that
+run's decks. The pairs that cross a change of
 range (triangles) carry the ranges' resistor ratio.
 
 ![calibration](cal_record.png)
 
 The search's code at each step for the first 40 draws, and the residuals of all 1,000 (model,
-tt, the sigmas before `make model-sigmas`).
+tt, the CI run of 08:34 UTC, the sigmas of `make model-sigmas` at 08:20 UTC).
 
 Plots: `make model` writes both into `build/model`. The datasheet's copies add the transistor
 points: `python3 scripts/model_plots.py --model build/model/model --slope
@@ -185,9 +185,10 @@ points: `python3 scripts/model_plots.py --model build/model/model --slope
 ## Committed parameters
 
 `model/params_tt.txt` is the `params.txt` of `signoff sim signoff/filam.toml model --corner tt`
-(2026-12-23 07:22 UTC), which `make params` regenerates. `make model` and the logic bench
+(`make params`, 2026-12-23 08:31 UTC, on this design), which `make params` regenerates. `make model` and the logic bench
 (`tests/rtl/`) run on it, and row `model_params_tt` fails when a circuit change moves any of
-its values. A rerun of the bench at tt reproduced every value (params_tt_stale = 0).
+its values. The CI run of 08:34 UTC on a clean clone reproduced every value (params_tt_stale =
+0).
 
 ## Planted faults
 
@@ -205,4 +206,6 @@ follows the circuit, and both sides calibrate to code 32.
 `tests/faults/layout_r2_jumper_from_55.patch` draws R2's jumper over R3 from strip 55 instead of
 56 in `layout/filam_tia_core.tcl`, which leaves R2 with eight units. With the patch, the
 extracted core gives the model R2 = 120 kOhm, and `sweep_slope_pct` read 20.07 % at tt (row: at
-most 4 %) in the CI run of 03:37 UTC, before these decks; not rerun since.
+most 4 %) in the CI run of 03:37 UTC, before these decks. In the CI run of 08:34 UTC both
+faults of this page were caught (signoff's faults check, 6 of 6 caught); their figures under the
+fault are in that run's fault logs, not recorded here.
