@@ -154,7 +154,12 @@ seeds, samples 1 to 30).
 | `vos_first_mv` | 0.129 mV | -0.215 to 0.285 mV |
 
 The two decisions agree within one bisection step (7.8 uV) in every sample; the mean of
-`vos_mv` is -0.017 mV. The first cut without offset storage gave 1.45 mV sigma (mean
+`vos_mv` is -0.017 mV. Since then the bench takes its bias from `filam_bias`, as the channel
+does, and `filam_bias` gained its start-up branch, which changes the order in which the
+samples' mismatch is drawn: `make model-sigmas` (`signoff sim signoff/filam.toml comp_mc
+--corner tt --samples 30`, 2026-12-23 08:20 UTC) gives `vos_mv` sigma 0.132 mV (-0.207 to
+0.324 mV) and `vos_first_mv` 0.129 mV, the two within two bisection steps (15.6 uV); row
+comp_offset_sigma read 0.132 mV in the CI run of 08:34 UTC. The first cut without offset storage gave 1.45 mV sigma (mean
 -0.09 mV) on the same bench over 10 samples (`--samples 10 --out build/comp/run_mc_base`, a
 scratch configuration with the first cut's netlist, 2026-12-22 23:55 UTC).
 
