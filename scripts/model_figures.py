@@ -127,14 +127,18 @@ def cal_figures(recs):
     return r1, r3, miss
 
 
+def mean_sigma(values):
+    """Mean and sigma (n - 1) of a list of numbers; fewer than two fail."""
+    if len(values) < 2:
+        raise ValueError("a sigma needs two values or more")
+    m = sum(values) / len(values)
+    return m, math.sqrt(sum((v - m) ** 2 for v in values) / (len(values) - 1))
+
+
 def gain_figures(recs):
     """Worst |gain error| and its sigma over the draws (%), at 1 uA on R2 under light."""
     g = [r["gain_r2_pct"] for r in recs]
-    if len(g) < 2:
-        raise ValueError("a sigma needs two draws or more")
-    mean = sum(g) / len(g)
-    sigma = math.sqrt(sum((x - mean) ** 2 for x in g) / (len(g) - 1))
-    return max(abs(x) for x in g), sigma
+    return max(abs(x) for x in g), mean_sigma(g)[1]
 
 
 def read_params(text):

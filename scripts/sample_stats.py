@@ -10,7 +10,6 @@ and sigma (n - 1) as 'name_mean = x' and 'name_sigma = x' lines. Fails when a sa
 a figure, when a sample number is missing from the sequence, or when fewer than two samples ran.
 """
 import argparse
-import math
 import os
 import re
 import sys
@@ -35,13 +34,6 @@ def sample_logs(bench_dir, corner):
     return logs
 
 
-def mean_sigma(values):
-    if len(values) < 2:
-        raise ValueError("a sigma needs two values or more")
-    m = sum(values) / len(values)
-    return m, math.sqrt(sum((v - m) ** 2 for v in values) / (len(values) - 1))
-
-
 def stats(logs, figures, diffs=()):
     """{name: (n, mean, sigma)} for each figure and each difference 'A-B'."""
     pairs = [d.split("-", 1) for d in diffs]
@@ -59,10 +51,10 @@ def stats(logs, figures, diffs=()):
             values[n].append(f[n])
     out = {}
     for n in figures:
-        out[n] = (len(values[n]),) + mean_sigma(values[n])
+        out[n] = (len(values[n]),) + mf.mean_sigma(values[n])
     for a, b in pairs:
         d = [x - y for x, y in zip(values[a], values[b])]
-        out[f"{a}-{b}"] = (len(d),) + mean_sigma(d)
+        out[f"{a}-{b}"] = (len(d),) + mf.mean_sigma(d)
     return out
 
 
