@@ -34,7 +34,9 @@ interface rules: `doc/datasheet/filam.md`. Blocks, ports and signal conventions:
 Run: `.ci/run` on a clean clone of commit 37d04b0 with an empty HOME, 2026-12-23 08:34 to
 08:45 UTC (11 minutes on 8 cores, 70 CPU-minutes of machine busy time read from /proc/stat).
 Every configuration ends **SIGNOFF PASS**: `signoff/filam.toml`, `signoff/filam_aicm.toml` and
-`signoff/filam_tia.toml`. The commits after it change only documents. The corners are tt
+`signoff/filam_tia.toml`. After it came documents and one measurement-script change (a shared
+mean and sigma); `.ci/run` on a clean clone of c9ceae8, 08:52 to 09:03 UTC, 72 CPU-minutes, ended
+SIGNOFF PASS on all three again with the same figures (the model's read to the last digit). The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives
 low). The mismatch rows draw fixed-seed samples at tt, and `dark_start_r1` at ss_cold and
 ff_hot. "Worst" is the worst over the corners, currents and samples that the row names.
