@@ -3,8 +3,10 @@
 #   make test      logic test, measurement-script tests, the antenna check, then signoff run on
 #                  each configuration
 #   make layout    the drawn cells' GDS from their Magic Tcl scripts (layout/CELL.tcl)
-#   make crossings each block's shortest bench at the crossings beyond the three corners
-#                  (outside CI; figures recorded in doc/runs/crossings.md)
+#   make crossings each block's shortest bench at the crossings beyond the three corners, and
+#                  the production gain trim there (outside CI; doc/runs/crossings.md)
+#   make drift     the gain at 0, 27 and 70 C at tt on the code the trim finds at 27 C
+#                  (outside CI; doc/runs/gtrim_drift.md)
 #   make mismatch  the offset over 30 and the slope over 10 mismatch samples at tt
 #                  (outside CI; figures recorded in doc/runs/offset_mc.md)
 #   make model     the channel model alone on model/params_tt.txt: full sweep, calibration records
@@ -24,7 +26,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all rtl rtl-test py-test channel model params model-sigmas layout antenna crossings mismatch \
-        flow signoff test clean
+        drift flow signoff test clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
@@ -100,14 +102,25 @@ model-sigmas: rtl layout
 	  --diff vos_first_mv-vos_mv
 	python3 scripts/sample_stats.py build/model_sigmas/aicm/spec/aicm_mc tt resid_na ratio_err_pct
 
-# the four crossings of benches/crossings.toml: fast and hot at 1.62 V, slow and cold at
-# 1.98 V, and passives against transistors both ways
-CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh
+# the five crossings of benches/crossings.toml: fast and hot at 1.62 V, slow and cold at
+# 1.98 V, passives against transistors both ways, and slow and hot at 1.62 V with high passives
+CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh,ss_hot_lowv_phigh
 crossings: rtl layout
 	signoff sim benches/crossings.toml tia_op loop_input loop_tia dark trimdac droop comp \
 	  --corner $(CROSSINGS) -j $$(nproc) --out build/crossings/blocks
 	signoff sim benches/crossings.toml channel_x --corner $(CROSSINGS) --at iph=1u \
 	  -j $$(nproc) --out build/crossings/channel
+	signoff sim benches/crossings.toml gtrim tia_ladder_x --corner $(CROSSINGS) -j $$(nproc) \
+	  --out build/crossings/gtrim
+
+# the gain on the code the production search finds at tt, 27 C (gtrim_code of the bench gtrim),
+# at 0 and 70 C: benches/drift.toml
+drift: rtl layout
+	signoff sim signoff/filam.toml gtrim --corner tt --out build/drift/search
+	code=$$(sed -n 's/^gtrim_code = //p' build/drift/search/spec/gtrim/tt/command.log)
+	test -n "$$code"
+	signoff sim benches/drift.toml gtrim_at --corner tt_0c,tt,tt_70c --at gtrim=$$code \
+	  -j $$(nproc) --out build/drift/temps
 
 # benches/mismatch.toml's rows: offset_r1_30, offset_r3_30 and slope_mc
 mismatch: rtl layout

@@ -27,8 +27,11 @@ Rr1   nr1 range1 1k
 Vr0   nr0 0 {vdd}
 Rr0   nr0 range0 1k
 
-xctrl vdd 0 clk_cal clk_s rst_n range1 range0 comp cal rsel1 rsel2 rsel3
-+     t0 t1 t2 t3 t4 t5 strobe pre_en sample ready hrange1 hrange0 stup filam_ctrl_a
+* GTRIM at code 26 (the channel's nominal gain trim); GA and GB are not read here
+vg1 g1 0 {vdd}
+xctrl vdd 0 clk_cal clk_s rst_n range1 range0 comp 0 0 g1 g1 0 g1 0 cal rsel1 rsel2 rsel3
++     t0 t1 t2 t3 t4 t5 strobe pre_en sample ready hrange1 hrange0 stup
++     ga0 ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 gb0 gb1 gb2 gb3 gb4 gb5 gb6 gb7 filam_ctrl_a
 
 * Bench comparator (this bench only): OUT - VREF = 0.5 mV x (37.7 - effective code), the
 * effective code TRIM - 0.5 while CAL = 1; the latch answers only while STROBE is high.

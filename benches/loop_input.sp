@@ -3,6 +3,7 @@
 * pm_10n_deg, pm_10u_deg: phase margin at IPH = 10 nA (R1) and 10 uA (R3)
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
+.include benches/lib/gtrim_lines.inc
 * the core (the cell filam_aicm_core) with its input wire open; the stage wrapper
 .include spice/filam_tia.spice
 .param iph=10n r1v=0 r3v=0 cpd=2p
@@ -12,13 +13,14 @@ Xa VDD 0 IN VREF SUM 0 IB_A ING filam_aicm_core
 * series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz ING IN dc 0 ac 1
 Iz 0 IN dc 0 ac 0
-Xt VDD 0 SUM VREF OUT FA FB R1 0 R3 IB_OP1 IB_OP2 filam_tia
+Xt VDD 0 SUM VREF OUT FA FB R1 0 R3 IB_OP1 IB_OP2 TAP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
 Vr1 R1 0 {r1v*vdd}
 Vr3 R3 0 {r3v*vdd}
 Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
-Xsh VDD 0 OUT HOLD VDD filam_sh
+Xsh VDD 0 TAP HOLD VDD filam_sh
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-Xcmp VDD 0 OUT VREF COMP 0 0 IB_CMP filam_comp
+Xcmp VDD 0 TAP VREF COMP 0 0 IB_CMP filam_comp
 .control
 set num_threads=1
 foreach pt 10n 10u

@@ -3,13 +3,15 @@
 * pm_r1_deg, pm_r2_deg, pm_r3_deg: each range's phase margin, the worse of its two ends
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
+.include benches/lib/gtrim_lines.inc
 * the core (the cell filam_tia_core) with its SNS wire open; the input mirror's wrapper
 .include spice/filam_aicm.spice
 .param iph=10n r1v=0 r2v=0 r3v=0
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 Xpd IN VDD filam_pd iph={iph}
 Xa VDD 0 IN VREF SUM 0 IB_A filam_aicm
-Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS filam_tia_core
+Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS TAP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia_core
 * series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz SNS SNSN dc 0 ac 1
 Iz 0 SNSN dc 0 ac 0
@@ -18,11 +20,11 @@ Vr2 R2 0 {r2v*vdd}
 Vr3 R3 0 {r3v*vdd}
 * trim DAC at code 100000, CAL = 0
 Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
-* S/H tracking, ADC capacitor on HOLD
-Xsh VDD 0 OUT HOLD VDD filam_sh
+* S/H tracking on TAP, ADC capacitor on HOLD
+Xsh VDD 0 TAP HOLD VDD filam_sh
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* comparator input on OUT (powered down, as in normal running)
-Xcmp VDD 0 OUT VREF COMP 0 0 IB_CMP filam_comp
+* comparator input on TAP (powered down, as in normal running)
+Xcmp VDD 0 TAP VREF COMP 0 0 IB_CMP filam_comp
 .control
 set num_threads=1
 let pmw = 1000

@@ -5,12 +5,14 @@
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
+.include benches/lib/gtrim_lines.inc
 * the photocurrent ideal and noiseless: the photodiode's shot noise is excluded, the kit
 * junction's dark-current noise stays in
 Iph VDD IN dc 10n ac 1
 Xpd IN VDD filam_pd iph=0
 * CAL = 0, R1, trim at mid-code, comparator off, S/H tracking into the ADC's 0.3 pF
-Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP 0 filam_channel
+Xch VDD 0 IN VREF IBIAS HOLD 0 VDD 0 0 0 0 0 0 0 VDD 0 0 VDD COMP 0
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * the simulation temperature in kelvin, as a vector for .control
 Bt TEMPK 0 V = temper + 273.15

@@ -3,12 +3,14 @@
 * r1_kohm, r2_kohm, r3_kohm: each range's resistance, the slope of OUT between two currents
 * r12_ratio, r23_ratio: R1/R2 and R2/R3, 10 each by count
 .include spice/filam_tia.spice
+.include benches/lib/gtrim_lines.inc
 Vdd VDD 0 {vdd}
 Vref VREF0 0 0.5
 Rref VREF0 VREF 10k
 Iop1 IB_OP1 0 2u
 Iop2 VDD IB_OP2 1u
-Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 filam_tia
+Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 TAP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
 * the input mirror's 4 x IPH; two currents a range take the op-amp's offset out
 Iin SUM 0 0
 Vr1 R1 0 0

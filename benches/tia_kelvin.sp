@@ -4,12 +4,14 @@
 * drop_r3_mv, drop_r2_mv, drop_r1_mv: V(SNS) - V(SUM), the selected force switch's drop that the
 * sense switch keeps out of the gain (near zero if a range's sense were on SUM)
 .include spice/filam_tia.spice
+.include benches/lib/gtrim_lines.inc
 Vdd VDD 0 {vdd}
 Vref VREF0 0 0.5
 Rref VREF0 VREF 10k
 Iop1 IB_OP1 0 2u
 Iop2 VDD IB_OP2 1u
-Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 filam_tia
+Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 TAP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
 * the input mirror's 4 x IPH
 Iin SUM 0 0
 Vr1 R1 0 0

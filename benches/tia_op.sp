@@ -5,12 +5,14 @@
 .include spice/filam_channel.spice
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
+.include benches/lib/gtrim_lines.inc
 .param iph=10n r1v=1 r3v=0
 Xpd IN VDD filam_pd iph={iph}
 Vr1 R1 0 {r1v*vdd}
 Vr3 R3 0 {r3v*vdd}
 * CAL = 0, trim at mid-code, comparator off, S/H tracking
-Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP 0 filam_channel
+Xch VDD 0 IN VREF IBIAS HOLD 0 R1 0 R3 0 0 0 0 0 VDD 0 0 VDD COMP 0
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_channel
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * each device is read through a replica, one finger of it held at its four terminal voltages by
 * sensing sources: extraction renumbers the cores' devices, not their nets
@@ -81,7 +83,7 @@ foreach pt 10n 11u
   end
   reset
   op
-  echo "IPH $pt: IN $&v(IN) SUM $&v(xch.SUM) OUT $&v(xch.OUT) FA $&v(xch.FA) FB $&v(xch.FB) X $&v(xch.xtia.xcore.X) G $&v(xch.xaicm.xcore.G)"
+  echo "IPH $pt: IN $&v(IN) SUM $&v(xch.SUM) OUT $&v(xch.OUT) FA $&v(xch.FA) FB $&v(xch.FB) X $&v(xch.xtia.xcore.X) G $&v(xch.xaicm.xcore.G) TAP $&v(xch.TAP)"
     let hr = 1000*(abs(@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vdsat]))
     echo "  xaicm.xcore.xmpt4 (OTA tail, drain side): V_DS $&@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vds] V, V_DSsat $&@m.xr_xmpt4.msky130_fd_pr__pfet_01v8[vdsat] V, headroom $&hr mV"
     if hr < hmin

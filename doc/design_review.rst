@@ -9,8 +9,11 @@ and the review of the comparator's offset storage that fixed B1 (T3 to T7, with 
 comparator's benches and scratch decks at the three corners and two crossings) follow in the
 same table, then the review of the signed-off channel with its drawn cores (E1 to E9: every
 netlist, both layout scripts and their extractions, the model and its decks, the logic, with
-``.ci/run``, model-bench mutants, logic mutants and a wire-resistance extraction run). Each row says what the circuit does about the case and which bench, row or test
-covers it. A "row" is a row of ``signoff/filam.toml``, its locked limits or
+``.ci/run``, model-bench mutants, logic mutants and a wire-resistance extraction run), the
+plan's review after sign-off for the gain trim (P1 to P5, the plan's rows, each with what the
+circuit now does) and the review of the chosen gain trim before it was drawn (G1, G2), with G3
+to G5 found on the trimmed channel's runs. Each row says what the circuit does about the case
+and which bench, row or test covers it. A "row" is a row of ``signoff/filam.toml``, its locked limits or
 ``benches/mismatch.toml``. Figures of R1 to C4 are from the schematic; figures of B1 to T7
 say whether they come from the schematic or from the channel with the extracted input mirror
 and transimpedance cores, and name their record in ``doc/runs/`` or a block datasheet.
@@ -331,6 +334,108 @@ and transimpedance cores, and name their record in ``doc/runs/`` or a block data
        antenna`` (Magic's antenna rules on both drawn cores: 0, from 16 on the old mirror
        layout) in ``make test``; the model draws the first decision apart.
      - ``make antenna``; ``tia_op``; ``doc/datasheet/aicm.md``, ``tia.md``, ``bias.md``
+   * - P1
+     - Plan after sign-off (gain trim): the op-amp sensing a tap of R1 sees R1's ~2.2 pF of
+       distributed capacitance; trial at tt 21.8/15.6/15.6 deg at the top code.
+     - breaks ``pm_tia`` rows
+     - The output-tap concept: the op-amp senses K_k as before and the S/H and comparator read
+       the tap. The sense tap was tried too (``doc/runs/gtrim_study.md``): 20.5 to 32.5 deg at
+       code 0, 67 to 91 deg with 2 pF from the sense node to K1.
+     - ``pm_tia_r1`` to ``r3`` at the nominal code; ``pm_tia_r1_code_ends`` to
+       ``r3_code_ends`` at codes 0 and 64
+   * - P2
+     - Plan after sign-off: a recalibration on request misses 800 us with the power-up's settle.
+     - misses the recalibration budget
+     - Not built yet: the recalibration on request (CAL_REQ) is a later piece of work; the
+       plan's fix is a settle of 3 CLK_CAL periods on a recalibration.
+     - none yet: no recalibration exists to run
+   * - P3
+     - Plan after sign-off: a half-unit step is 0.505 % of R1 over (1 - f), up to 0.74 %; a
+       plain SAR truncates; the span was not +-20 %.
+     - trimmed-gain budget missed
+     - 64 half units, each 1/198 of R1: a step of 1/(134 + t), 0.746 % at code 0 and 0.505 %
+       at code 64; -20 to +20 % with exact half units would step 0.758 %, so the span is -19 to
+       +19.7 % of the unit's resistance, which covers every corner and crossing (-16 to
+       +18 %). The production search ends by comparing the found code with the next one up.
+     - ``ladder_step_max``, ``ladder_step_min`` (``signoff/filam_tia.toml``); ``gtrim_r1``,
+       ``gtrim_r2``, ``gtrim_r3``; ``model_gtrim_r2``; ``tests/scripts/test_gtrim_search.py``
+   * - P4
+     - Plan after sign-off: with the op-amp sensing a tap, SUM sits f/(1 - f) (V_OUT - V_REF)
+       below V_REF and the mirror's ratio moves with the output.
+     - breaks the slope margin
+     - The output tap keeps SUM at V_REF. The sense tap's trial measured the mirror's ratio at
+       11 uA: -1.7 % (SUM at 0.25 V, ss_cold) to -7.8 % (0.19 V, ff_hot), and -15.6 mV of
+       headroom at ff_hot_phigh. The output tap's cost, OUT at 1.41 V at the top of R3 at
+       ss_cold, is met by an output device of 24 fingers in place of 8 (``tia_headroom``
+       29.4 mV with 8, 96.7 mV with 24).
+     - ``tia_headroom``; ``aicm_mc`` (SUM unchanged); ``doc/runs/gtrim_study.md``
+   * - P5
+     - Plan after sign-off: a 5 pF photodiode takes the input loop to 42 to 43 deg at the
+       worst crossing without a start-up current.
+     - no margin for a real photodiode
+     - Met by the start-up current of E1 (STUP): ``pm_input_10n_5pf`` 53.2 deg at ff_hot.
+     - ``pm_input_10n_5pf``, ``pm_input_10u_5pf``, ``dark_start_r1``
+   * - G1
+     - Review of the chosen gain trim (output tap): the shared ADC connected 10 us before the
+       hold, precharged to 1.16 V, kicks TAP by 35 to 39 mV, which settles through
+       f (1 - f) R1 (~0.45 MOhm) into ~4.6 pF, tau ~2.2 us: at the bottom of R2 the held value
+       was +0.58 mV (+1.04 %) off at ss_cold, code 0, +0.51 mV at ff_hot_phigh (schematic).
+     - a slope pair moves by up to 0.9 %; the held value carries a charge-sharing error
+     - The ADC's connection rule becomes at least 20 us before the hold edge (at most
+       0.0125 mV there), the benches' own ``tadc``; ``doc/interfaces.md``. A 2 pF capacitor
+       from TAP to OUT, tried on the schematic, also took the slope at ff_hot from 0.46 to
+       0.07 %; not drawn.
+     - the channel's benches at ``tadc = 20u``; ``doc/interfaces.md``
+   * - G2
+     - Review of the chosen gain trim: at ss, 1.62 V, 70 C with high passives (a corner inside
+       the specification's ranges that none of the seven ran), OUT reaches 1.444 V at 11 uA on
+       R3 and the output device keeps 44.9 mV of headroom with 24 fingers (schematic).
+     - misses the project's 50 mV headroom bar at a legal corner
+     - The output device at 32 fingers: 58.5 mV there; loop_tia 85.1 deg or more at ss_cold,
+       ff_hot and that corner (code 0). The corner ``ss_hot_lowv_phigh`` joins
+       ``benches/crossings.toml``.
+     - ``make crossings`` (``doc/runs/crossings.md``); ``tia_headroom``
+   * - G3
+     - Found on the gain-trimmed channel's first runs: with the comparator on TAP, the ADC's
+       charge at its connection was still ringing through R1 and Cf1 at a strobe (the 440 us
+       strobe, 1 us after a connection); the search ended two codes off (34 against 32 without
+       the ADC load, tt, 10 nA), TAP sat 1.2 mV low on every range: ``offset_r3`` 30.6 nA,
+       ``slope`` 2.71 % at ff_hot (schematic).
+     - a wrong calibration from a load the product has
+     - The logic selects tap 64 (OUT) while CAL = 1: no current flows in R1 then, so OUT is
+       every tap's value, and OUT's driver takes the ADC's charge. Code 31, slope 0.46 % at
+       ff_hot (schematic); ``doc/failures/gtrim_cal_adc_kick.md``.
+     - ``tests/rtl/tb_filam_ctrl.sv`` (tap 64 while CAL = 1); ``slope``, ``offset_r3``
+   * - G4
+     - Found on the extracted channel (``model_agree``, ss_cold, 10 nA): with the tap at OUT the
+       S/H still tracked during calibration, so the ADC's charge still reached OUT, 0.32 mV low
+       1 us after a connection; a strobe there decided a bit the other way (code 34 against 32
+       at 10 uA and in the model).
+     - a wrong calibration from a load the product has, at a legal CLK_S phase
+     - The logic holds the S/H while CAL = 1 (SAMPLE rises at k = 11), so the ADC's connections
+       during calibration land on HOLD alone: code 32 at both points;
+       ``doc/failures/gtrim_cal_adc_kick_hold.md``.
+     - ``tests/rtl/tb_filam_ctrl.sv`` (SAMPLE rises at k = 11); ``model_trim_r1_r3``
+   * - G5
+     - Found on the same runs: on R1 the ADC's charge, 20 us before the hold, is still -0.37 mV
+       (ss_cold) to +0.18 mV (tt) on TAP at the hold edge; the model had no ADC, and
+       ``model_agree_r1`` read up to 0.63 %.
+     - the model misses a load the product has
+     - The model carries R1's residual, measured by ``benches/model/sh.sp`` with and without the
+       ADC's charge (``adc_lo_r1_mv``, ``adc_hi_r1_mv``). A TAP-to-OUT capacitor and a smaller
+       Cf1 were tried and not kept; ``doc/failures/gtrim_tap_adc_settle_r1.md``.
+     - ``model_agree_r1``, ``model_params_tt``
+
+The review of the chosen gain trim (G1, G2) read the specification, the plan, the study
+(``doc/runs/gtrim_study.md``) and the schematic, and ran scratch decks on the schematic at the
+three corners, the crossings and one corner of its own; it checked with no fault found: range
+changes with a code applied (first new hold within 0.007 % of the next), the range ratios at TAP
+at both code ends at eight corners (R1/R2 10.000 to 10.007, R2/R3 10.004 to 10.007), the S/H
+pedestal at both code ends (-0.77 against -0.78 mV at ff_hot), the offset reaching TAP alike on
+every range (0.04 mV at most between ranges), the tree's leakage at ff_hot (2.0 uV at TAP at
+most), the line buffers' current (0.19 nA) and the channel's power (+0.074 uW at tt, 1 uA), and
+the step arithmetic (code 64 to code 0, 1.4774 to 1.4779 at every corner). It did not check the
+area, the drift over temperature, or a calibration at the code ends.
 
 Observation from the review of the B4 change, older than it and not a fault of the bench
 timing: in Icarus, RST_N low from time 0 and released before the first CLK_CAL fall (40 us)

@@ -8,15 +8,20 @@
 #           strip, gate contact and guard ring drops a metal2 stub straight down
 #   middle  the routing channel: one metal3 track a net, two for each range's K end and for OUT
 #           (force and sense, joined only on the resistor's head); a stub lands on its own track
-#   bottom  the feedback array (115 res_high_po_1p41 units in one row, two dummies at each end),
+#   below   the feedback array (83 res_high_po_1p41 units in one row, two dummies at each end),
 #           the nulling resistor Rz, then the MIMs Cc, Cf1, Cf2, Cf3; their terminals rise to the
 #           channel on metal4 (via3) from the resistor heads and the MIM plates
+#   bottom  the gain trim: the odd taps' transmission gates, R1's trim row (64 half units, two
+#           half-unit dummies at each end), the even taps' gates, then the second level; each
+#           side's line receivers at its rows' left end; VSS and VDD rise to the channel on two
+#           metal4 spines left of it, OUT's force and P0 on metal4 over the array
 # Matching: the lvt pair and the folding sinks are split in halves placed A B B A; the PMOS
 # cascode mirror's pairs are whole devices side by side, MKD MKX then MMX MMD (halves of W = 2
 # would move both devices' thresholds and cost the diode-side cascode its headroom at ff_hot:
-# doc/failures/tia_mirror_halves_headroom.md); R2's ten units sit five on each side of R3's one,
-# in the middle of R1's hundred, so every range shares one centroid; the Kelvin switches sit
-# above the array's middle, where every range's K end is.
+# doc/failures/tia_mirror_halves_headroom.md); R3 in the array's middle, R2's eleven units and
+# R1's 67 full units placed so that each range's positions sum to zero, with the trim row
+# centred under them, so every range shares one centroid; the Kelvin switches sit above the
+# array's middle, where every range's K end is.
 # All coordinates follow from the devices' parameters and the generators' rules (ring at
 # 0.57 um beyond the outer diffusion contact, poly contact 0.275/0.32 um beyond the gate, ...);
 # each device's centre is read back from its placed cell.
@@ -122,11 +127,14 @@ proc stub_up {net x y0} {
     lappend xs($net) $x
 }
 
-# ---- feedback array: 115 identical 15 kOhm units in one row -----------------------------------
-# strip i (0 = left): 0,1 dummies | 2..51 R1 (K1 end at 51) | 52..56 R2 | 57 R3 | 58..62 R2 |
-# 63..112 R1 (OUT end at 63) | 113,114 dummies; R3: K3 at the top, OUT at the bottom.
-set nunits 115
-set lu 64.1     ;# the generator's l: a drawn body of 63.94 um, extracted as l = 64.1
+# ---- feedback array: 83 identical units in one row ---------------------------------------------
+# strip position q (0 = the middle, strip index q + 41): +-40, +-41 dummies | R3 at 0 | R2 at -8, -7,
+# -3 .. -1, 1 .. 6 | R1's 67 full units at -39 .. -9, -6 .. -4, 7 .. 39. Each range's positions sum
+# to zero, so R1, R2 and R3 share one centroid with the trim row centred below.
+# R3: K3 at the top, OUT at the bottom. R2: K2 at the top of -8 ... its OUT end at the bottom of 6.
+# R1: K1 at the top of -4 ... P0 at the bottom of 39, down to the trim row.
+set nunits 83
+set lu 80.21    ;# the generator's l is the extracted l (kit note: 63.94 um drawn, l = 64.1)
 set rpitch 1.89 ;# 1.41 um body + 0.48 um res_high_po spacing
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 rarr l $lu nx $nunits viagl 100 viagr 100
@@ -141,10 +149,20 @@ set ht2 [expr {$ring_top - 0.595}]
 set hb1 [expr {$ring_bot + 0.595}]
 set hb2 [expr {$ring_bot + 2.7}]
 set yts [expr {$ring_top - 1.045}]  ;# terminal stacks, outer part of a head
-set ytj [expr {$ring_top - 2.25}]   ;# jumpers, inner part of a head
+set ytj [expr {$ring_top - 2.25}]   ;# metal2 jumpers, inner part of a head
+set ytk [expr {$ring_top - 2.45}]   ;# metal3 jumpers, inner part, 0.3 um from a stack's metal3
 set ybs [expr {$ring_bot + 1.045}]
 set ybj [expr {$ring_bot + 2.25}]
+set ybk [expr {$ring_bot + 2.45}]
 proc sx {i} { global acx nunits rpitch; return [expr {$acx + ($i - ($nunits-1)/2.0)*$rpitch}] }
+proc sq {q} { return [sx [expr {$q + 41}]] }
+# strip indices of positions q1 .. q2 (either direction)
+proc qs {q1 q2} {
+    set l {}
+    set d [expr {$q2 >= $q1 ? 1 : -1}]
+    for {set q $q1} {$q != $q2 + $d} {incr q $d} {lappend l [expr {$q + 41}]}
+    return $l
+}
 # join two neighbouring heads on metal1, at the top (t) or bottom (b)
 proc hjoin {i j end} {
     global ht1 ht2 hb1 hb2
@@ -159,26 +177,33 @@ proc chain {strips end} {
         if {$end eq "t"} {set end b} else {set end t}
     }
 }
-# a metal2 jumper over other heads, via1 on both ends
-proc jump {i j y} {
-    v1h [sx $i] $y
-    v1h [sx $j] $y
-    r metal2 [sx $i] [expr {$y-0.13}] [sx $j] [expr {$y+0.13}]
+# a metal2 jumper over other heads between positions qa and qb, via1 on both ends
+proc jump {qa qb y} {
+    v1h [sq $qa] $y
+    v1h [sq $qb] $y
+    r metal2 [sq [expr {min($qa,$qb)}]] [expr {$y-0.13}] [sq [expr {max($qa,$qb)}]] [expr {$y+0.13}]
 }
-set r1a {}; for {set i 51} {$i >= 2} {incr i -1} {lappend r1a $i}
-set r1b {}; for {set i 112} {$i >= 63} {incr i -1} {lappend r1b $i}
-chain $r1a b                 ;# K1 at the top of 51 ... free top end at 2
-jump 2 112 $ytj              ;# R1's two halves
-chain $r1b b                 ;# enters the top of 112 ... OUT at the top of 63
-chain {52 53 54 55 56} b     ;# OUT at the top of 52 ... free bottom end at 56
-jump 56 58 $ybj              ;# over R3
-chain {58 59 60 61 62} t     ;# enters the bottom of 58 ... K2 at the top of 62
+# a metal3 jumper (via1 and via2 on both ends) where a metal2 jumper runs over the same heads
+proc jump3 {qa qb y} {
+    foreach q [list $qa $qb] {v1h [sq $q] $y; v2 [sq $q] $y}
+    r metal3 [sq [expr {min($qa,$qb)}]] [expr {$y-0.15}] [sq [expr {max($qa,$qb)}]] [expr {$y+0.15}]
+}
+chain [qs -8 -7] b           ;# R2: K2 at the top of -8
+jump -7 -3 $ytj              ;# over R1's middle units
+chain [qs -3 -1] b
+jump -1 1 $ybj               ;# over R3
+chain [qs 1 6] t             ;# ... R2's OUT end at the bottom of 6
+chain [qs -4 -6] b           ;# R1: K1 at the top of -4
+jump -6 -9 $ybj              ;# over R2's -8, -7
+chain [qs -9 -39] t
+jump3 -39 7 $ytk             ;# over the middle, beside R2's metal2 jumper
+chain [qs 7 39] b            ;# ... P0 at the bottom of 39
 # dummies: both heads and the guard ring on VSS
-foreach {a b} {0 1 113 114} {hjoin $a $b t; hjoin $a $b b}
+foreach {a b} {0 1 81 82} {hjoin $a $b t; hjoin $a $b b}
 r metal1 [expr {$ring_l-0.115}] $ht1 [expr {[sx 0]+0.655}] $ht2
 r metal1 [expr {$ring_l-0.115}] $hb1 [expr {[sx 0]+0.655}] $hb2
-r metal1 [expr {[sx 114]-0.655}] $ht1 [expr {$ring_r+0.115}] $ht2
-r metal1 [expr {[sx 114]-0.655}] $hb1 [expr {$ring_r+0.115}] $hb2
+r metal1 [expr {[sx 82]-0.655}] $ht1 [expr {$ring_r+0.115}] $ht2
+r metal1 [expr {[sx 82]-0.655}] $hb1 [expr {$ring_r+0.115}] $hb2
 
 # ---- nulling resistor Rz (ZC top, OUT bottom) and the MIMs, right of the array --------------
 set lrz 41.96    ;# drawn body 41.8 um
@@ -241,24 +266,23 @@ set yt2 [expr {$ring_top - 0.70}]
 set yb1 [expr {$ring_bot + 0.70}]
 set yb2 [expr {$ring_bot + 1.85}]
 set dks 0.41
-foreach {i k} {51 1 57 3 62 2} {
-    mstack [expr {[sx $i]-$dks}] $yt1 $yt2
-    stub_up K${k}F [expr {[sx $i]-$dks}] $yt2
-    mstack [expr {[sx $i]+$dks}] $yt1 $yt2
-    stub_up K$k [expr {[sx $i]+$dks}] $yt2
+foreach {q k} {-4 1 0 3 -8 2} {
+    mstack [expr {[sq $q]-$dks}] $yt1 $yt2
+    stub_up K${k}F [expr {[sq $q]-$dks}] $yt2
+    mstack [expr {[sq $q]+$dks}] $yt1 $yt2
+    stub_up K$k [expr {[sq $q]+$dks}] $yt2
 }
-foreach i {52 63} {
-    mstack [sx $i] $yt1 $yt2
-    stub_up OUTF [sx $i] $yt2
-}
+# R2's OUT end (bottom of 6): force, up over the array on metal4
+mstack [sq 6] $yb1 $yb2
+stub_up OUTF [sq 6] $yb2
 stack [sx 0] $yts
 stub_up VSS [sx 0] $yts
 # R3's OUT end, at the bottom: the output's force (left) and the port's sense (right), each
 # with a metal4 jog to a gap one strip away (clear of the K3 risers above), then up
 set ybm [expr {($yb1 + $yb2)/2.0}]
 foreach {side net} {-1 OUTF 1 OUT} {
-    set xa [expr {[sx 57] + $side*$dks}]
-    set xj [expr {[sx 57] + $side*1.5*$rpitch}]
+    set xa [expr {[sq 0] + $side*$dks}]
+    set xj [expr {[sq 0] + $side*1.5*$rpitch}]
     mstack $xa $yb1 $yb2
     r metal4 [expr {min($xa,$xj)-0.23}] [expr {$ybm-0.23}] [expr {max($xa,$xj)+0.23}] [expr {$ybm+0.23}]
     stub_up $net $xj $ybm
@@ -295,7 +319,7 @@ set pmos {
     MKX  pfet_01v8_lvt 4 1 1 X XS VCP VDD
     MMX  pfet_01v8     4 1 1 XS VDD YD VDD
     MMD  pfet_01v8     4 1 1 YS VDD YD VDD
-    MPO  pfet_01v8     5 1 8 VDD OUTF X VDD
+    MPO  pfet_01v8     5 1 32 VDD OUTF X VDD
 }
 set switches {}
 foreach {k wf} {1 1 2 2 3 10} {
@@ -307,6 +331,10 @@ foreach {k wf} {1 1 2 2 3 10} {
     SF$k nfet_01v8 $wf 0.15 1 K${k}F SUM RS${k}T VSS
     SS$k nfet_01v8 0.5 0.15 1 K$k SNSN RS${k}T VSS"
 }
+# R1's joins to R2 and R3 carry R1's share: on the force tracks
+append switches "
+    SJ2 nfet_01v8 1 0.15 1 K1F K2F RS2T VSS
+    SJ3 nfet_01v8 1 0.15 1 K1F K3F RS3T VSS"
 set nmos {
     MCB  nfet_01v8 4 1 1 YD FB VCN VSS
     MCA  nfet_01v8 4 1 1 X FA VCN VSS
@@ -378,6 +406,253 @@ set X [expr {$acx - [rowwidth $switches]/2.0 - [rowwidth $pmos]}]
 set xrow0 $X
 foreach {n k w l nf e o g b} "$pmos $switches $nmos" {mos $n $k $w $l $nf $e $o $g $b}
 
+# ---- the trim section and the tap tree, below the array ---------------------------------------
+# Trim row: R1's 64 half units (res_high_po_1p41, l = 39.55, half a unit's resistance with the
+# heads) in one serpentine, with two half-unit dummies at each end, centred under the array. Strip
+# j (0 at the right) holds the half unit from P<j> up to P<j+1>; P0 is the bottom of strip 0, P<k>
+# the join of strips k - 1 and k (top for odd k, bottom for even), OUT the bottom of strip 63.
+# Tap k leaves its head at u(k), the join's middle, on metal2 straight to its first-level gate.
+# Tree: the odd taps' gates above the row, the even taps' (and OUT's) below, one column a tap at
+# two strips' pitch; each column a transmission gate, its NFET next to the row and its PFET
+# beyond a channel that both reach (NG<a>, the GB lines, VDD, VSS). The line receivers close
+# each side's rows; NG<a> crosses the row on metal4 to the second level (V<a> and line receiver
+# LA<a>, under group a) beyond the lower side. TAP is taken there alone.
+# Tree channels: the nets of one list share a y (groups' local segments, which never overlap);
+# at any x an NFET's net lies on the NFET's side of a PFET's.
+set lh 39.55
+set nh 68
+set cpitch [expr {2*$rpitch}]   ;# one column a tap of one side
+proc tx {j} { global tcx rpitch; return [expr {$tcx + (31.5 - $j)*$rpitch}] }
+proc u {k} { return [expr {[tx 0] + 0.945 - 1.89*$k}] }
+# tree devices: placed row by row, wired once every channel is known
+set tdevs {}
+proc tplace {ch dir name kind w l xc ytop nets} {
+    global tdevs
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 viagr 100
+    lassign [centre $name] cx cy top right
+    set h [expr {2*($top - $cy)}]
+    moveto $name [expr {$xc - ($right - $cx)}] [expr {$ytop - $h}]
+    lappend tdevs [list $ch $dir $name $kind $w $l $nets]
+    return [expr {$ytop - $h}]
+}
+proc tstub {ch net x y0} {
+    global ytrk xs
+    set yt $ytrk($ch,$net)
+    r metal2 [expr {$x-0.13}] [expr {min($yt,$y0)}] [expr {$x+0.13}] [expr {max($yt,$y0)}]
+    v2 $x $yt
+    lappend xs($ch,$net) $x
+}
+# a channel's tracks from ytop down, one y a list of nets
+proc tchannel {ch ytop rows} {
+    global ytrk xs pitch_trk tch
+    set k 0
+    foreach row $rows {
+        foreach net $row {set ytrk($ch,$net) [expr {$ytop - $k*$pitch_trk}]; set xs($ch,$net) {}}
+        incr k
+    }
+    lappend tch $ch
+    return [expr {$ytop - ($k-1)*$pitch_trk}]
+}
+# one device's wiring: strips (net "-": the tap, drawn apart), the gate taken out past the ring's
+# left side from the poly contact on the channel's side, the ring from its right side
+proc twire {ch dir name kind w l nets} {
+    lassign [centre $name] cx cy
+    lassign $nets left right gate body
+    set p [fpitch $l 1]
+    set hx [halfx $l 1]
+    if {[string match nfet* $kind]} {set g2pc 0.275} else {set g2pc 0.32}
+    foreach {x net} [list [expr {$cx - $p/2}] $left [expr {$cx + $p/2}] $right] {
+        v1v $x $cy
+        if {$net ne "-"} {tstub $ch $net $x $cy}
+    }
+    set gl [expr {$cy - $w/2.0 - $g2pc}]
+    set gu [expr {$cy + $w/2.0 + $g2pc}]
+    if {$dir eq "dn"} {set gy $gl; set go $gu} else {set gy $gu; set go $gl}
+    set hc [expr {max($l/2.0 - 0.02, 0.145)}]
+    set xg [expr {$cx - $hx - 0.75}]
+    r metal1 [expr {$xg-0.18}] [expr {$gy-0.115}] [expr {$cx+$hc}] [expr {$gy+0.115}]
+    if {$l < 0.5} {r metal1 [expr {$cx-0.2}] [expr {$go-0.115}] [expr {$cx+0.2}] [expr {$go+0.115}]}
+    v1h $xg $gy
+    tstub $ch $gate $xg $gy
+    v1v [expr {$cx+$hx}] $cy
+    tstub $ch $body [expr {$cx+$hx}] $cy
+}
+# columns: {x nfet-name pfet-name l_n l_p nets_n nets_p}, x the column's middle (a gate's left strip
+# 0.395 um left of it)
+set tcx $acx
+set colt {}; set colb {}; set col2 {}
+for {set k 0} {$k <= 64} {incr k} {
+    set a [expr {$k / 8}]; set b [expr {$k % 8}]
+    set c [list [expr {[u $k] + 0.395}] TN$k TP$k 0.5 0.5 [list - NG$a GB${b}T VSS] [list - NG$a GB${b}B VDD]]
+    if {$k % 2} {lappend colt $c} else {lappend colb $c}
+}
+# a line receiver: two columns, IN -> B (first inverter) -> T
+proc lin {x0 dx pre in b t} {
+    return [list \
+        [list $x0 ${pre}Na ${pre}Pa 0.15 0.35 [list VSS $b $in VSS] [list VDD $b $in VDD]] \
+        [list [expr {$x0 + $dx}] ${pre}Nb ${pre}Pb 0.15 0.35 [list VSS $t $b VSS] [list VDD $t $b VDD]]]
+}
+set m 1
+foreach b {1 3 5 7} {
+    lappend colt {*}[lin [expr {[u 63] + 0.395 - $m*$cpitch}] [expr {-$cpitch}] LB$b GB$b GB${b}B GB${b}T]
+    incr m 2
+}
+set m 1
+foreach b {0 2 4 6} {
+    lappend colb {*}[lin [expr {[u 64] + 0.395 - $m*$cpitch}] [expr {-$cpitch}] LB$b GB$b GB${b}B GB${b}T]
+    incr m 2
+}
+for {set a 0} {$a <= 8} {incr a} {
+    set x [expr {[u [expr {8*$a + 1}]] + 0.395}]
+    lappend col2 [list $x V${a}n V${a}p 0.5 0.5 [list NG$a TAP GA${a}T VSS] [list NG$a TAP GA${a}B VDD]]
+    lappend col2 {*}[lin [expr {$x - $cpitch}] [expr {-$cpitch}] LA$a GA$a GA${a}B GA${a}T]
+}
+# rows, from the array down
+set ybot_a [expr {$ring_bot - 0.265}]
+set yjog [expr {$ybot_a - 1.5}]         ;# P0's metal3 jog to the trim row
+proc trow {cols ch dir which ytop} {
+    set lo 1e9
+    foreach c $cols {
+        lassign $c x nn pn ln lp netn netp
+        if {$which eq "n"} {
+            set y [tplace $ch $dir $nn nfet_01v8 0.42 $ln $x $ytop $netn]
+        } else {
+            set y [tplace $ch $dir $pn pfet_01v8 0.84 $lp $x $ytop $netp]
+        }
+        set lo [expr {min($lo, $y)}]
+    }
+    return $lo
+}
+# one n-well under a PFET row (every well on VDD; the rings sit closer than the wells' spacing)
+proc pwell {cols} {
+    set l 1e9; set r -1e9; set b 1e9; set t -1e9
+    foreach c $cols {
+        lassign [centre [lindex $c 2]] cx cy top right
+        set l [expr {min($l, 2*$cx - $right)}]; set r [expr {max($r, $right)}]
+        set b [expr {min($b, 2*$cy - $top)}]; set t [expr {max($t, $top)}]
+    }
+    r nwell $l $b $r $t
+}
+set gbt {GB1 GB3 GB5 GB7}
+set gbb {GB0 GB2 GB4 GB6}
+set ngs0 {NG0 NG1 NG2 NG3 NG4 NG5 NG6 NG7}
+set ngs {NG0 NG1 NG2 NG3 NG4 NG5 NG6 NG7 NG8}
+set y [trow $colt ct dn p [expr {$yjog - 1.5}]]
+set y [tchannel ct [expr {$y - 1.8}] [list VDD {*}[lmap b $gbt {set x ${b}B}] {*}$gbt $ngs0 \
+    {*}[lmap b $gbt {set x ${b}T}] VSS]]
+set y [trow $colt ct up n [expr {$y - 1.8}]]
+# the trim row
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 trim l $lh nx $nh viagl 100 viagr 100
+lassign [centre trim] c0 cy0 top0 right0
+moveto trim [expr {$acx - ($right0 - $c0)}] [expr {$y - 1.5 - 2*($top0 - $cy0)}]
+lassign [centre trim] tcx tcy ttop tright
+if {abs($tcx - $acx) > 0.003} {puts "filam_tia_core: trim row centre off by [expr {$tcx - $acx}] um"}
+set tcx $acx
+set tring_top [expr {$ttop - 0.265}]
+set tring_bot [expr {2*$tcy - $tring_top}]
+set tring_l [expr {$tcx - ($nh-1)/2.0*$rpitch - 1.27}]
+set tring_r [expr {$tcx + ($nh-1)/2.0*$rpitch + 1.27}]
+set y [expr {2*$tcy - $ttop}]
+set y [trow $colb cb dn n [expr {$y - 1.5}]]
+set y [tchannel cb [expr {$y - 1.8}] [list VSS {*}[lmap b $gbb {set x ${b}T}] $ngs {*}$gbb \
+    {*}[lmap b $gbb {set x ${b}B}] VDD]]
+set y [trow $colb cb up p [expr {$y - 1.8}]]
+set y [trow $col2 c2 dn n [expr {$y - 2.5}]]
+set gat {}; set gab {}; set gai {}
+for {set a 0} {$a <= 8} {incr a} {lappend gat GA${a}T; lappend gab GA${a}B; lappend gai GA$a}
+set y [tchannel c2 [expr {$y - 1.8}] [list VSS $gat $ngs TAP $gai $gab VDD]]
+set y [trow $col2 c2 up p [expr {$y - 1.8}]]
+foreach cols [list $colt $colb $col2] {pwell $cols}
+foreach d $tdevs {twire {*}$d}
+# trim heads: joins, free ends, dummies
+set tht1 [expr {$tring_top - 2.7}]
+set tht2 [expr {$tring_top - 0.595}]
+set thb1 [expr {$tring_bot + 0.595}]
+set thb2 [expr {$tring_bot + 2.7}]
+proc tjoin {ja jb end} {
+    global tht1 tht2 thb1 thb2
+    if {$end eq "t"} {set y1 $tht1; set y2 $tht2} else {set y1 $thb1; set y2 $thb2}
+    r metal1 [expr {min([tx $ja],[tx $jb])-0.655}] $y1 [expr {max([tx $ja],[tx $jb])+0.655}] $y2
+}
+for {set k 1} {$k <= 63} {incr k} {tjoin [expr {$k-1}] $k [expr {$k % 2 ? "t" : "b"}]}
+# P0 and OUT: the free ends' heads widened to their tap's line
+r metal1 [expr {[tx 0]-0.655}] $thb1 [expr {[u 0]+0.13}] $thb2
+r metal1 [expr {[u 64]-0.13}] $thb1 [expr {[tx 63]+0.655}] $thb2
+foreach {ja jb} {-2 -1 64 65} {tjoin $ja $jb t; tjoin $ja $jb b}
+r metal1 [expr {$tring_l-0.115}] $tht1 [expr {[tx 65]+0.655}] $tht2
+r metal1 [expr {$tring_l-0.115}] $thb1 [expr {[tx 65]+0.655}] $thb2
+r metal1 [expr {[tx -2]-0.655}] $tht1 [expr {$tring_r+0.115}] $tht2
+r metal1 [expr {[tx -2]-0.655}] $thb1 [expr {$tring_r+0.115}] $thb2
+# taps: each head's metal2 line through its NFET's left strip to its PFET's
+foreach c [concat $colt $colb] {
+    set nn [lindex $c 1]
+    if {![string match TN* $nn]} continue
+    set k [string range $nn 2 end]
+    if {$k % 2} {set yh [expr {$tring_top - 1.0}]} else {set yh [expr {$tring_bot + 1.0}]}
+    v1v [u $k] $yh
+    lassign [centre TP$k] pcx pcy
+    r metal2 [expr {[u $k]-0.13}] [expr {min($yh,$pcy)}] [expr {[u $k]+0.13}] [expr {max($yh,$pcy)}]
+}
+# NG<a> across the row to the second level (metal4), one riser a group between its taps
+proc riser {x chs nets} {
+    global ytrk xs
+    set ys {}
+    foreach ch $chs net $nets {lappend ys $ytrk($ch,$net); v3 $x $ytrk($ch,$net); lappend xs($ch,$net) $x}
+    r metal4 [expr {$x-0.23}] [tcl::mathfunc::min {*}$ys] [expr {$x+0.23}] [tcl::mathfunc::max {*}$ys]
+}
+for {set a 0} {$a < 8} {incr a} {
+    riser [expr {[u [expr {8*$a+2}]] - 0.155}] {ct cb c2} [list NG$a NG$a NG$a]
+}
+riser [expr {[u 64] + 1.34}] {cb c2} {NG8 NG8}
+# P0: from the trim row's P0 head up, a metal3 jog, up to R1's P0 head (bottom of 39)
+set yp [expr {$tring_bot + 1.9}]
+stack [tx 0] $yp
+r metal4 [expr {[tx 0]-0.23}] $yp [expr {[tx 0]+0.23}] $yjog
+v3 [tx 0] $yjog
+r metal3 [tx 0] [expr {$yjog-0.23}] [sq 39] [expr {$yjog+0.23}]
+v3 [sq 39] $yjog
+stack [sq 39] $ybs
+r metal4 [expr {[sq 39]-0.23}] $yjog [expr {[sq 39]+0.23}] $ybs
+# OUT: R1's OUT end (the trim row's) on the output's force track
+stack [tx 63] $yp
+stub_up OUTF [tx 63] $yp
+# VSS and VDD: two metal4 spines left of the tree, from each channel's track up to the channel's;
+# the trim row's ring on the VSS spine
+set xl 1e9
+foreach d $tdevs {
+    lassign [centre [lindex $d 2]] cx cy top right
+    set xl [expr {min($xl, 2*$cx - $right)}]
+}
+set xvss [expr {$xl - 1.5}]
+set xvdd [expr {$xvss - 1.2}]
+foreach {net x} [list VSS $xvss VDD $xvdd] {
+    riser $x {ct cb c2} [list $net $net $net]
+    stub_up $net $x $ytrk(c2,$net)
+}
+stack $tring_l $tcy
+r metal4 $xvss [expr {$tcy-0.23}] $tring_l [expr {$tcy+0.23}]
+# the tree's tracks
+foreach ch $tch {
+    foreach key [array names xs $ch,*] {
+        if {[llength $xs($key)] == 0} {puts "filam_tia_core: $key has no stub"; continue}
+        set lo [tcl::mathfunc::min {*}$xs($key)]
+        set hi [tcl::mathfunc::max {*}$xs($key)]
+        set ttrk($key) [list [expr {$lo - 0.6}] [expr {$hi + 0.6}]]
+        r metal3 [expr {$lo - 0.6}] [expr {$ytrk($key) - $wtrk/2}] [expr {$hi + 0.6}] [expr {$ytrk($key) + $wtrk/2}]
+    }
+    # segments that share a y must not meet
+    foreach k1 [array names ttrk $ch,*] {
+        foreach k2 [array names ttrk $ch,*] {
+            if {$k1 ne $k2 && $ytrk($k1) == $ytrk($k2)} {
+                lassign $ttrk($k1) a1 b1; lassign $ttrk($k2) a2 b2
+                if {$a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {puts "filam_tia_core: $k1 meets $k2"}
+            }
+        }
+    }
+}
+
 # ---- tracks, then the ports on them (the schematic's order) -----------------------------------
 set xmin 1e9
 foreach net $tracks {
@@ -392,6 +667,17 @@ foreach net {VDD VSS SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 SNSN SNS
     r metal3 $xl [expr {$ytrk($net) - $wtrk/2}] [expr {$xl + 0.4}] [expr {$ytrk($net) + $wtrk/2}]
     box values [iu $xl] [iu [expr {$ytrk($net) - $wtrk/2}]] [iu [expr {$xl + 0.4}]] [iu [expr {$ytrk($net) + $wtrk/2}]]
     label $net c metal3
+    port make $n
+    incr n
+}
+# the tree's ports, on their tracks: TAP, GA0 .. GA8 (second level), GB0 .. GB7 (each side's)
+set tports [list c2,TAP]
+for {set a 0} {$a <= 8} {incr a} {lappend tports c2,GA$a}
+for {set b 0} {$b <= 7} {incr b} {lappend tports [expr {$b % 2 ? "ct" : "cb"}],GB$b}
+foreach key $tports {
+    set xl [lindex $ttrk($key) 0]
+    box values [iu $xl] [iu [expr {$ytrk($key) - $wtrk/2}]] [iu [expr {$xl + 0.4}]] [iu [expr {$ytrk($key) + $wtrk/2}]]
+    label [lindex [split $key ,] 1] c metal3
     port make $n
     incr n
 }

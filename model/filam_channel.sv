@@ -2,8 +2,8 @@
 //
 // Every block parameter is read from a file that the block simulations print
 // (scripts/model_bench.py writes it as "name = value" lines); none is typed in here. The
-// logic (rtl/filam_ctrl.sv) drives CAL, RSEL, TRIM, STROBE, PRE_EN and SAMPLE and reads COMP,
-// as in the transistor channel. Settling is not modelled: OUT is the settled output of the
+// logic (rtl/filam_ctrl.sv) drives CAL, RSEL, TRIM, STROBE, PRE_EN, SAMPLE and GTRIM's lines
+// GA, GB and reads COMP, as in the transistor channel. Settling is not modelled: OUT is the settled output of the
 // inputs now, so the model holds the logic's timing but no transient.
 //
 // The mismatch terms (mm_*) are zero unless a bench sets them: a calibration record draws them.
@@ -18,8 +18,11 @@ module filam_channel (
     input  logic       STROBE,
     input  logic       PRE_EN,
     input  logic       SAMPLE,
+    input  logic [8:0] GA,       // GTRIM's tap t = 8 a + b, one-hot a
+    input  logic [7:0] GB,       // one-hot b
     output logic       COMP,
     output real        OUT,      // transimpedance output, V
+    output real        TAP,      // the tap of R1 that GTRIM selects, read by the S/H and COMP, V
     output real        HOLD      // held value for the ADC, V
 );
 
@@ -33,6 +36,7 @@ module filam_channel (
     real vos_k [1:3];            // op-amp input offset with the DAC at code 32, CAL = 0, V
     real kt_k  [1:3];            // offset per A of I(FA) - I(FB), V/A
     real v_hi, v_lo;             // output swing, V
+    real tapf [0:64];            // (OUT - TAP)/(OUT - V_SNS) at each tap, 1 uA on R2
     // trim DAC (model_dac): I(FA) - I(FB) for each code, CAL = 0 and CAL = 1, A
     real dac [0:1][0:63];
     // comparator (comp_mc at this corner, no mismatch): input offset of the first decision
@@ -42,6 +46,9 @@ module filam_channel (
     // the two levels of OUT that model_sh held, V
     real ped_lo, ped_hi, drift_lo, drift_hi;
     real v_lo_sh, v_hi_sh;
+    // the shared ADC's charge still on HOLD at a hold edge on R1, at the same two levels, V
+    // (model_sh; R2's and R3's taps settle it, design review G1)
+    real adc_lo_r1, adc_hi_r1;
 
     // ---- Mismatch terms a bench may draw ----------------------------------------------------
     real mm_vos = 0.0;           // op-amp input offset, V
@@ -50,6 +57,7 @@ module filam_channel (
     real mm_i0 = 0.0;            // dark residual at SUM, A
     real mm_ratio = 0.0;         // relative mirror ratio error
     real mm_bit [0:5] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // error of each DAC bit's units, A
+    real rs = 1.0;               // the feedback units' resistance against this corner's (process)
 
     // ---- Reading the parameter file ---------------------------------------------------------
     integer n_read = 0;
@@ -77,6 +85,8 @@ module filam_channel (
         else if (name == "ped_hi_mv")   ped_hi = v * 1e-3;
         else if (name == "drift_lo_mv") drift_lo = v * 1e-3;
         else if (name == "drift_hi_mv") drift_hi = v * 1e-3;
+        else if (name == "adc_lo_r1_mv") adc_lo_r1 = v * 1e-3;
+        else if (name == "adc_hi_r1_mv") adc_hi_r1 = v * 1e-3;
         else if (idx_of(name, "ratio_") >= 0)    ratio_pt[idx_of(name, "ratio_")] = v;
         else if (idx_of(name, "r_ohm_") >= 0)    r_k[idx_of(name, "r_ohm_")] = v;
         else if (idx_of(name, "a_") >= 0)        a_k[idx_of(name, "a_")] = v;
@@ -84,13 +94,14 @@ module filam_channel (
         else if (idx_of(name, "kt_uv_na_") >= 0) kt_k[idx_of(name, "kt_uv_na_")] = v * 1e-6 / 1e-9;
         else if (idx_of(name, "dac0_na_") >= 0)  dac[0][idx_of(name, "dac0_na_")] = v * 1e-9;
         else if (idx_of(name, "dac1_na_") >= 0)  dac[1][idx_of(name, "dac1_na_")] = v * 1e-9;
+        else if (idx_of(name, "tapf_") >= 0)     tapf[idx_of(name, "tapf_")] = v;
         else used = 0;                               // a figure the model does not use
         n_read = n_read + used;
     endtask
 
     // 7 ratios, i0, 3 x 4 stage figures, 2 swing limits, 128 DAC codes, 2 comparator
-    // offsets, 4 S/H figures and their 2 levels
-    localparam int N_PARAMS = 7 + 1 + 12 + 2 + 128 + 2 + 4 + 2;
+    // offsets, 4 S/H figures and their 2 levels, R1's 2 ADC residuals, 65 taps
+    localparam int N_PARAMS = 7 + 1 + 12 + 2 + 128 + 2 + 4 + 2 + 2 + 65;
 
     task automatic load(input string file);
         int fd, n;
@@ -165,10 +176,35 @@ module filam_channel (
         real v;
         k = range_k(rsel);
         if (k == 0) return v_lo;                       // no feedback path: the output rails
-        v = vref + (vos_of(k, code, cal) + i_sum(iph, cal) * r_k[k]) * a_k[k] / (1.0 + a_k[k]);
+        v = vref + (vos_of(k, code, cal) + i_sum(iph, cal) * r_k[k] * rs) * a_k[k] / (1.0 + a_k[k]);
         if (v > v_hi) v = v_hi;
         if (v < v_lo) v = v_lo;
         return v;
+    endfunction
+
+    // Gain trim: the tap index from the one-hot lines, -1 unless each has exactly one line high.
+    function automatic int tap_index(input logic [8:0] ga, input logic [7:0] gb);
+        int a, b;
+        a = -1;
+        b = -1;
+        for (int n = 0; n <= 8; n++) if (ga[n] === 1'b1) a = (a == -1) ? n : -2;
+        for (int n = 0; n <= 7; n++) if (gb[n] === 1'b1) b = (b == -1) ? n : -2;
+        if (a < 0 || b < 0 || 8 * a + b > 64) return -1;
+        return 8 * a + b;
+    endfunction
+
+    // TAP = OUT - f_t (OUT - V_SNS) = OUT - f_t I R_k: R1 carries its share of the current and
+    // the tap lies f_t of the way down; with no tap selected the tree is open and TAP is left
+    // at the bottom of the swing, a value no row accepts.
+    function automatic real tap_of(input real iph, input real vref, input logic cal,
+                                   input logic [3:1] rsel, input logic [5:0] code,
+                                   input logic [8:0] ga, input logic [7:0] gb);
+        int k, t;
+        k = range_k(rsel);
+        t = tap_index(ga, gb);
+        if (t < 0) return v_lo;
+        if (k == 0) return out_of(iph, vref, cal, rsel, code);
+        return out_of(iph, vref, cal, rsel, code) - tapf[t] * i_sum(iph, cal) * r_k[k] * rs;
     endfunction
 
     // Sample-and-hold: pedestal and drift interpolated between the two simulated levels.
@@ -177,13 +213,18 @@ module filam_channel (
     endfunction
 
     always @* OUT = out_of(IPH, VREF, CAL, RSEL, TRIM);
+    always @* TAP = tap_of(IPH, VREF, CAL, RSEL, TRIM, GA, GB);
 
-    // The held value: tracks OUT while SAMPLE = 1; at SAMPLE's fall it keeps OUT plus the
-    // pedestal, then drifts at its 100-us rate (updated every microsecond while held).
+    // The held value: tracks TAP while SAMPLE = 1; at SAMPLE's fall it keeps TAP plus the
+    // pedestal, plus on R1 what the shared ADC's charge has left on HOLD, then drifts at its
+    // 100-us rate (updated every microsecond while held).
     real v_held, t_held;
-    always @* if (SAMPLE) HOLD = OUT;
+    function automatic real adc_left(input real v, input logic [3:1] rsel, input logic cal);
+        return (range_k(rsel) == 1 && !cal) ? by_level(v, adc_lo_r1, adc_hi_r1) : 0.0;
+    endfunction
+    always @* if (SAMPLE) HOLD = TAP;
     always @(negedge SAMPLE) begin
-        v_held = OUT + by_level(OUT, ped_lo, ped_hi);
+        v_held = TAP + by_level(TAP, ped_lo, ped_hi) + adc_left(TAP, RSEL, CAL);
         t_held = $realtime;
         HOLD = v_held;
     end
@@ -201,7 +242,7 @@ module filam_channel (
     endfunction
     always @(posedge STROBE)
         if (PRE_EN) begin
-            COMP = (OUT - VREF - vcmp_of(first_decision)) > 0.0;
+            COMP = (TAP - VREF - vcmp_of(first_decision)) > 0.0;
             first_decision = 1'b0;
         end
 

@@ -3,7 +3,7 @@
 // model instance u_ch and sets `seed` before the first draw.
 
 integer seed = 1;
-real    s_vos, s_vcmp, s_vcmp_d, s_i0, s_ratio, s_unit;   // sigmas, from read_sigmas
+real    s_vos, s_vcmp, s_vcmp_d, s_i0, s_ratio, s_unit, s_res;   // sigmas, from read_sigmas
 
 function automatic real uniform();
     return (($random(seed) & 32'h7fffffff) + 0.5) / 2147483648.0;
@@ -50,8 +50,9 @@ task automatic read_sigmas(input string file);
         else if (name == "sigma_i0_na")     s_i0    = v * 1e-9;
         else if (name == "sigma_ratio_pct") s_ratio = v * 1e-2;
         else if (name == "sigma_unit_pct")  s_unit  = v * 1e-2;
+        else if (name == "sigma_res_pct")   s_res   = v * 1e-2;
         else $fatal(1, "read_sigmas: unknown sigma %s in %s", name, file);
     end
     $fclose(f);
-    if (got != 6) $fatal(1, "read_sigmas: %0d of 6 sigmas in %s", got, file);
+    if (got != 7) $fatal(1, "read_sigmas: %0d of 7 sigmas in %s", got, file);
 endtask

@@ -2,6 +2,7 @@
 //
 //   +params=FILE     block parameters (scripts/model_bench.py writes them)
 //   +tcal_ns= +ts_ns= +ts0_ns= +trst_ns=   the fixture's timing (benches/lib/channel_fixture.inc)
+//   +gtrim=N         the gain trim's code (the fixture's gtrim)
 //   +mode=agree      +iph=A +range=K (default 1e-6 on 2): that current from power-up on that
 //                    range; prints the third held value after READY and the code; with
 //                    +trim_force=N the channel runs on code N from READY on (the logic's own
@@ -10,7 +11,11 @@
 //   +mode=cal        +draws=N +seed=S +sigmas=FILE: N power-ups, each with mismatch drawn from
 //                    the sigmas; records the code at each step, the residual on R1 and R3 in
 //                    the dark, and the gain at 1 uA on R2 against a power-up with no mismatch
-//   +records=FILE    where sweep and cal write one line per point or draw
+//   +mode=gtrim      +draws=N +seed=S +sigmas=FILE: N parts, each with its feedback units'
+//                    resistance drawn (sigma_res_pct), static: the gain at 100 nA on R1, 1 uA on
+//                    R2 and 10 uA on R3 at every tap, for the production search
+//                    (scripts/gtrim_search.py) that scripts/model_bench.py runs on them
+//   +records=FILE    where sweep, cal and gtrim write one line per point, draw or tap
 // Lines that scripts/model_bench.py reads start with "model:"; an error ends the run with $fatal.
 `timescale 1ns/1ps
 
@@ -29,17 +34,22 @@ module filam_run;
     wire [5:0]  trim_ch = (force_on && ready === 1'b1) ? trim_forced : trim;
     wire [1:0]  hrange;
     wire        stup;
-    real        out, hold;
+    logic [6:0] gtrim = 7'd0;
+    wire [8:0]  ga;
+    wire [7:0]  gb;
+    real        out, tap, hold;
 
     filam_ctrl u_ctrl (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup), .GTRIM(gtrim),
+        .GA(ga), .GB(gb)
     );
 
     filam_channel u_ch (
         .IPH(iph), .VREF(vref), .CAL(cal), .RSEL(rsel), .TRIM(trim_ch), .STROBE(strobe),
-        .PRE_EN(pre_en), .SAMPLE(sample), .COMP(comp), .OUT(out), .HOLD(hold)
+        .PRE_EN(pre_en), .SAMPLE(sample), .GA(ga), .GB(gb), .COMP(comp), .OUT(out),
+        .TAP(tap), .HOLD(hold)
     );
 
     // ---- Clocks as the fixture gives them: CLK_CAL rises at t_cal/2, CLK_S falls at t_s0 ----
@@ -92,19 +102,25 @@ module filam_run;
         disable wait_range;
     endtask
 
-    // transimpedance of a range, referred to the input: ratio x R_k x A/(1 + A), V/A
+    // transimpedance of a range at TAP, referred to the input: ratio x R_k x (A/(1 + A) - f_t)
     function automatic real gain_of(input int k, input real i);
-        return u_ch.ratio(i) * (1.0 + u_ch.mm_ratio) * u_ch.r_k[k] * u_ch.a_k[k] / (1.0 + u_ch.a_k[k]);
+        real a;
+        a = u_ch.a_k[k] / (1.0 + u_ch.a_k[k]);
+        return u_ch.ratio(i) * (1.0 + u_ch.mm_ratio) * u_ch.r_k[k] * u_ch.rs
+               * (a - u_ch.tapf[u_ch.tap_index(ga, gb)]);
     endfunction
 
     string mode, rec_file;
-    integer fd;
+    integer fd, n_gtrim;
 
     initial begin
         t_cal = plus_real("tcal_ns");
         t_s   = plus_real("ts_ns");
         t_s0  = plus_real("ts0_ns");
         t_rst = plus_real("trst_ns");
+        if (!$value$plusargs("gtrim=%d", n_gtrim)) $fatal(1, "filam_run: no +gtrim");
+        if (n_gtrim < 0 || n_gtrim > 127) $fatal(1, "filam_run: GTRIM %0d is not 0..127", n_gtrim);
+        gtrim = n_gtrim[6:0];
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "filam_run: no +mode");
         fd = 0;
         if ($value$plusargs("records=%s", rec_file)) begin
@@ -116,6 +132,7 @@ module filam_run;
         if (mode == "agree")      run_agree();
         else if (mode == "sweep") run_sweep();
         else if (mode == "cal")   run_cal();
+        else if (mode == "gtrim") run_gtrim();
         else $fatal(1, "filam_run: unknown mode %s", mode);
         if (fd != 0) $fclose(fd);
         $finish;
@@ -215,6 +232,40 @@ module filam_run;
                       trim, code_ideal, r1 * 1e9, r3 * 1e9, g2);
         end
         $display("model: cal done draws = %0d", draws);
+    endtask
+
+    // ---- gtrim: parts with their feedback units' resistance drawn, every tap's gain ----------
+    // Static: the model's settled output at each tap, no logic; the lines as the decoder gives
+    // them for tap t. Each line: draw, tap, gain at 100 nA on R1, 1 uA on R2, 10 uA on R3 (kOhm,
+    // the change of TAP from the dark over the current).
+    task automatic run_gtrim;
+        int draws;
+        string sig;
+        real i_pt [1:3], g [1:3];
+        logic [3:1] rsel_k [1:3];
+        logic [8:0] la;
+        logic [7:0] lb;
+        i_pt[1] = 100e-9; i_pt[2] = 1e-6; i_pt[3] = 10e-6;
+        rsel_k[1] = 3'b001; rsel_k[2] = 3'b010; rsel_k[3] = 3'b100;
+        if (!$value$plusargs("draws=%d", draws)) $fatal(1, "filam_run: no +draws");
+        if (!$value$plusargs("seed=%d", seed)) $fatal(1, "filam_run: no +seed");
+        if (!$value$plusargs("sigmas=%s", sig)) $fatal(1, "filam_run: no +sigmas");
+        if (fd == 0) $fatal(1, "filam_run: mode gtrim needs +records");
+        read_sigmas(sig);
+        $fdisplay(fd, "# draw rs tap gain_r1_kohm gain_r2_kohm gain_r3_kohm");
+        for (int d = 0; d < draws; d++) begin
+            u_ch.rs = 1.0 + gauss(s_res);
+            for (int t = 0; t <= 64; t++) begin
+                la = 9'd1 << (t / 8);
+                lb = 8'd1 << (t % 8);
+                for (int k = 1; k <= 3; k++)
+                    g[k] = (u_ch.tap_of(i_pt[k], vref, 1'b0, rsel_k[k], 6'd32, la, lb)
+                            - u_ch.tap_of(0.0, vref, 1'b0, rsel_k[k], 6'd32, la, lb)) / i_pt[k] / 1e3;
+                $fdisplay(fd, "%0d %.6f %0d %.5f %.5f %.5f", d, u_ch.rs, t, g[1], g[2], g[3]);
+            end
+        end
+        u_ch.rs = 1.0;
+        $display("model: gtrim done draws = %0d", draws);
     endtask
 
 endmodule

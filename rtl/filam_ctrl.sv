@@ -1,4 +1,5 @@
-// filam_ctrl runs the channel's calibration, range changes and sample timing (doc/datasheet/ctrl.md).
+// filam_ctrl runs the channel's calibration, range changes and sample timing, and decodes the
+// gain trim (doc/datasheet/ctrl.md).
 `timescale 1ns/1ps
 
 module filam_ctrl (
@@ -15,7 +16,10 @@ module filam_ctrl (
     output logic       SAMPLE,
     output logic       READY,
     output logic [1:0] HRANGE,
-    output logic       STUP
+    output logic       STUP,
+    input  logic [6:0] GTRIM,
+    output logic [8:0] GA,
+    output logic [7:0] GB
 );
 
     localparam logic [1:0] CODE_R1 = 2'b01;
@@ -33,7 +37,7 @@ module filam_ctrl (
 
     // ---- Sequencer (CLK_CAL rising) ------------------------------------------------------
     logic [3:0] k;        // rising edges since release, saturates at K_LAST
-    logic       started;  // set at k = 1: SAMPLE tracks from here on
+    logic       started;  // set at k = 11, as calibration ends: SAMPLE tracks from here on
     logic       arm;      // a search cycle: STROBE follows CLK_CAL low
     logic       cal_q, pre_q, ready_q;
     logic       stup_q;   // the input mirror's start-up current and fast tail: on from reset
@@ -53,7 +57,6 @@ module filam_ctrl (
             if (k != K_LAST) k <= k + 4'd1;
             case (k)
                 4'd0: begin                     // k = 1: calibration starts
-                    started <= 1'b1;
                     cal_q   <= 1'b1;
                     pre_q   <= 1'b1;
                     trim_q  <= 6'b100000;
@@ -68,9 +71,10 @@ module filam_ctrl (
                 end
                 4'd10: begin                    // k = 11: decide the LSB, end calibration
                     if (!COMP) trim_q[0] <= 1'b0;
-                    arm   <= 1'b0;
-                    cal_q <= 1'b0;
-                    pre_q <= 1'b0;
+                    arm     <= 1'b0;
+                    cal_q   <= 1'b0;
+                    pre_q   <= 1'b0;
+                    started <= 1'b1;
                 end
                 4'd14: ready_q <= 1'b1;         // k = 15: four release cycles done
                 default: ;
@@ -158,12 +162,33 @@ module filam_ctrl (
     // edge, the same edge that ends STROBE: the comparator must hold COMP for the flops' hold
     // time after STROBE falls. arm changes only while CLK_CAL = 1, so the gate cannot glitch.
     assign STROBE = arm & ~CLK_CAL & RST_N;
-    // Track from k = 1; hold_en rises only while CLK_S = 0, so SAMPLE falls once there.
+    // Track from k = 11, the edge that ends CAL; hold_en rises only while CLK_S = 0, so SAMPLE
+    // falls once there. While CAL = 1 the S/H holds: the shared ADC's charge at a connection
+    // then lands on HOLD alone, not on OUT, which the comparator reads and whose driver is
+    // still ringing from it 1 us later (doc/failures/gtrim_cal_adc_kick_hold.md).
     assign SAMPLE = started & (~hold_en | CLK_S) & RST_N;
     assign RSEL   = (!RST_N || cal_q) ? 3'b001
                   : {range_use == 2'b11, range_use == 2'b10, range_use == 2'b01};
     assign HRANGE = (hold_en && RST_N) ? last_range : 2'b00;
     // The start-up is on from the supply's first instant: through RST_N while in reset.
     assign STUP   = stup_q | ~RST_N;
+
+    // ---- Gain trim (static) ----------------------------------------------------------------
+    // GTRIM picks one of the ladder's 65 taps through a two-level switch tree: GA selects the
+    // group of eight (t / 8, group 8 holds tap 64 only), GB the tap in it (t % 8). Codes
+    // 65..127 have no tap and select tap 64, so one line of each is 1 at every code. Decoded
+    // without a flop: the trim belongs to neither clock nor to the sequence, so a register
+    // would only add a reset value to the tree and a clock edge before the trim reached it;
+    // GTRIM changes only while the chip is configured, so a decode glitch then does no harm.
+    // While CAL = 1 the tree selects tap 64, OUT itself: no current flows in R1 then, so every
+    // tap reads OUT, but OUT is driven and a tap sits behind ~0.3 MOhm of R1, where the shared
+    // ADC's charge at its connection would still be settling at a comparator strobe.
+    localparam logic [6:0] GT_TOP = 7'd64;  // the ladder's last tap
+
+    logic [6:0] gtap;
+
+    assign gtap = CAL ? GT_TOP : (GTRIM > GT_TOP) ? GT_TOP : GTRIM;
+    assign GA   = 9'd1 << gtap[6:3];
+    assign GB   = 8'd1 << gtap[2:0];
 
 endmodule

@@ -10,7 +10,8 @@ each corner in $SIGNOFF_DIR, simulating every deck through $SIGNOFF_HEADER and $
 
   block decks     benches/model/tia.sp, aicm.sp, sh.sp, dac.sp (the channel's blocks as the top
                   netlist connects them, benches/model/front.inc; the DAC alone at the folding
-                  nodes' voltages that model_tia prints) and benches/comp_mc.sp (no mismatch at
+                  nodes' voltages that model_tia prints), benches/model/tap.sp (the stage and
+                  its bias alone: the gain trim's taps) and benches/comp_mc.sp (no mismatch at
                   a corner): their figures become params.txt
   the model       model/filam_channel.sv run by rtl/filam_ctrl.sv (model/filam_run.sv) in
                   Icarus: each point from power-up; unless --no-records, the full sweep and the
@@ -25,7 +26,9 @@ codes), with error_pct (the model's own code) for 1 uA on R2 and trim_diff, the 
 points; with the records,
 sweep_slope_pct (the model's worst half-decade slope deviation over 10 nA to 10 uA), cal_r1_na
 and cal_r3_na (worst residual over the draws), cal_code_miss, cal_gain_pct and
-cal_gain_sigma_pct (the gain at 1 uA on R2 under the drawn mismatch); at tt, params_tt_stale
+cal_gain_sigma_pct (the gain at 1 uA on R2 under the drawn mismatch), gtrim_r1_pct, gtrim_r2_pct,
+gtrim_r3_pct and gtrim_r13_pct (the worst error of the gain after the production trim search of
+scripts/gtrim_search.py over as many parts, their resistance drawn); at tt, params_tt_stale
 (parameters in which model/params_tt.txt differs from this run's). With --params FILE it runs
 the model alone on a parameter file (make model). Exits non-zero when a simulation fails or a
 figure can't be read.
@@ -40,6 +43,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_figures as mf  # noqa: E402
+import gtrim_search as gs  # noqa: E402
 
 ROOT = os.getcwd()
 FIXTURE = "benches/lib/channel_fixture.inc"
@@ -51,12 +55,14 @@ DECKS = {
     "dac": ("benches/model/dac.sp", [f"dac{c}_na_{n}" for c in (0, 1) for n in range(64)]),
     "aicm": ("benches/model/aicm.sp", ["i0_na", "ical_na"] + [f"ratio_{n}" for n in range(7)]),
     "sh": ("benches/model/sh.sp", ["ped_lo_mv", "ped_hi_mv", "drift_lo_mv", "drift_hi_mv",
-                                   "sh_lo_v", "sh_hi_v"]),
+                                   "sh_lo_v", "sh_hi_v", "adc_lo_r1_mv", "adc_hi_r1_mv"]),
     "comp": ("benches/comp_mc.sp", ["vos_mv", "vos_first_mv"]),
     "tia": ("benches/model/tia.sp",
             [f"{p}_{k}" for k in (1, 2, 3) for p in ("r_ohm", "a", "vos_uv", "kt_uv_na")]
             + ["vhi_v", "vlo_v", "vfa_v", "vfb_v"]),
+    "tap": ("benches/model/tap.sp", [f"tapf_{t}" for t in range(65)]),
     "channel": ("benches/channel.sp", ["gain_kohm", "trim_code"]),
+    "gtrim": ("benches/gtrim.sp", ["gain_kohm_r1", "gain_kohm_r2", "gain_kohm_r3"]),
 }
 # figures of a deck that are the model's parameters under another name, or not parameters
 RENAMED = {"comp": {"vos_mv": "vos_cmp_mv", "vos_first_mv": "vos_cmp_first_mv"}}
@@ -148,7 +154,8 @@ def block_params(header, netlist, folder, jobs, points):
         chans = {p: pool.submit(simulate, "channel", header, netlist, folder, {"iph": p},
                                 f"channel_{p}") for p in points}
         tia = pool.submit(simulate, "tia", header, netlist, folder)
-        rest = {n: pool.submit(simulate, n, header, netlist, folder) for n in ("aicm", "sh", "comp")}
+        rest = {n: pool.submit(simulate, n, header, netlist, folder)
+                for n in ("sh", "aicm", "comp", "tap")}  # sh, the longest, first
         t = tia.result()
         dac = pool.submit(simulate, "dac", header, netlist, folder,
                           {"vfa_v": t["vfa_v"], "vfb_v": t["vfb_v"]})
@@ -156,7 +163,7 @@ def block_params(header, netlist, folder, jobs, points):
         figs.update({n: f.result() for n, f in rest.items()})
         channel = {p: f.result() for p, f in chans.items()}
     params = {}
-    for name in ("dac", "aicm", "tia", "sh", "comp"):
+    for name in ("dac", "aicm", "tia", "sh", "comp", "tap"):
         for key in DECKS[name][1]:
             if key not in NOT_PARAMS:
                 params[RENAMED.get(name, {}).get(key, key)] = figs[name][key]
@@ -234,6 +241,16 @@ def run_model(params_file, folder, points, records, draws, seed, codes=None):
     figs["cal_r1_na"], figs["cal_r3_na"], figs["cal_code_miss"] = mf.cal_figures(recs)
     figs["cal_gain_pct"], figs["cal_gain_sigma_pct"] = mf.gain_figures(recs)
     figs["cal_draws"] = draws
+
+    gt = os.path.join(folder, "gtrim.txt")
+    vvp_run("gtrim", "gtrim", f"+records={gt}", f"+draws={draws}", f"+seed={seed}",
+            f"+sigmas={os.path.join(ROOT, SIGMAS)}")
+    with open(gt) as f:
+        parts = mf.read_gtrim(f.read())
+    if len(parts) != draws:
+        raise RuntimeError(f"model run gtrim: {len(parts)} parts, not {draws}")
+    trimmed = mf.gtrim_figures(parts, gs.search, gs.NOMINAL_KOHM)
+    figs["gtrim_err"], figs["gtrim_lo"], figs["gtrim_hi"] = trimmed
     return figs
 
 
@@ -338,6 +355,11 @@ def main():
         print(f"cal_gain_pct = {figs['cal_gain_pct']:.4f}")
         print(f"cal_gain_sigma_pct = {figs['cal_gain_sigma_pct']:.4f}")
         print(f"cal_draws = {figs['cal_draws']}")
+        print(f"model: the production gain trim over {figs['cal_draws']} parts, codes "
+              f"{figs['gtrim_lo']} to {figs['gtrim_hi']}")
+        for k in (1, 2, 3):
+            print(f"gtrim_r{k}_pct = {figs['gtrim_err'][k - 1]:.4f}")
+        print(f"gtrim_r13_pct = {max(figs['gtrim_err'][0], figs['gtrim_err'][2]):.4f}")
 
 
 if __name__ == "__main__":

@@ -54,9 +54,47 @@ def fixture_params(text, names):
 
 
 def timing_plusargs(fixture_text):
-    """The channel's timing in ns as vvp plusargs, from the fixture's .param lines."""
-    t = fixture_params(fixture_text, ["tcal", "ts", "ts0", "trst"])
-    return [f"+{n}_ns={t[n] * 1e9:.6f}" for n in ("tcal", "ts", "ts0", "trst")]
+    """The channel's timing in ns, and its gain trim's code, as vvp plusargs, from the
+    fixture's .param lines."""
+    t = fixture_params(fixture_text, ["tcal", "ts", "ts0", "trst", "gtrim"])
+    if t["gtrim"] != int(t["gtrim"]) or not 0 <= t["gtrim"] <= 127:
+        raise ValueError(f"the fixture's gtrim is not a code 0 .. 127: {t['gtrim']!r}")
+    return ([f"+{n}_ns={t[n] * 1e9:.6f}" for n in ("tcal", "ts", "ts0", "trst")]
+            + [f"+gtrim={int(t['gtrim'])}"])
+
+
+def read_gtrim(text, taps=65):
+    """The model's gain-trim records 'draw rs tap g1 g2 g3' -> {draw: {tap: (g1, g2, g3)}}
+    (kOhm at 100 nA on R1, 1 uA on R2, 10 uA on R3); every draw must have every tap."""
+    parts = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        f = line.split()
+        if len(f) != 6:
+            raise ValueError(f"garbled gain-trim record: {line!r}")
+        parts.setdefault(int(f[0]), {})[int(f[2])] = tuple(float(x) for x in f[3:])
+    if not parts:
+        raise ValueError("no gain-trim records")
+    for d, g in parts.items():
+        if sorted(g) != list(range(taps)):
+            raise ValueError(f"gain-trim draw {d}: {len(g)} taps, not {taps}")
+    return parts
+
+
+def gtrim_figures(parts, search, nominal):
+    """The production search on each part's R2 gains: the worst |error| in % of the trimmed
+    gain on R1, R2 and R3 against nominal ({1: kOhm, 2: kOhm, 3: kOhm}), and the lowest and
+    highest code returned."""
+    worst = [0.0, 0.0, 0.0]
+    codes = []
+    for d in sorted(parts):
+        g = parts[d]
+        t = search(lambda tap: g[tap][1])
+        codes.append(t)
+        for k in range(3):
+            worst[k] = max(worst[k], abs(100.0 * (g[t][k] / nominal[k + 1] - 1.0)))
+    return worst, min(codes), max(codes)
 
 
 def read_sweep(text):

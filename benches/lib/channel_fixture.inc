@@ -44,10 +44,22 @@ Ccl CLK_CAL 0 10f
 Ccs CLK_S 0 10f
 Crs RST_N 0 10f
 
-Xctrl VDD 0 CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5
-+ STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 STUP filam_ctrl_a
+* GTRIM, the chip's gain-trim register, static from power-up: bit k of .param gtrim (a deck may
+* set another code; 26 is the nominal one, doc/datasheet/tia.md)
+.param gtrim=26
+VG6 GTRIM6 0 {floor(gtrim/64) - 2*floor(gtrim/128) > 0.5 ? vdd : 0}
+VG5 GTRIM5 0 {floor(gtrim/32) - 2*floor(gtrim/64) > 0.5 ? vdd : 0}
+VG4 GTRIM4 0 {floor(gtrim/16) - 2*floor(gtrim/32) > 0.5 ? vdd : 0}
+VG3 GTRIM3 0 {floor(gtrim/8) - 2*floor(gtrim/16) > 0.5 ? vdd : 0}
+VG2 GTRIM2 0 {floor(gtrim/4) - 2*floor(gtrim/8) > 0.5 ? vdd : 0}
+VG1 GTRIM1 0 {floor(gtrim/2) - 2*floor(gtrim/4) > 0.5 ? vdd : 0}
+VG0 GTRIM0 0 {gtrim - 2*floor(gtrim/2) > 0.5 ? vdd : 0}
+
+Xctrl VDD 0 CLK_CAL CLK_S RST_N RANGE1 RANGE0 COMP GTRIM6 GTRIM5 GTRIM4 GTRIM3 GTRIM2 GTRIM1 GTRIM0
++ CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE READY HRANGE1 HRANGE0 STUP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_ctrl_a
 Xch VDD 0 IN VREF IBIAS HOLD CAL RSEL1 RSEL2 RSEL3 T0 T1 T2 T3 T4 T5 STROBE PRE_EN SAMPLE COMP
-+ STUP filam_channel
++ STUP GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_channel
 
 * shared ADC: connected from tadc before each CLK_S fall to tconv after it, precharged to VOTH between
 * (the precharge ends 1 us before the connection and restarts 1 us after it ends)

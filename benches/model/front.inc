@@ -5,27 +5,30 @@
 *   Vm_sum   SUM (the stage's side) to SUM_M (the mirror's): + is current the mirror sinks
 *   Vm_fa    FA_D (the DAC's side) to FA, Vm_fb FB_D to FB: + is current the DAC drives in
 * The logic's pins are static bench sources (CAL = 0, no range, trim code 32, comparator off,
-* STUP = 0: running after calibration); a deck alters them, and drives SAMPLE and loads HOLD
+* STUP = 0: running after calibration; GTRIM's lines at .param gtrim, benches/lib/gtrim_lines.inc); a deck alters them, and drives SAMPLE and loads HOLD
 * itself. The photocurrent is Iph, beside the bench photodiode's 2 pF and junction.
 * tests/scripts/test_model_bench.py checks these lines against spice/filam_channel.spice.
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 .include spice/filam_aicm.spice
 .include spice/filam_tia.spice
+.include benches/lib/gtrim_lines.inc
 Xpd IN VDD filam_pd iph=0
 Iph VDD IN 0
 Xbias VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP STUP filam_bias
 Xaicm VDD 0 IN VREF SUM_M CAL IB_A filam_aicm
-Xtia VDD 0 SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 filam_tia
+Xtia VDD 0 SUM VREF OUT FA FB RSEL1 RSEL2 RSEL3 IB_OP1 IB_OP2 TAP
++ GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
 Xdac VDD 0 FA_D FB_D T0 T1 T2 T3 T4 T5 CAL IB_DAC filam_trimdac
-Xsh VDD 0 OUT HOLD SAMPLE filam_sh
-Xcmp VDD 0 OUT VREF COMP STROBE PRE_EN IB_CMP filam_comp
+Xsh VDD 0 TAP HOLD SAMPLE filam_sh
+Xcmp VDD 0 TAP VREF COMP STROBE PRE_EN IB_CMP filam_comp
 Vm_sum SUM SUM_M 0
 Vm_fa FA_D FA 0
 Vm_fb FB_D FB 0
 * the top netlist's estimated wire loads
 Cw_SUM SUM 0 20f
 Cw_OUT OUT 0 30f
+Cw_TAP TAP 0 30f
 Cw_FA FA 0 10f
 Cw_FB FB 0 10f
 Cw_IB_A IB_A 0 10f

@@ -10,6 +10,7 @@ model_sh: the sample-and-hold's pedestal and drift for the channel model, both e
 *   ped_lo_mv, ped_hi_mv       HOLD 10 us after the edge (when the channel benches read it)
 *                              minus HOLD 0.02 us before it
 *   drift_lo_mv, drift_hi_mv   HOLD at th + 140 us minus at th + 40 us (ADC away)
+* and, on R1, the ADC's charge left at the edge (below).
 .include benches/model/front.inc
 .param th = 60u
 VS samps 0 pwl(0 0 10u 0 10.005u {vdd} {th} {vdd} {th+5n} 0)
@@ -80,6 +81,44 @@ while k < 2
       echo "ped_hi_mv = $&ped"
       echo "drift_hi_mv = $&drift"
       echo "sh_hi_v = $&vo"
+    end
+  end
+  setplot const
+  let k = k + 1
+end
+* R1, whose tap settles slowest: the shared ADC's charge still on HOLD at the hold edge, HOLD
+* 0.02 us before it with the ADC precharged as above, minus the same with the ADC precharged to
+* the level that the first run held there (no charge to share). R2's is at most 0.0125 mV
+* (design review G1) and R3's tap settles faster still, so the model carries R1's alone.
+*   adc_lo_r1_mv, adc_hi_r1_mv   at 10 nA (the level of sh_lo_v) and 110 nA (sh_hi_v)
+alter vr2 dc = 0
+alter vr1 dc = $vsup
+setplot const
+let k = 0
+while k < 2
+  if k = 0
+    alter iph dc = 10n
+    alter vpc dc = 1.16
+  else
+    alter iph dc = 110n
+    alter vpc dc = 0.56
+  end
+  tran 2n 205u 0 $&tmx
+  let h0 = -1
+  meas tran h0 find v(HOLD) at=$&const.t0
+  set hadc = "$&h0"
+  alter vpc dc = $hadc
+  tran 2n 205u 0 $&tmx
+  let h0n = -1
+  meas tran h0n find v(HOLD) at=$&const.t0
+  let adc = 1e3*($hadc - h0n)
+  if $hadc < 0 or h0n < 0
+    echo "model_sh: a measurement failed on R1; no figure printed"
+  else
+    if const.k = 0
+      echo "adc_lo_r1_mv = $&adc"
+    else
+      echo "adc_hi_r1_mv = $&adc"
     end
   end
   setplot const

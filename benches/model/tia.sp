@@ -12,6 +12,7 @@ model_tia: the transimpedance stage's parameters for the channel model, each ran
 *   vhi_v, vlo_v  OUT on R1 at IPH = 0.5 uA (2 uA sunk from SUM), and with 0.2 uA pushed into SUM
 *                 by the bench source Itst at IPH = 0
 *   vfa_v, vfb_v  FA and FB at code 32 on R1 at 10 nA, where model_dac holds the DAC's outputs
+* (GTRIM at the nominal code of benches/lib/gtrim_lines.inc; benches/model/tap.sp reads the taps)
 .include benches/model/front.inc
 VSMP SAMPLE 0 {vdd}
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2

@@ -23,7 +23,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # the tree and the flow's own repair after clock tree synthesis stays in place.
 export SKIP_CTS_REPAIR_TIMING = 0
 
-# 33 flops and about 100 gates: a small core, lightly filled so it routes at once
+# 34 flops and about 130 gates: a small core, lightly filled so it routes at once
 export CORE_UTILIZATION = 30
 # fixed detailed-routing seed: the same RTL routes the same way every run
 export OR_SEED = 7

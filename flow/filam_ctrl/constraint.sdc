@@ -28,6 +28,10 @@ set_false_path -hold -from [get_ports {RANGE[*]}]
 # a CLK_CAL fall is timed to the CLK_CAL flops (the CLK_S flops reload their reset values
 # whenever it lands), and gates each output to its reset value
 set_false_path -from [get_ports RST_N]
+# GTRIM: the trim register's code, static: it changes only while the chip is configured, before
+# the channel runs, and reaches GA and GB through gates alone (no flop). No clock launches it and
+# no edge samples GA or GB, so no path from it is timed
+set_false_path -from [get_ports {GTRIM[*]}]
 
 # each output drives one or two kit inverters in the analog blocks (about 6 fF each) and wire
 set_load 0.02 [all_outputs]

@@ -3,8 +3,9 @@
 # with the routed parasitics read and both corners loaded.
 
 # activity: the clocks at 25 kHz and 5 kHz; RANGE, COMP and RST_N 0.1 transitions a CLK_CAL
-# period (more than the channel makes), propagated through the logic
+# period (more than the channel makes), propagated through the logic; GTRIM none (static)
 set_power_activity -input -activity 0.1 -clock [get_clocks CLK_CAL]
+set_power_activity -input_ports [get_ports {GTRIM[*]}] -activity 0 -clock [get_clocks CLK_CAL]
 
 foreach corner $::env(CORNERS) {
   utl::metric_float "timing__setup__ws__corner:$corner" \

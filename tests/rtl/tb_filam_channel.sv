@@ -9,7 +9,7 @@
 //    (op-amp offset uniform over the trim's span and a quarter of it beyond each end, the rest
 //    from the sigmas): TRIM within one code of the model's ideal_code(); READY at the 15th
 //    CLK_CAL rise after the synchronised release; the first hold at the first CLK_S fall after
-//    READY; the held value the model's OUT on HRANGE's range, within the pedestal; and TRIM
+//    READY; the held value the model's TAP on HRANGE's range, within the pedestal; and TRIM
 //    exactly ideal_code() in at least 90 % of them.
 // 2. RANGE changes at 18 phases against CLK_S, and changes whose pins pass through 00 or 11 for
 //    less than a CLK_S period: at every hold HRANGE and the held value agree; the code is taken
@@ -33,17 +33,22 @@ module tb_filam_channel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
     wire        stup;
-    real        out, hold;
+    logic [6:0] gtrim = 7'd0;                 // the fixture's gain trim, +gtrim
+    wire  [8:0] ga;
+    wire  [7:0] gb;
+    real        out, tap, hold;
 
     filam_ctrl dut (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup),
+        .GTRIM(gtrim), .GA(ga), .GB(gb)
     );
 
     filam_channel u_ch (
         .IPH(iph), .VREF(vref), .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe),
-        .PRE_EN(pre_en), .SAMPLE(sample), .COMP(comp), .OUT(out), .HOLD(hold)
+        .PRE_EN(pre_en), .SAMPLE(sample), .GA(ga), .GB(gb), .COMP(comp), .OUT(out),
+        .TAP(tap), .HOLD(hold)
     );
 
     // ---- Bookkeeping ---------------------------------------------------------------------
@@ -64,6 +69,10 @@ module tb_filam_channel;
 
     function automatic real mag(input real x);
         return x < 0.0 ? -x : x;
+    endfunction
+    // the larger magnitude of a figure's two ends
+    function automatic real mag_max(input real a, input real b);
+        return mag(a) > mag(b) ? mag(a) : mag(b);
     endfunction
 
     function automatic bit same_t(input real a, input real b);
@@ -133,13 +142,13 @@ module tb_filam_channel;
     endfunction
 
     // ---- Checks shared by the parts -----------------------------------------------------------
-    // The value on HOLD 10 us after a hold edge against the model's OUT on HRANGE's range.
+    // The value on HOLD 10 us after a hold edge against the model's TAP on HRANGE's range.
     task automatic check_held(input string tag);
         real v, e;
         v = hold;
-        e = u_ch.out_of(iph, vref, 1'b0, onehot(hrange), trim);
+        e = u_ch.tap_of(iph, vref, 1'b0, onehot(hrange), trim, ga, gb);
         check(hrange !== 2'b00 && mag(v - e) <= tol,
-              $sformatf("%s: held %0.4f mV, OUT on HRANGE %b %0.4f mV", tag,
+              $sformatf("%s: held %0.4f mV, TAP on HRANGE %b %0.4f mV", tag,
                         (v - vref) * 1e3, hrange, (e - vref) * 1e3));
     endtask
 
@@ -266,6 +275,11 @@ module tb_filam_channel;
         t_s   = plus_real("ts_ns");
         t_s0  = plus_real("ts0_ns");
         t_rst = plus_real("trst_ns");
+        begin
+            int g;
+            if (!$value$plusargs("gtrim=%d", g)) $fatal(1, "tb_filam_channel: no +gtrim");
+            gtrim = g[6:0];
+        end
         if (!$value$plusargs("sigmas=%s", sig)) $fatal(1, "tb_filam_channel: no +sigmas");
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         clocks_on = 1'b1;
@@ -276,7 +290,9 @@ module tb_filam_channel;
         w = vos_hi - vos_lo;
         vos_lo -= w / 4.0;
         vos_hi += w / 4.0;
-        tol = (mag(u_ch.ped_lo) > mag(u_ch.ped_hi) ? mag(u_ch.ped_lo) : mag(u_ch.ped_hi)) + 5e-6;
+        // a held value is TAP plus the pedestal and, on R1, the ADC's residual: at most the
+        // larger end of each
+        tol = mag_max(u_ch.ped_lo, u_ch.ped_hi) + mag_max(u_ch.adc_lo_r1, u_ch.adc_hi_r1) + 5e-6;
 
         // 1. Calibration and READY timing: 14 rounds of the 16 CLK_S phases, ranges in turn,
         //    0.06 to 0.6 V above VREF on the range.

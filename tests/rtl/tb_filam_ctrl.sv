@@ -8,7 +8,11 @@
 // RANGE = 11 from power-up at 16 CLK_S phases; RANGE during calibration and release; range
 // changes after READY with skewed pins, taken at a hold edge and applied at the CLK_S rise
 // after it (never on a hold edge); 00 keeping the range; HRANGE at the taking edge; a
-// reset in mid-search and in mid-operation. Each failed check prints a line starting "MISS".
+// reset in mid-search and in mid-operation; the gain-trim decode at all 128 codes of GTRIM, in
+// reset before any clock edge and again in operation (GA, GB one-hot, the tap min(GTRIM, 64);
+// tap 64 while CAL = 1),
+// and GA and GB one-hot at every change through the run. Each failed check prints a line
+// starting "MISS".
 // The last line is "N passed, M failed"; the exit status is non-zero if M > 0.
 `timescale 1ns/1ps
 
@@ -24,17 +28,21 @@ module tb_filam_ctrl;
     logic       rst_n   = 1'b0;          // power-on reset from time 0, no edge on RST_N
     logic       comp    = 1'b0;
     logic [1:0] range_pins = 2'b01;
+    logic [6:0] gtrim = 7'd40;           // the trim register's code, static between the sweeps
 
     wire        cal, strobe, pre_en, sample, ready;
     wire [3:1]  rsel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
     wire        stup;
+    wire [8:0]  ga;
+    wire [7:0]  gb;
 
     filam_ctrl dut (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup),
+        .GTRIM(gtrim), .GA(ga), .GB(gb)
     );
 
     // ---- Bookkeeping ---------------------------------------------------------------------
@@ -174,6 +182,26 @@ module tb_filam_ctrl;
         if (!(rsel === 3'b001 || rsel === 3'b010 || rsel === 3'b100)) onehot_bad++;
     end
 
+    // GA and GB one-hot whenever either moves (the sweeps included), known or not
+    integer gab_bad = 0;
+    always @(ga or gb) if (xmon) begin
+        if (!($countones(ga) == 1 && ^ga !== 1'bx && $countones(gb) == 1 && ^gb !== 1'bx))
+            gab_bad++;
+    end
+
+    // While CAL = 1 the tree selects tap 64 (OUT), whatever GTRIM holds; after CAL falls, GTRIM's
+    // tap again. Checked whenever CAL, GA or GB moves, a moment after (the decode is gates).
+    integer gcal_bad = 0, gcal_seen = 0, grel_bad = 0;
+    always @(cal or ga or gb) if (xmon) #0.01 begin
+        if (cal === 1'b1) begin
+            gcal_seen++;
+            if (!(ga === 9'b1_0000_0000 && gb === 8'b0000_0001)) gcal_bad++;
+        end else if (cal === 1'b0 && rst_n === 1'b1) begin
+            if (!(ga === (9'd1 << ((gtrim > 64 ? 64 : gtrim) / 8))
+                  && gb === (8'd1 << ((gtrim > 64 ? 64 : gtrim) % 8)))) grel_bad++;
+        end
+    end
+
     bit     follow_en = 1'b0;                 // SAMPLE must equal CLK_S
     integer follow_bad = 0;
     always @(clk_s)  if (follow_en) #0.01 if (sample !== clk_s) follow_bad++;
@@ -186,6 +214,26 @@ module tb_filam_ctrl;
               && ready === 1'b0 && rsel === 3'b001 && trim === 6'b100000 && hrange === 2'b00
               && stup === 1'b1,
               {tag, ": reset values"});
+    endtask
+
+    // Gain trim: every code of GTRIM, one check a code. The tap is min(code, 64); GA has its
+    // bit tap / 8 set and no other, GB its bit tap % 8 and no other. GTRIM is left at 127.
+    task automatic gain_trim_sweep(input string tag);
+        integer c, tap;
+        logic [8:0] ga_exp;
+        logic [7:0] gb_exp;
+        for (c = 0; c < 128; c++) begin
+            gtrim = c[6:0];
+            #1;
+            tap = c > 64 ? 64 : c;
+            ga_exp = '0;
+            gb_exp = '0;
+            ga_exp[tap / 8] = 1'b1;
+            gb_exp[tap % 8] = 1'b1;
+            check(ga === ga_exp && gb === gb_exp,
+                  $sformatf("%s: GTRIM = %0d, GA = %b, GB = %b (expected tap %0d: GA = %b, GB = %b)",
+                            tag, c, ga, gb, tap, ga_exp, gb_exp));
+        end
     endtask
 
     // Power-up from reset to two CLK_S periods past the first calibrated hold.
@@ -243,7 +291,7 @@ module tb_filam_ctrl;
               $sformatf("%s: first CAL edge %0.1f us after RST_N", tag, (tk[1] - t_rel) / 1000.0));
         check(n_cal_up == 1 && same_t(t_cal_up, tk[1]), {tag, ": CAL rises at k = 1"});
         check(n_pre_up == 1 && same_t(t_pre_up, tk[1]), {tag, ": PRE_EN rises at k = 1"});
-        check(n_smp_up >= 1 && same_t(t_smp_up1, tk[1]), {tag, ": SAMPLE rises at k = 1"});
+        check(n_smp_up >= 1 && same_t(t_smp_up1, tk[11]), {tag, ": SAMPLE rises at k = 11, as CAL falls"});
         check(n_cal_dn == 1 && same_t(t_cal_dn, tk[11]), {tag, ": CAL falls at k = 11"});
         check(n_pre_dn == 1 && same_t(t_pre_dn, tk[11]), {tag, ": PRE_EN falls at k = 11"});
         check(n_rdy_up == 1 && same_t(t_rdy_up, tk[15]), {tag, ": READY rises at k = 15"});
@@ -265,7 +313,7 @@ module tb_filam_ctrl;
         end
         check(ok, {tag, ": TRIM changes only at k = 6..11"});
 
-        // SAMPLE: 1 from k = 1 until the first CLK_S falling edge after READY.
+        // SAMPLE: 0 while CAL = 1, 1 from k = 11 until the first CLK_S falling edge after READY.
         found = 0;
         t_hold_exp = -1.0;
         for (i = 0; i < n_sneg; i++)
@@ -396,6 +444,9 @@ module tb_filam_ctrl;
         #1000;
         xmon = 1'b1;
         #9000 check_reset_state("RST_N low from time 0, before any clock edge");
+        //    The gain trim in reset, before any clock edge: it follows GTRIM alone.
+        gain_trim_sweep("gain trim in reset");
+        gtrim = 7'd40;
 
         // 2. Trim search and sequence, one power-up a case, CLK_S and RST_N phases varied.
         for (i = 0; i < n_cases; i++)
@@ -509,7 +560,7 @@ module tb_filam_ctrl;
         rst_n = 1'b1;
         #1 check(^outs !== 1'bx, "outputs known after the last release");
         repeat (3) @(posedge clk_cal);
-        #1 check(cal === 1'b1 && sample === 1'b1, "sequence restarts after the last release");
+        #1 check(cal === 1'b1 && sample === 1'b0, "sequence restarts after the last release (S/H holding)");
 
         // 9. A 5 us reset pulse between CLK_CAL falling edges during operation: the clears act
         //    at once, and the sequence restarts from the next CLK_CAL fall.
@@ -524,11 +575,24 @@ module tb_filam_ctrl;
                  "after a 5 us reset pulse the state stays cleared");
         @(negedge clk_cal);
         @(posedge clk_cal);
-        #1 check(cal === 1'b1 && ready === 1'b0 && sample === 1'b1,
+        #1 check(cal === 1'b1 && ready === 1'b0 && sample === 1'b0,
                  "after a 5 us reset pulse calibration restarts at the next CLK_CAL rise");
+
+        // 10. The gain trim again in operation, a quarter CLK_S period after a hold edge of the
+        //     calibration that the short reset restarted.
+        wait (ready === 1'b1);
+        @(negedge clk_s);
+        #(T_S / 4);
+        check(ready === 1'b1 && cal === 1'b0, "in operation before the gain-trim sweep");
+        gain_trim_sweep("gain trim in operation");
+        gtrim = 7'd40;
 
         check(x_events == 0, $sformatf("no unknown output after the first reset (%0d seen)", x_events));
         check(onehot_bad == 0, $sformatf("RSEL always one-hot (%0d violations)", onehot_bad));
+        check(gab_bad == 0, $sformatf("GA and GB always one-hot (%0d violations)", gab_bad));
+        check(gcal_seen > 0 && gcal_bad == 0,
+              $sformatf("tap 64 while CAL = 1 (%0d of %0d changes otherwise)", gcal_bad, gcal_seen));
+        check(grel_bad == 0, $sformatf("GTRIM's tap while CAL = 0 (%0d changes otherwise)", grel_bad));
         finish_run;
     end
 

@@ -6,6 +6,8 @@
 // RST_N low from time 0: checked before any clock edge, with RANGE and COMP unknown; then with
 // both clocks running; then released into calibration and operation, and asserted in
 // mid-operation and in mid-search, checked at once and while held, and after each release.
+// GTRIM is a defined code from time 0 (a static trim), so the gain-trim lines GA and GB are
+// checked with the other outputs: 34 output bits a check.
 // Each check counts the output bits that are X or Z and prints a line starting "MISS" when any
 // is; the last line is "unknown_outputs = N", the count over all checks; the exit status is
 // non-zero if N > 0.
@@ -17,18 +19,22 @@ module tb_filam_reset;
     logic       clk_cal = 1'b0, clk_s = 1'b1, rst_n = 1'b0;
     logic [1:0] range_pins = 2'bxx;           // unknown until one CLK_S period before release
     logic       comp = 1'bx;
+    logic [6:0] gtrim = 7'd40;                // the trim register's code, static
 
     wire        cal, strobe, pre_en, sample, ready;
     wire [3:1]  rsel;
     wire [5:0]  trim;
     wire [1:0]  hrange;
     wire        stup;
-    wire [16:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange, stup};
+    wire [8:0]  ga;
+    wire [7:0]  gb;
+    wire [33:0] outs = {cal, rsel, trim, strobe, pre_en, sample, ready, hrange, stup, ga, gb};
 
     filam_ctrl dut (
         .CLK_CAL(clk_cal), .CLK_S(clk_s), .RST_N(rst_n), .RANGE(range_pins), .COMP(comp),
         .CAL(cal), .RSEL(rsel), .TRIM(trim), .STROBE(strobe), .PRE_EN(pre_en),
-        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup)
+        .SAMPLE(sample), .READY(ready), .HRANGE(hrange), .STUP(stup),
+        .GTRIM(gtrim), .GA(ga), .GB(gb)
     );
 
     // comparator stand-in: keeps the trial bit below code 40
@@ -58,7 +64,7 @@ module tb_filam_reset;
     task automatic check_known(input string tag);
         integer n;
         n = 0;
-        for (int b = 0; b < 17; b++) if (outs[b] !== 1'b0 && outs[b] !== 1'b1) n++;
+        for (int b = 0; b < 34; b++) if (outs[b] !== 1'b0 && outs[b] !== 1'b1) n++;
         n_checks++;
         unknown += n;
         if (n > 0) $display("MISS %s: %0d unknown output bits, outputs %b (t = %0.3f us)", tag, n, outs,
@@ -114,7 +120,7 @@ module tb_filam_reset;
         repeat (2) @(negedge clk_s);
         #1 check_known("operation after the third release");
 
-        $display("%0d checks of 17 output bits", n_checks);
+        $display("%0d checks of 34 output bits", n_checks);
         $display("unknown_outputs = %0d", unknown);
         $finish_and_return(unknown > 0 ? 1 : 0);
     end

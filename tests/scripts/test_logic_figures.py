@@ -49,6 +49,20 @@ def test_reset_log_without_its_line_fails(tmp_path):
 
 
 def test_timing_from_fixture():
-    text = "* fixture\n.param tramp=20u tcal=40u ts=200u ts0=59u tedge=5n\n.param trst=50u\n"
+    text = ("* fixture\n.param tramp=20u tcal=40u ts=200u ts0=59u tedge=5n\n.param trst=50u\n"
+            ".param gtrim=26\n")
     assert mf.timing_plusargs(text) == ["+tcal_ns=40000.000000", "+ts_ns=200000.000000",
-                                        "+ts0_ns=59000.000000", "+trst_ns=50000.000000"]
+                                        "+ts0_ns=59000.000000", "+trst_ns=50000.000000",
+                                        "+gtrim=26"]
+
+
+@pytest.mark.parametrize("code", ["26.5", "128", "-1"])
+def test_a_gtrim_that_is_no_code_fails(code):
+    text = f".param tcal=40u ts=200u ts0=59u trst=50u gtrim={code}\n"
+    with pytest.raises(ValueError):
+        mf.timing_plusargs(text)
+
+
+def test_fixture_without_gtrim_fails():
+    with pytest.raises(ValueError):
+        mf.timing_plusargs(".param tcal=40u ts=200u ts0=59u trst=50u\n")

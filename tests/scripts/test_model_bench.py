@@ -32,7 +32,7 @@ def channel_body():
 class FrontEnd(unittest.TestCase):
     def test_front_end_is_the_top_netlist(self):
         with open(os.path.join(ROOT, "benches/model/front.inc")) as f:
-            front = f.read()
+            front = re.sub(r"\n\+", " ", f.read())
         split = {"SUM_M": "SUM", "FA_D": "FA", "FB_D": "FB"}
         mine = elements(front, split)
         top = elements(channel_body(), {"VSS": "0"})

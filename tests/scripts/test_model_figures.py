@@ -7,6 +7,9 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
 import model_figures as mf  # noqa: E402
 
+# the ranges' trimmed gains at 1 uA (kOhm), written out here, not read from the scripts
+NOMINAL = {1: 6000.0, 2: 600.0, 3: 60.0}
+
 
 def sweep(scale=None):
     """An ideal sweep, V = 4 IPH R_nominal, with some points scaled: {(k, n): factor}."""
@@ -199,6 +202,48 @@ class Params(unittest.TestCase):
             mf.read_params("r_ohm_2 = 1\nr_ohm_2 = 2\n")
         with self.assertRaises(ValueError):
             mf.read_params("# nothing\n")
+
+
+class GainTrim(unittest.TestCase):
+    @staticmethod
+    def records(scales):
+        """Parts whose gains follow the core's ladder, 600 kOhm at tap 26 for scale 1."""
+        lines = ["# draw rs tap gain_r1_kohm gain_r2_kohm gain_r3_kohm"]
+        for d, rs in enumerate(scales):
+            for t in range(65):
+                g = rs * 600.0 * (1 - (64 - t) / 198) / (1 - 38 / 198)
+                lines.append(f"{d} {rs:.4f} {t} {10 * g:.5f} {g:.5f} {g / 10:.5f}")
+        return "\n".join(lines) + "\n"
+
+    @staticmethod
+    def search(gain_of):
+        # the nearest tap, as the production search returns it
+        return min(range(65), key=lambda t: abs(gain_of(t) - 600.0))
+
+    def test_known_answer(self):
+        parts = mf.read_gtrim(self.records([1.0]))
+        worst, lo, hi = mf.gtrim_figures(parts, self.search, NOMINAL)
+        self.assertEqual((lo, hi), (26, 26))
+        for w in worst:
+            self.assertAlmostEqual(w, 0.0, places=3)
+
+    def test_worst_part_in_both_orders(self):
+        # 1.003: the nearest tap is still 26, 0.3 % high; 1.0 is exact
+        for order in ([1.0, 1.003], [1.003, 1.0]):
+            worst, _, _ = mf.gtrim_figures(mf.read_gtrim(self.records(order)), self.search, NOMINAL)
+            self.assertAlmostEqual(worst[1], 0.3, places=2)
+
+    def test_a_factor_of_two_is_seen(self):
+        worst, lo, hi = mf.gtrim_figures(mf.read_gtrim(self.records([2.0])), self.search, NOMINAL)
+        self.assertEqual(lo, 0)
+        self.assertGreater(worst[1], 50.0)
+
+    def test_garbled_short_or_empty_fails(self):
+        good = self.records([1.0])
+        for bad in ("", "# only a header\n", good.replace("0 1.0000 5 ", "0 1.0000 x "),
+                    "\n".join(good.splitlines()[:-1]) + "\n", good + "1 1.0 0 1 2\n"):
+            with self.assertRaises(ValueError):
+                mf.read_gtrim(bad)
 
 
 class Trim(unittest.TestCase):

@@ -5,6 +5,9 @@ ADC at 5 kS/s:
 
     V_HOLD = V_REF + 4 x IPH x R_k,   R1 = 1.5 MOhm, R2 = 150 kOhm, R3 = 15 kOhm
 
+R_k is set at production test by the gain trim GTRIM to within 0.5 % at every corner (a tap of
+the feedback ladder, found with a known 1 uA on R2; `tia.md`, Absolute gain).
+
 Each range spans 60 to 660 mV above V_REF = 0.5 V. The log-log slope between points half a
 decade apart stays within 4 % of unity, range changes included. At power-up the channel cancels
 its own offset with a 6-bit successive-approximation search of a trim code. It is built from
@@ -13,9 +16,11 @@ SKY130 1.8 V devices only and draws 47 uW at 1 uA. It accepts a photodiode of 1 
 - Active input mirror: an OTA holds the photodiode node at V_REF and drives an NMOS mirror of
   ratio 4. During calibration the mirror's output is steered to VDD, so the input loop stays
   closed and settled under light while the offset is trimmed.
-- Transimpedance stage: a folded-cascode op-amp with one array of 15 kOhm res_high_po units for
-  the three ranges. Each range has Kelvin force and sense switches, so no switch resistance sits
-  in a gain.
+- Transimpedance stage: a folded-cascode op-amp with one array of 18.7 kOhm res_high_po units
+  for the three ranges (R1 99 units, kept in parallel with R2's 11 or R3's one, so the ranges are
+  exactly 100 : 10 : 1). Each range has Kelvin force and sense switches, so no switch resistance
+  sits in a gain. A tap of R1, chosen by GTRIM through a tree of switches that carry no current,
+  scales every range alike; the S/H and comparator read it.
 - A trim DAC (6 bits plus a half unit during calibration) into the op-amp's folding nodes.
 - A comparator with offset storage, used during calibration only.
 - A bootstrapped sample-and-hold on 4 pF for the ADC.
@@ -53,14 +58,15 @@ corner.
  +-- filam_tia ---------------------------------------------------+
  | folded-cascode op-amp (lvt pair, NMOS folding sinks FA/FB,      |
  |   low-voltage PMOS cascode mirror) -> PMOS common-source output |
- | R1 1.5 MOhm / R2 150 kOhm / R3 15 kOhm: one array of 15 kOhm    |
- |   res_high_po units, Kelvin force (to SUM) and sense switches   |
- +---- FA FB ^ ------------------------------------------ OUT ----+
+ | R1 (99 units) alone, or beside R2 (11) or R3 (1): one array of  |
+ |   18.7 kOhm res_high_po units, Kelvin force and sense switches; |
+ |   GTRIM's tap of R1 (64 half units, tree of switches) -> TAP    |
+ +---- FA FB ^ ------------------------------------------ TAP ----+
              | trim current                              |
  filam_trimdac (6 bits + CAL half unit)     +------------+----------+
              ^ TRIM, CAL                    v                       v
  rtl/filam_ctrl.sv (sequence, SAR,     filam_sh: bootstrapped   filam_comp: lvt preamp
-   RANGE sync, HRANGE)                 NMOS, C_H = 4 pF -> HOLD  + StrongARM, OUT vs VREF
+   RANGE sync, HRANGE, GTRIM decode)   NMOS, C_H = 4 pF -> HOLD  + StrongARM, TAP vs VREF
  filam_bias: 1 uA in -> one mirrored current per block; IB_A x 4 while the logic's STUP = 1
 ```
 
@@ -77,11 +83,13 @@ corner.
 | CLK_S | in | 5 kHz sample clock, asynchronous to CLK_CAL; HOLD is taken at its falling edge |
 | RST_N | in | the chip's power-on reset, active low, asynchronous |
 | RANGE[1:0] | in | 01 = R1, 10 = R2, 11 = R3, 00 = keep the range; asynchronous |
+| GTRIM[6:0] | in | gain trim, static, from the chip's trim register: the code found at production test (0 to 64; 65 to 127 act as 64); `tia.md`, Absolute gain |
 | READY | out | 1 once calibration is done |
 | HRANGE[1:0] | out | range on which the value now on HOLD was taken (00: no calibrated sample yet) |
 
-The channel's analog top is `spice/filam_channel.spice`; the logic adds CLK_CAL, CLK_S, RST_N,
-RANGE, READY and HRANGE (`doc/interfaces.md`, Logic).
+The channel's analog top is `spice/filam_channel.spice`, whose pins GA0..GA8 and GB0..GB7 are the
+logic's decode of GTRIM; the logic adds CLK_CAL, CLK_S, RST_N, RANGE, GTRIM, READY and HRANGE
+(`doc/interfaces.md`, Logic).
 
 ## Electrical characteristics
 
@@ -161,10 +169,16 @@ Plots: `scripts/model_plots.py` (transfer, offset, calibration, start-up) and
 
 ## Interface rules
 
-- **ADC connection.** The ADC connects to HOLD while SAMPLE is still 1, at least 10 us before
-  the hold edge (the CLK_S fall). It stays connected through its conversion and disconnects
-  after the hold. The benches connect it 20 us before the edge, precharged to the far end of the
-  swing, and keep it for a 30 us conversion (`doc/interfaces.md`, The shared ADC on HOLD).
+- **ADC connection.** The ADC connects to HOLD while SAMPLE is still 1, at least 20 us before
+  the hold edge (the CLK_S fall): the S/H tracks the gain trim's tap, behind ~0.3 MOhm of R1.
+  On R1 the 20 us still leave up to 0.21 mV of the ADC's charge at the hold (+0.206 / -0.156 mV
+  at 10 nA / 110 nA at tt, +0.111 / +0.147 at ss_cold, +0.016 / -0.042 at ff_hot; deck
+  `benches/model/sh.sp` in the `model` bench of `.ci/run` on 5140a06, 2026-12-23, extracted
+  cores; design review G5), which the model carries. During
+  calibration the S/H holds, so the ADC's charge never reaches the search.
+  It stays connected through its conversion and disconnects after the hold. The benches
+  connect it 20 us before the edge, precharged to the far end of the swing, and keep it for a
+  30 us conversion (`doc/interfaces.md`, The shared ADC on HOLD).
 - **Reset timing that the 1 ms assumes.** RST_N must be released at most 180 us after the
   supply ramp starts. From its release, the logic reaches its first calibrated hold in at most
   820 us. Released at 250 us, the first calibrated sample came at 1059 us

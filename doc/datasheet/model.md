@@ -31,7 +31,8 @@ front end follows.
 | `benches/model/aicm.sp` | front.inc, S/H tracking into the ADC's 0.3 pF, IPH on the range that the channel bench selects for it (R1 below 99 nA, R2 to 1.05 uA, R3 above) | `i0_na` (dark, R1), `ratio_0..6` at 10 nA x 10^(n/2), `ical_na` (CAL = 1, 1 uA) |
 | `benches/model/tia.sp` | the same front end; the sense point is the wrapper's SNS; I(SUM) read by the ammeter; two bench sources add +-50 nA to FA and FB for the trim slope; one pushes 0.2 uA into SUM for the bottom of the swing | `r_ohm_k`, `a_k`, `vos_uv_k`, `kt_uv_na_k`, `vhi_v`, `vlo_v`, and `vfa_v`, `vfb_v` (FA, FB at code 32 on R1) |
 | `benches/model/dac.sp` | `filam_trimdac` biased by `filam_bias` (IB_DAC), FA and FB held at model_tia's `vfa_v`, `vfb_v` | `dac0_na_c`, `dac1_na_c`: I(FA) - I(FB) at every code, CAL = 0 and 1 |
-| `benches/model/sh.sp` | front.inc on R2, HOLD loaded by the shared ADC (`benches/lib/adc_load.inc`) precharged to the other end; two transients from the operating point, IPH = 100 nA and 1.1 uA | `ped_lo_mv`, `ped_hi_mv` (10 us after the edge), `drift_lo_mv`, `drift_hi_mv` (per 100 us), and the levels `sh_lo_v`, `sh_hi_v` |
+| `benches/model/sh.sp` | front.inc on R2, HOLD loaded by the shared ADC (`benches/lib/adc_load.inc`) precharged to the other end; two transients from the operating point, IPH = 100 nA and 1.1 uA; then on R1 at 10 nA and 110 nA, each twice: the ADC precharged to the other end, and precharged to the level the first run held (no charge) | `ped_lo_mv`, `ped_hi_mv` (10 us after the edge), `drift_lo_mv`, `drift_hi_mv` (per 100 us), the levels `sh_lo_v`, `sh_hi_v`; `adc_lo_r1_mv`, `adc_hi_r1_mv` (HOLD 0.02 us before the edge, the first run's minus the second's) |
+| `benches/model/tap.sp` | the wrapper `filam_tia` biased by `filam_bias` alone (no DAC, S/H or comparator: the taps carry no current), R2, 4 uA sunk from SUM; GTRIM's lines altered code by code as the decode sets them | `tapf_0..64`: (OUT - TAP)/(OUT - V_SNS) at each tap |
 | `benches/comp_mc.sp` | `filam_comp` biased by `filam_bias` (IB_CMP), INP from a bench source through 200 Ohm, INN = V_REF through 10 kOhm; two strobes in the calibration's order, each bisected over 9 transients; no mismatch at a corner | `vos_first_mv` (first decision after PRE_EN), `vos_mv` (every later one) |
 
 The DAC is simulated alone because an operating point of the whole front end takes about a
@@ -54,8 +55,22 @@ garbled. No block figure is typed into the model.
 | input mirror | I_SUM = ratio(IPH) IPH + I_0, and 0 with CAL = 1 | `ratio_0..6`, interpolated in log IPH; `i0_na` (model_aicm) |
 | transimpedance stage | V_SNS = OUT - I_SUM R_k and V_SNS = V_REF + V_os - (OUT - V_REF)/A_k, so OUT - V_REF = (V_os + I_SUM R_k) A_k/(1 + A_k), clamped to [v_lo, v_hi] | `r_ohm_k`, `a_k`, `vos_uv_k` (V_os with the DAC at code 32), `kt_uv_na_k`, `vhi_v`, `vlo_v` (model_tia) |
 | trim DAC | V_os = vos_k + kt_k (I_trim(code, CAL) - I_trim(32, 0)), I_trim read from the code's own simulation | `dac0_na_c`, `dac1_na_c` (model_dac); LSB, DNL and the CAL half unit are in the table itself |
-| comparator | COMP = (OUT - V_REF - V_os,cmp > 0) at STROBE's rise with PRE_EN = 1; V_os,cmp is `vos_cmp_first` at the first strobe after PRE_EN rises (the MSB trial) and `vos_cmp` at the five later ones | `vos_cmp_first_mv`, `vos_cmp_mv` (comp_mc) |
-| sample-and-hold | HOLD = OUT while SAMPLE = 1; at SAMPLE's fall OUT + ped(OUT), then drift(OUT) per 100 us; ped and drift linear between the two levels model_sh held | `ped_lo_mv`, `ped_hi_mv`, `drift_lo_mv`, `drift_hi_mv`, `sh_lo_v`, `sh_hi_v` (model_sh) |
+| gain trim | TAP = OUT - f_t I_SUM R_k rs, t the tap that GA and GB select (none or two lines high: TAP at v_lo, the open tree); rs = 1 except in the production records, which draw it | `tapf_0..64` (model_tap) |
+| comparator | COMP = (TAP - V_REF - V_os,cmp > 0) at STROBE's rise with PRE_EN = 1; V_os,cmp is `vos_cmp_first` at the first strobe after PRE_EN rises (the MSB trial) and `vos_cmp` at the five later ones | `vos_cmp_first_mv`, `vos_cmp_mv` (comp_mc) |
+| sample-and-hold | HOLD = TAP while SAMPLE = 1; at SAMPLE's fall TAP + ped(TAP) + adc(TAP) on R1 (the shared ADC's charge not yet settled through R1's tap; 0 on R2 and R3, whose taps settle it), then drift(TAP) per 100 us; ped, adc and drift linear between the two levels model_sh held | `ped_lo_mv`, `ped_hi_mv`, `drift_lo_mv`, `drift_hi_mv`, `sh_lo_v`, `sh_hi_v`, `adc_lo_r1_mv`, `adc_hi_r1_mv` (model_sh) |
+
+## The production gain trim over 1,000 parts
+
+`+mode=gtrim` draws each part's feedback-unit resistance, rs = 1 + N(0, 3.45 %) (the kit's
+process spread of res_high_po: its Monte Carlo draws 1.25 x ic_res with ic_res of sigma 1 and
+its corners set 5.0, 4 sigma, +13.8 % of sheet resistance; `tests/cases/model_mismatch.txt`),
+and prints each part's gain at 100 nA on R1, 1 uA on R2 and 10 uA on R3 at every tap, static.
+`scripts/model_bench.py` runs on them the production test's own search
+(`scripts/gtrim_search.py`: successive approximation on R2, then the neighbouring code) and
+prints the worst error of the trimmed gain, rows `model_gtrim_r2` (0.5 %) and
+`model_gtrim_r1_r3` (1 %). Only the resistance is drawn: the search's result on a part with
+mismatch of the other blocks differs by their gain terms, which the calibration records below
+carry.
 
 ## Mismatch in the calibration records
 
@@ -119,6 +134,11 @@ Figures:
 - `cal_code_miss`: draws whose code lies more than one code from the model's ideal (the code
   that brings the later decisions' comparator input nearest zero on R1 with no mirror current);
   printed only.
+- `gtrim_r1_pct`, `gtrim_r2_pct`, `gtrim_r3_pct`, `gtrim_r13_pct`: the production gain trim
+  over 1,000 parts (The production gain trim, above): the worst |gain error| after the search
+  at 100 nA on R1 (against 6 MOhm), 1 uA on R2 (600 kOhm) and 10 uA on R3 (60 kOhm), and the
+  worse of R1 and R3. Rows `model_gtrim_r2` (at most 0.5 %) and `model_gtrim_r1_r3` (at most
+  1 %).
 - `params_tt_stale` (tt only): parameters in which the committed `model/params_tt.txt` differs
   from this run's `params.txt` by more than 1e-6 of the larger, or that only one of them has.
   Row `model_params_tt`: 0. `make params` regenerates the file (the model bench at tt, its

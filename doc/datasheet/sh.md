@@ -75,8 +75,9 @@ does not move with the tolerance.
 - The booster fills in the first hold. If SAMPLE is high from power-up, the booster charges
   only through MPct and reaches ~0.4 V of boost at OUT = 1.16 V (ff_hot, scratch run), so the
   logic must hold SAMPLE low through reset; one hold of a few tens of ns then fills it.
-- The booster loses 2 to 5 mV of V_GS per 100 us of tracking, so a 700 us calibration track
-  costs ~30 mV.
+- The booster loses 2 to 5 mV of V_GS per 100 us of tracking. The S/H holds during
+  calibration and first tracks at CAL's fall, 160 to 360 us before the first calibrated hold,
+  which costs at most ~18 mV (from the rate; not simulated alone).
 
 ## Not yet done
 

@@ -53,3 +53,32 @@ channel's trim code is 32 (no mismatch) and READY rises at 660 us at every cross
 `power`, rows of tt alone, and `gain_typ`'s band (582 to 618 kOhm) is not the crossings' (they
 move res_high_po). The crossings run no mismatch; `trim_dnl`, the offset rows and the mismatch
 rows are not judged here, and the channel ran at 1 uA only.
+
+## The gain trim at the crossings
+
+The production trim search (bench `gtrim`, `scripts/gtrim_search.py`) and the ladder on the core
+alone (`tia_ladder`, as `tia_ladder_x`) at the four crossings and the corner that design review
+G2 added (ss, 1.62 V, 70 C, passives high). **Extracted** input mirror and transimpedance core
+(with the ladder drawn), the other blocks schematic.
+
+- Command: `signoff sim benches/crossings.toml gtrim tia_ladder_x --corner
+  ff_hot_lowv,ss_cold_highv,ss_cold_plow,ff_hot_phigh,ss_hot_lowv_phigh -j 2 --out
+  build/crossings/gtrim` (the gain-trim part of `make crossings`), 2026-12-23 16:43 to 17:05 UTC.
+  The rest of `make crossings` (the blocks' benches and `channel_x`) was not rerun on the
+  gain-trimmed core; the tables above are of the core before it.
+
+| Corner | code | gain R2, kOhm (err) | R1 at 100 nA, kOhm (err) | R3 at 10 uA, kOhm (err) | step max / min, % | span, code 0 / 64, kOhm |
+|---|---|---|---|---|---|---|
+| ff_hot_lowv | 48 | 600.48 (0.080 %) | 6008.1 (0.135 %) | 60.018 (0.030 %) | 0.7461 / 0.5077 | 442.2 / 653.3 |
+| ss_cold_highv | 9 | 598.06 (0.323 %) | 5983.8 (0.271 %) | 59.782 (0.364 %) | 0.7467 / 0.5080 | 560.4 / 828.2 |
+| ss_cold_plow | 58 | 601.38 (0.231 %) | 6018.0 (0.300 %) | 60.108 (0.181 %) | 0.7454 / 0.5076 | 419.9 / 620.4 |
+| ff_hot_phigh | 2 | 599.13 (0.144 %) | 5993.8 (0.104 %) | 59.888 (0.186 %) | 0.7463 / 0.5080 | 590.2 / 872.2 |
+| ss_hot_lowv_phigh | 4 | 598.61 (0.232 %) | 5985.8 (0.237 %) | 59.829 (0.284 %) | 0.7455 / 0.5076 | 581.4 / 858.8 |
+
+Every crossing trims within the rows' 0.5 % (R2) and 1 % (R1, R3); the codes run from 2 to 58,
+inside the span (0 to 64) at both ends.
+
+The output device's headroom at design review G2's corner, on the 32-finger core:
+`signoff sim benches/crossings.toml tia_op --corner ss_hot_lowv_phigh --out build/g2_tia_op`,
+2026-12-23 21:33 UTC, **extracted** transimpedance and input-mirror cores: `tia_headroom`
+58.49 mV (limit 50 mV), set by MPO; gm1 31.3 uS. The other benches were not rerun at this corner.
