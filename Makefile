@@ -11,8 +11,8 @@
 #                  (outside CI; figures recorded in doc/runs/offset_mc.md)
 #   make model     the channel model alone on model/params_tt.txt: full sweep, calibration records
 #                  and their curves, in build/model (seconds)
-#   make params    regenerate model/params_tt.txt: the model bench at tt (block decks, the model,
-#                  the channel at 1 uA), its parameter file copied over the committed one
+#   make params    regenerate model/params_tt.txt: the bench model_records at tt (block decks and
+#                  the model's records), its parameter file copied over the committed one
 #   make model-sigmas  the block mismatch runs behind tests/cases/model_mismatch.txt's sigmas,
 #                  30 samples at tt (outside CI; figures recorded in doc/runs/model_sigmas.md)
 #   make flow      the logic through the stock OpenROAD flow on sky130hd: violations, slack,
@@ -82,14 +82,14 @@ model:
 	python3 scripts/model_bench.py --params model/params_tt.txt --out build/model
 	python3 scripts/model_plots.py --model build/model/model --out build/model
 
-# the committed tt parameters, as the model bench prints them at tt (row model_params_tt)
+# the committed tt parameters, as the bench model_records prints them at tt (row model_params_tt)
 params: rtl layout
 	rm -rf build/params_tt
 	# the row model_params_tt misses while the committed file is stale, which is why this runs:
 	# the exit status is not the verdict here, the parameter file written is
-	signoff sim signoff/filam.toml model --corner tt -j $$(nproc) --out build/params_tt || true
-	test -s build/params_tt/spec/model/tt/params.txt
-	cp build/params_tt/spec/model/tt/params.txt model/params_tt.txt
+	signoff sim signoff/filam.toml model_records --corner tt -j $$(nproc) --out build/params_tt || true
+	test -s build/params_tt/spec/model_records/tt/params.txt
+	cp build/params_tt/spec/model_records/tt/params.txt model/params_tt.txt
 
 # the sigmas of the model's calibration records: op-amp offset (model_tia), comparator offset
 # and its first decision (comp_mc), the mirror's dark residual and ratio (aicm_mc, extracted core)

@@ -7,16 +7,23 @@ gtrim: the channel's transimpedance at TAP at one GTRIM code, the production tes
 *   gain_kohm_r2  at 1 uA on R2 (the trim's own point, 600 kOhm after trim)
 *   gain_kohm_r1  at 100 nA on R1 (6 MOhm)
 *   gain_kohm_r3  at 10 uA on R3 (60 kOhm)
-* Run by scripts/gtrim_search.py, which sets gtrim.
+* with .param r2_only = 1, R2's alone (the search's trials). Run by scripts/gtrim_search.py,
+* which sets gtrim and r2_only.
 .include benches/model/front.inc
+.param r2_only=0
 VSMP SAMPLE 0 {vdd}
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 .csparam vddp = {vdd}
+.csparam r2o = {r2_only}
 .control
 set num_threads=1
 let t = vddp
 set vsup = "$&t"
-foreach rg 1 2 3
+set ranges = ( 1 2 3 )
+if r2o > 0.5
+  set ranges = ( 2 )
+end
+foreach rg $ranges
   alter vr1 dc = 0
   alter vr2 dc = 0
   alter vr3 dc = 0

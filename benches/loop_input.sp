@@ -6,7 +6,7 @@
 .include benches/lib/gtrim_lines.inc
 * the core (the cell filam_aicm_core) with its input wire open; the stage wrapper
 .include spice/filam_tia.spice
-.param iph=10n r1v=0 r3v=0 cpd=2p
+.param iph=10n cpd=2p
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 Xpd IN VDD filam_pd iph={iph} cpd={cpd}
 Xa VDD 0 IN VREF SUM 0 IB_A ING filam_aicm_core
@@ -15,25 +15,31 @@ Vz ING IN dc 0 ac 1
 Iz 0 IN dc 0 ac 0
 Xt VDD 0 SUM VREF OUT FA FB R1 0 R3 IB_OP1 IB_OP2 TAP
 + GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
-Vr1 R1 0 {r1v*vdd}
-Vr3 R3 0 {r3v*vdd}
+Vr1 R1 0 0
+Vr3 R3 0 0
 Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
 Xsh VDD 0 TAP HOLD VDD filam_sh
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 Xcmp VDD 0 TAP VREF COMP 0 0 IB_CMP filam_comp
+.csparam vddp = {vdd}
+* KLU: the same margins as the default solver, in less CPU time
+.option klu
 .control
 set num_threads=1
+let t = vddp
+set vsup = "$&t"
+* each point by alter on the range and photocurrent sources, not alterparam: its reset reloads
+* the circuit
 foreach pt 10n 10u
   if $pt = 10n
-    alterparam iph = 10n
-    alterparam r1v = 1
-    alterparam r3v = 0
+    alter @i.xpd.iph[dc] = 10n
+    alter vr1 dc = $vsup
+    alter vr3 dc = 0
   else
-    alterparam iph = 10u
-    alterparam r1v = 0
-    alterparam r3v = 1
+    alter @i.xpd.iph[dc] = 10u
+    alter vr1 dc = 0
+    alter vr3 dc = $vsup
   end
-  reset
   alter @vz[acmag] = 1
   alter @iz[acmag] = 0
   ac dec 20 1 20Meg

@@ -6,7 +6,7 @@
 .include benches/lib/gtrim_lines.inc
 * the core (the cell filam_tia_core) with its SNS wire open; the input mirror's wrapper
 .include spice/filam_aicm.spice
-.param iph=10n r1v=0 r2v=0 r3v=0
+.param iph=10n
 Xb VDD 0 IBIAS IB_A IB_OP1 IB_OP2 IB_DAC IB_CMP 0 filam_bias
 Xpd IN VDD filam_pd iph={iph}
 Xa VDD 0 IN VREF SUM 0 IB_A filam_aicm
@@ -15,9 +15,9 @@ Xt VDD 0 SUM VREF OUT FA FB R1 R2 R3 IB_OP1 IB_OP2 SNSN SNS TAP
 * series voltage and shunt current injection; T = (Tv Ti - 1)/(Tv + Ti + 2)
 Vz SNS SNSN dc 0 ac 1
 Iz 0 SNSN dc 0 ac 0
-Vr1 R1 0 {r1v*vdd}
-Vr2 R2 0 {r2v*vdd}
-Vr3 R3 0 {r3v*vdd}
+Vr1 R1 0 0
+Vr2 R2 0 0
+Vr3 R3 0 0
 * trim DAC at code 100000, CAL = 0
 Xdac VDD 0 FA FB 0 0 0 0 0 VDD 0 IB_DAC filam_trimdac
 * S/H tracking on TAP, ADC capacitor on HOLD
@@ -25,45 +25,46 @@ Xsh VDD 0 TAP HOLD VDD filam_sh
 XCadc HOLD 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * comparator input on TAP (powered down, as in normal running)
 Xcmp VDD 0 TAP VREF COMP 0 0 IB_CMP filam_comp
+.csparam vddp = {vdd}
+* KLU: the same margins as the default solver, in less CPU time
+.option klu
 .control
 set num_threads=1
 let pmw = 1000
 let pm1 = 1000
 let pm2 = 1000
 let pm3 = 1000
+* each range and end by alter on the range and photocurrent sources, not alterparam: its reset
+* reloads the circuit (3.6 s at each point, tt)
+let t = vddp
+set vsup = "$&t"
 foreach rg 1 2 3
   foreach end 0 1
+    alter vr1 dc = 0
+    alter vr2 dc = 0
+    alter vr3 dc = 0
+    alter vr$rg dc = $vsup
     if $rg = 1
-      alterparam r1v = 1
-      alterparam r2v = 0
-      alterparam r3v = 0
       if $end = 0
-        alterparam iph = 10n
+        alter @i.xpd.iph[dc] = 10n
       else
-        alterparam iph = 110n
+        alter @i.xpd.iph[dc] = 110n
       end
     end
     if $rg = 2
-      alterparam r1v = 0
-      alterparam r2v = 1
-      alterparam r3v = 0
       if $end = 0
-        alterparam iph = 100n
+        alter @i.xpd.iph[dc] = 100n
       else
-        alterparam iph = 1.1u
+        alter @i.xpd.iph[dc] = 1.1u
       end
     end
     if $rg = 3
-      alterparam r1v = 0
-      alterparam r2v = 0
-      alterparam r3v = 1
       if $end = 0
-        alterparam iph = 1u
+        alter @i.xpd.iph[dc] = 1u
       else
-        alterparam iph = 11u
+        alter @i.xpd.iph[dc] = 11u
       end
     end
-    reset
     alter @vz[acmag] = 1
     alter @iz[acmag] = 0
     ac dec 20 100 200Meg

@@ -7,8 +7,10 @@
 * r3_na, r3_signed_na: held on R3 at hold 8, the first on R3; all four void when HRANGE is not the
 *   range planned
 * trim_code: the calibrated code
+* .param holds: the last hold read, 8 (R1 at hold 4, R3 at hold 8) or 4 (R1 alone: the run stops
+*   11 us after hold 4, and r3_na, r3_signed_na and raw_r3_na are not printed)
 .include benches/lib/channel_fixture.inc
-.param cpd=2p
+.param cpd=2p holds=8
 Xpd IN VDD filam_pd iph=0 cpd={cpd}
 * RANGE to 11 (R3) 1 us before hold 5; the logic takes it at hold 7, so hold 8 is on R3
 Vrg1 NRG1 0 pwl(0 0 {ts0+5*ts-1u} 0 {ts0+5*ts-1u+tedge} {vdd})
@@ -20,7 +22,8 @@ Voth VOTH 0 1.16
 .csparam traw = {6.5*tcal - 5u}
 .csparam th4 = {ts0 + 4*ts + 10u}
 .csparam th8 = {ts0 + 8*ts + 10u}
-.csparam tstop = {ts0 + 8*ts + 11u}
+.csparam tstop = {ts0 + holds*ts + 11u}
+.csparam nholds = {holds}
 
 .save v(HOLD) v(VREF) v(VDD) v(xch.OUT) v(HRANGE1) v(HRANGE0) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
 
@@ -36,13 +39,18 @@ let vr = -10
 meas tran vo_raw find v(xch.OUT) at=$&traw
 meas tran vr_raw find v(VREF) at=$&traw
 meas tran vh1 find v(HOLD) at=$&th4
-meas tran vh3 find v(HOLD) at=$&th8
-meas tran vr find v(VREF) at=$&th8
 let hr = 2*v(HRANGE1)/vddv + v(HRANGE0)/vddv
 let r_a = -1
-let r_b = -1
+let r_b = 3
 meas tran r_a find hr at=$&th4
-meas tran r_b find hr at=$&th8
+if nholds > 4
+  meas tran vh3 find v(HOLD) at=$&th8
+  meas tran vr find v(VREF) at=$&th8
+  let r_b = -1
+  meas tran r_b find hr at=$&th8
+else
+  meas tran vr find v(VREF) at=$&th4
+end
 echo "held ranges: $&r_a $&r_b (expected 1 3)"
 let raw_r1_na = abs(vo_raw - vr_raw)/(4*1.5e6)*1e9
 let raw_r3_na = abs(vo_raw - vr_raw)/(4*1.5e4)*1e9
@@ -61,11 +69,13 @@ let code = (v(T0) + 2*v(T1) + 4*v(T2) + 8*v(T3) + 16*v(T4) + 32*v(T5))/vddv
 let trim_code = floor(code[length(code)-1] + 0.5)
 echo "OUT - VREF before calibration: $&vo_raw - $&vr_raw V; held R1 $&vh1 V, R3 $&vh3 V, VREF $&vr V"
 echo "raw_r1_na = $&raw_r1_na"
-echo "raw_r3_na = $&raw_r3_na"
 echo "r1_na = $&r1_na"
-echo "r3_na = $&r3_na"
 echo "r1_signed_na = $&r1_signed_na"
-echo "r3_signed_na = $&r3_signed_na"
+if nholds > 4
+  echo "raw_r3_na = $&raw_r3_na"
+  echo "r3_na = $&r3_na"
+  echo "r3_signed_na = $&r3_signed_na"
+end
 echo "trim_code = $&trim_code"
 .endc
 .end

@@ -14,7 +14,8 @@ with the code), then the two neighbouring codes compared, so that it returns the
 600 kOhm and not the one below it (design review P3). Codes above 64 select tap 64. Prints
 gtrim_code, gain_r2_kohm, gain_r1_kohm, gain_r3_kohm at that code, err_r2_pct (against
 600 kOhm), err_r1_pct (against 6 MOhm) and err_r3_pct (against 60 kOhm), each the magnitude,
-and trials (simulations run). Exits non-zero when a simulation fails or a figure can't be read.
+and trials (codes tried). Each trial simulates R2 alone; the code found is simulated once more
+on every range. Exits non-zero when a simulation fails or a figure can't be read.
 """
 import argparse
 import os
@@ -67,16 +68,20 @@ def main():
         sys.exit("gtrim_search: SIGNOFF_DIR (or --out), SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     figures = {}
 
-    def gains(tap):
+    def gain_r2(tap):
         if tap not in figures:
-            figures[tap] = mb.simulate("gtrim", header, netlist, folder, {"gtrim": tap},
-                                       run_name=f"gtrim_{tap}")
+            figures[tap] = mb.simulate("gtrim_r2", header, netlist, folder,
+                                       {"gtrim": tap, "r2_only": 1}, run_name=f"gtrim_{tap}")
             print(f"code {tap}: gain on R2 {figures[tap]['gain_kohm_r2']:.3f} kOhm", flush=True)
-        return figures[tap]
+        return figures[tap]["gain_kohm_r2"]
 
     try:
-        tap = search(lambda t: gains(t)["gain_kohm_r2"])
-        g = gains(tap)
+        tap = search(gain_r2)
+        g = mb.simulate("gtrim", header, netlist, folder, {"gtrim": tap, "r2_only": 0},
+                        run_name=f"gtrim_{tap}_all")
+        if abs(g["gain_kohm_r2"] - figures[tap]["gain_kohm_r2"]) > 1e-4 * TARGET_KOHM:
+            raise RuntimeError(f"code {tap}: R2's gain {g['gain_kohm_r2']} on every range, "
+                               f"{figures[tap]['gain_kohm_r2']} alone")
     except (RuntimeError, ValueError, OSError) as e:
         sys.exit(f"gtrim_search: {e}")
     print(f"gtrim_code = {tap}")

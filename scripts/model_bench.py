@@ -2,11 +2,11 @@
 """The model bench: block simulations -> parameters -> the channel model, against the
 transistor channel at one or more currents.
 
-As a sign-off command bench (signoff/filam.toml, benches "model" and "model_agree") it runs at
-each corner in $SIGNOFF_DIR, simulating every deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+As a sign-off command bench (signoff/filam.toml, benches "model" and "model_records") it runs
+at each corner in $SIGNOFF_DIR, simulating every deck through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
 
-    python3 scripts/model_bench.py                         (bench model: 1 uA on R2, records)
-    python3 scripts/model_bench.py --points 10n,10u --no-records     (bench model_agree)
+    python3 scripts/model_bench.py --points 10n,1u,10u --no-records   (bench model: agreement)
+    python3 scripts/model_bench.py --no-channel          (bench model_records: the records alone)
 
   block decks     benches/model/tia.sp, aicm.sp, sh.sp, dac.sp (the channel's blocks as the top
                   netlist connects them, benches/model/front.inc; the DAC alone at the folding
@@ -17,13 +17,14 @@ each corner in $SIGNOFF_DIR, simulating every deck through $SIGNOFF_HEADER and $
                   Icarus: each point from power-up; unless --no-records, the full sweep and the
                   calibration over --draws power-ups
   the channel     benches/channel.sp at each point, every block as transistors, on the range
-                  that the channel bench selects for that current
+                  that the channel bench selects for that current; with --no-channel, neither
+                  the channel nor the model's points run
 
 and prints, for each point on range k, error_r<k>_pct (model against transistors,
 (V_HOLD - V_REF), the model running on the transistors' calibrated code), error_own_r<k>_pct
 (the same on the model's own code) and trim_diff_r<k> (codes between the two calibrated
-codes), with error_pct (the model's own code) for 1 uA on R2 and trim_diff, the worst of the
-points; with the records,
+codes), with error_pct (the model's own code) for 1 uA on R2, trim_diff, the worst of the
+points, and trim_diff_r13, the worse of R1's and R3's when both run; with the records,
 sweep_slope_pct (the model's worst half-decade slope deviation over 10 nA to 10 uA), cal_r1_na
 and cal_r3_na (worst residual over the draws), cal_code_miss, cal_gain_pct and
 cal_gain_sigma_pct (the gain at 1 uA on R2 under the drawn mismatch), gtrim_r1_pct, gtrim_r2_pct,
@@ -63,6 +64,7 @@ DECKS = {
     "tap": ("benches/model/tap.sp", [f"tapf_{t}" for t in range(65)]),
     "channel": ("benches/channel.sp", ["gain_kohm", "trim_code"]),
     "gtrim": ("benches/gtrim.sp", ["gain_kohm_r1", "gain_kohm_r2", "gain_kohm_r3"]),
+    "gtrim_r2": ("benches/gtrim.sp", ["gain_kohm_r2"]),
 }
 # figures of a deck that are the model's parameters under another name, or not parameters
 RENAMED = {"comp": {"vos_mv": "vos_cmp_mv", "vos_first_mv": "vos_cmp_first_mv"}}
@@ -270,6 +272,8 @@ def main():
     ap.add_argument("--points", default="1u",
                     help="photocurrents to compare, comma-separated SPICE numbers (default 1u)")
     ap.add_argument("--no-records", action="store_true", help="no sweep and no calibration records")
+    ap.add_argument("--no-channel", action="store_true",
+                    help="no transistor channel and no points: the block decks and the records")
     ap.add_argument("--draws", type=int, default=1000)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
@@ -279,10 +283,12 @@ def main():
         sys.exit("model_bench: no --out and no SIGNOFF_DIR")
     folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
-    points = [p.strip() for p in a.points.split(",") if p.strip()]
+    points = [] if a.no_channel else [p.strip() for p in a.points.split(",") if p.strip()]
     stale = None
     try:
-        if not points:
+        if a.no_channel and a.no_records:
+            raise ValueError("--no-channel with --no-records leaves nothing to run")
+        if not points and not a.no_channel:
             raise ValueError("no --points")
         ranges = [range_of(mf.spice_number(p)) for p in points]
         if len(set(ranges)) != len(ranges):
@@ -310,6 +316,7 @@ def main():
         sys.exit(f"model_bench: {e}")
 
     worst_trim = None
+    trim_by_range = {}
     for point in points:
         pt = figs["points"][point]
         k = pt["range"]
@@ -326,6 +333,7 @@ def main():
         except ValueError as e:
             sys.exit(f"model_bench: {e}")
         worst_trim = dt if worst_trim is None else max(worst_trim, dt)
+        trim_by_range[k] = dt
         print(f"transistors: V_HOLD - V_REF at {point}A on R{k} = {ch_mv:.4f} mV, "
               f"trim code {ch['trim_code']:.0f}")
         print(f"model: the same on the transistors' code = {pt['mv_at_code']:.4f} mV")
@@ -340,6 +348,8 @@ def main():
             print(f"model_mv = {pt['mv']:.4f}")
     if worst_trim is not None:
         print(f"trim_diff = {worst_trim}")
+    if 1 in trim_by_range and 3 in trim_by_range:
+        print(f"trim_diff_r13 = {max(trim_by_range[1], trim_by_range[3])}")
     if stale is not None:
         if stale:
             print(f"model: {COMMITTED} differs from this run in {len(stale)} parameters: "

@@ -4,8 +4,10 @@
 * NRG1 and NRG0, and the ADC's precharge source VOTH; its times derive from .param below.
 
 * gear integration: the trapezoidal rule leaves a slow numerical error current in the trim
-* DAC after its code edges (doc/failures/trimdac_trap_ringing.md)
-.option method=gear
+* DAC after its code edges (doc/failures/trimdac_trap_ringing.md). KLU, ngspice's other linear
+* solver: the same figures as the default one (channel at 1 uA and offset at tt, every printed
+* digit) in 17 to 19 % less CPU time (2026-12-24)
+.option method=gear klu
 * the transient's largest step, tmax = 1 us: against 100 ns, offset's held values moved by at most
 * 0.0005 nA on R1 and 0 on R3 (4 mismatch samples, tt) and slope's dev_pct by 0.0007 %, in 30 to 60 %
 * of the CPU time (2026-12-23); the edges still cut the step

@@ -33,9 +33,13 @@ Xadc HOLD VDD 0 cn cp pn pp pch filam_adc_load
 * gear, as the channel fixture, with a charge tolerance of 1e-17 C: ngspice's default (1e-14 C) is
 * larger than the ~1.5 fC that makes the pedestal, which then moved with the method and the step
 * (doc/failures/model_sh_pedestal.md); with it, 1e-18 C and a largest step of 1 us give the same
-* figures within 3 uV. Largest step 100 ns
-.option method=gear chgtol=1e-17
+* pedestal and drift within 3 uV. Largest step tmx1 = 1 us for those two runs; 100 ns (tmx) for
+* R1's four, which stop 1 us after the edge: a largest step of 1 us moved adc_lo_r1_mv from 0.206 to
+* 0.289 mV there (tt, 2026-12-24). KLU: the same figures as the default solver, 17 % faster
+.option method=gear chgtol=1e-17 klu
+.csparam tmx1 = 1u
 .csparam tmx = 100n
+.csparam tr1 = {th + 1u}
 .control
 set num_threads=1
 let t = vddp
@@ -57,7 +61,7 @@ while k < 2
     alter iph dc = 1.1u
     alter vpc dc = 0.56
   end
-  tran 2n 205u 0 $&tmx
+  tran 2n 205u 0 $&tmx1
   let h0 = -1
   let h1 = -1
   let h2 = -1
@@ -103,12 +107,12 @@ while k < 2
     alter iph dc = 110n
     alter vpc dc = 0.56
   end
-  tran 2n 205u 0 $&tmx
+  tran 2n $&tr1 0 $&tmx
   let h0 = -1
   meas tran h0 find v(HOLD) at=$&const.t0
   set hadc = "$&h0"
   alter vpc dc = $hadc
-  tran 2n 205u 0 $&tmx
+  tran 2n $&tr1 0 $&tmx
   let h0n = -1
   meas tran h0n find v(HOLD) at=$&const.t0
   let adc = 1e3*($hadc - h0n)
