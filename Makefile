@@ -131,7 +131,7 @@ flow:
 	bash scripts/flow.sh build/flow
 
 signoff: rtl layout
-	for c in $(CONFIGS); do signoff run $$c; done
+	for c in $(CONFIGS); do signoff run -j $$(nproc) $$c; done
 
 test: rtl rtl-test py-test antenna signoff
 

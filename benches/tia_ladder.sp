@@ -15,15 +15,33 @@ Xt VDD 0 SUM VREF OUT FA FB 0 R2 0 IB_OP1 IB_OP2 TAP
 + GA0 GA1 GA2 GA3 GA4 GA5 GA6 GA7 GA8 GB0 GB1 GB2 GB3 GB4 GB5 GB6 GB7 filam_tia
 Iin SUM 0 0.4u
 Vr2 R2 0 {vdd}
+.csparam vddp = {vdd}
+* KLU: the same figures as the default solver, in less CPU time; noopiter: every operating point
+* here needs gmin stepping, so the direct iteration it skips only failed (same figures, 18 % less)
+.option klu noopiter
 .control
 set num_threads=1
+let t = vddp
+set vsup = "$&t"
 let smin = 1000
 let smax = -1000
 let code = 0
 let gprev = 0
+* each code's lines by alter on benches/lib/gtrim_lines.inc's sources, as the logic's decode sets
+* them (GA<code / 8>, GB<code mod 8>), not alterparam: its reset reloads the circuit
 while code < 65
-  alterparam gtrim = $&code
-  reset
+  let t = floor(code/8)
+  set ga = "$&t"
+  let t = code - 8*floor(code/8)
+  set gb = "$&t"
+  foreach n 0 1 2 3 4 5 6 7 8
+    alter vga$n dc = 0
+  end
+  foreach n 0 1 2 3 4 5 6 7
+    alter vgb$n dc = 0
+  end
+  alter vga$ga dc = $vsup
+  alter vgb$gb dc = $vsup
   alter iin dc = 0.4u
   op
   let t = v(TAP)

@@ -32,7 +32,8 @@ gtrim_r3_pct and gtrim_r13_pct (the worst error of the gain after the production
 scripts/gtrim_search.py over as many parts, their resistance drawn); at tt, params_tt_stale
 (parameters in which model/params_tt.txt differs from this run's). With --params FILE it runs
 the model alone on a parameter file (make model). Exits non-zero when a simulation fails or a
-figure can't be read.
+figure can't be read. A run that another bench made on the same inputs (the block decks, which
+both benches run at each corner) is copied from build/sim_cache (scripts/sim_cache.py).
 """
 import argparse
 import concurrent.futures
@@ -45,8 +46,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_figures as mf  # noqa: E402
 import gtrim_search as gs  # noqa: E402
+import sim_cache  # noqa: E402
 
 ROOT = os.getcwd()
+# runs that the benches model and model_records both make (the block decks at a corner) are
+# made once: scripts/sim_cache.py
+CACHE = os.path.join(ROOT, "build", "sim_cache")
+VVP = "build/rtl/filam_ctrl.vvp"
 FIXTURE = "benches/lib/channel_fixture.inc"
 SIGMAS = "tests/cases/model_mismatch.txt"
 COMMITTED = "model/params_tt.txt"
@@ -122,13 +128,13 @@ def compose(name, deck, header, netlist, folder, params=None):
     if extra:
         body.append(".param " + " ".join(f"{k}={v}" for k, v in extra.items()) + "\n")
     text = "".join(body + lines[1:])
-    if "$ROOT/build/rtl/filam_ctrl.vvp" in text:
+    if "$ROOT/" + VVP in text:
         # the logic in d_cosim: a link in the run folder, as signoff gives its own runs
-        link = os.path.join(run, "filam_ctrl.vvp")
+        link = os.path.join(run, os.path.basename(VVP))
         if os.path.lexists(link):
             os.unlink(link)
-        os.symlink(os.path.join(ROOT, "build/rtl/filam_ctrl.vvp"), link)
-        text = text.replace("$ROOT/build/rtl/filam_ctrl.vvp", "filam_ctrl.vvp")
+        os.symlink(os.path.join(ROOT, VVP), link)
+        text = text.replace("$ROOT/" + VVP, os.path.basename(VVP))
     with open(os.path.join(run, "run.sp"), "w") as f:
         f.write(text)
     return run
@@ -137,9 +143,10 @@ def compose(name, deck, header, netlist, folder, params=None):
 def simulate(name, header, netlist, folder, params=None, run_name=None):
     deck, need = DECKS[name]
     run = compose(run_name or name, deck, header, netlist, folder, params)
-    with open(os.path.join(run, "run.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                             stderr=subprocess.STDOUT)
+    with open(os.path.join(run, "run.sp")) as f:
+        deck_text = f.read()
+    files = [os.path.join(ROOT, VVP)] if os.path.basename(VVP) in deck_text else []
+    rc, _ = sim_cache.run(run, sim_cache.run_key(deck_text, header, netlist, files), CACHE)
     with open(os.path.join(run, "run.log")) as f:
         text = f.read()
     if rc != 0:

@@ -9,8 +9,10 @@
 * itself. The photocurrent is Iph, beside the bench photodiode's 2 pF and junction.
 * tests/scripts/test_model_bench.py checks these lines against spice/filam_channel.spice.
 * KLU, ngspice's other linear solver: the decks' figures agree with the default one's to 1e-5 of
-* each (tt, 2026-12-24) in 20 to 30 % less CPU time
-.option klu
+* each (tt, 2026-12-24) in 20 to 30 % less CPU time. noopiter: every operating point of these
+* decks needs gmin stepping, so the direct iteration that it skips only ever failed (every
+* parameter unchanged to 1e-6 at tt)
+.option klu noopiter
 .include benches/lib/static_sources.inc
 .include benches/lib/photodiode.inc
 .include spice/filam_aicm.spice

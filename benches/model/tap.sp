@@ -5,8 +5,8 @@ model_tap: the gain trim's taps for the channel model
 * code by code as the logic's decode sets them (benches/lib/gtrim_lines.inc's sources). Prints
 *   tapf_<t>   for t = 0 .. 64: (OUT - TAP)/(OUT - V_SNS), the fraction of R1's voltage above
 *              the tap; the model's TAP = OUT - tapf_t x I(SUM) x R_k
-* KLU, as benches/model/front.inc
-.option klu
+* KLU and noopiter, as benches/model/front.inc (12 % less CPU time here)
+.option klu noopiter
 .include benches/lib/static_sources.inc
 .include spice/filam_bias.spice
 .include spice/filam_tia.spice

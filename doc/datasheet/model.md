@@ -99,13 +99,19 @@ under light.
 
 ## What the benches print
 
-Two command benches of `signoff/filam.toml`, which share nothing:
+Two command benches of `signoff/filam.toml`, each of which runs the decks at its corner:
 
-- `model` (`python3 scripts/model_bench.py`): the decks, the model at 1 uA on R2, the sweep and
-  the records, and the transistor channel (`benches/channel.sp`) at 1 uA. The planted model
+- `model` (`python3 scripts/model_bench.py --points 10n,1u,10u --no-records`): the decks, the
+  model and the transistor channel (`benches/channel.sp`) at 10 nA on R1, 1 uA on R2 and 10 uA
+  on R3.
+- `model_records` (`python3 scripts/model_bench.py --no-channel`): the decks, the sweep, the
+  calibration records and the gain-trim records, with no channel transient. The planted model
   faults rerun this one.
-- `model_agree` (`python3 scripts/model_bench.py --points 10n,10u --no-records`): the decks, the
-  model and the channel at 10 nA on R1 and 10 uA on R3.
+
+A deck that both benches run at a corner on the same inputs runs once: the second copies the
+first's run folder from `build/sim_cache` (`scripts/sim_cache.py`, keyed by the deck, the
+corner's header and netlist, the kit files' sizes and times and ngspice's version), and its run
+folder says so in `cached_from.txt`.
 
 Figures:
 
@@ -119,9 +125,9 @@ Figures:
   codes a step apart differ by 0.64 mV, 1.2 % at 10 nA (`doc/failures/model_trim_tie.md`). Rows
   `model_agree_r1`, `model_agree_r2`, `model_agree_r3`: at most 0.2 %. `error_own_r<k>_pct` is the
   same on the model's own code, printed only.
-- `trim_diff`: codes between the model's calibrated code and the transistors', worst of the
-  bench's points. Rows `model_trim_r2` (bench model) and `model_trim_r1_r3` (model_agree): at
-  most 1.
+- `trim_diff_r<k>`: codes between the model's calibrated code and the transistors' at each
+  point; `trim_diff` the worst of the points and `trim_diff_r13` the worse of R1's and R3's.
+  Rows `model_trim_r2` and `model_trim_r1_r3`: at most 1.
 - `sweep_slope_pct`: the worst |slope - 1| over 10 nA to 10 uA. Points are 20 a decade on every
   range that covers them (R1 10 to 110 nA, R2 100 nA to 1.1 uA, R3 1 to 11 uA). Every pair half
   a decade apart is judged, including pairs across a change of range, with each held value
