@@ -22,7 +22,13 @@ Vbop2 ibop2 0 0
 * inputs
 VREF vref 0 0.5
 RREF vref inn 10k
-VINP inps 0 pwl(0 {0.5 + xa} 205.1u {0.5 + xa} 205.105u {0.5 + xb})
+* INP - INN = xa until 205.1 us, xb from 205.105 us (a 5 ns ramp): xa and xb on two sources
+* that the bisection alters, so that it needs no alterparam and no reset (which reloads the
+* circuit each time)
+VXA xas 0 {xa}
+VXB xbs 0 {xb}
+VSTP stp 0 pwl(0 0 205.1u 0 205.105u 1)
+BINP inps 0 V = 0.5 + v(xas) + (v(xbs) - v(xas))*v(stp)
 RINP inps inp 200
 
 * PRE_EN at 5 us; two strobes, 20 us high each, 40 us apart
@@ -50,9 +56,8 @@ let n = 0
 while n lt 9
   let xam = (alo + ahi)/2
   let xbm = (blo + bhi)/2
-  alterparam xa = $&xam
-  alterparam xb = $&xbm
-  reset
+  alter vxa dc = $&xam
+  alter vxb dc = $&xbm
 * a 0.5 us largest step: the solver takes ns steps through each strobe, and 5 samples gave
 * the thresholds of a 10 ns largest step, to the resolution, in a twelfth of the time
   tran 0.5u 245u

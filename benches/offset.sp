@@ -4,24 +4,25 @@
 * raw_r1_na, raw_r3_na: OUT before calibration (trim at mid-code, R1), over R1 and over R3
 * r1_na, r1_signed_na: held on R1 at hold 4, the first calibrated sample, the one a user receives
 *   (+: above V_REF)
-* r3_na, r3_signed_na: held on R3 at hold 8, the first on R3; all four void when HRANGE is not the
+* r3_na, r3_signed_na: held on R3 at hold 7, the first on R3; all four void when HRANGE is not the
 *   range planned
 * trim_code: the calibrated code
-* .param holds: the last hold read, 8 (R1 at hold 4, R3 at hold 8) or 4 (R1 alone: the run stops
+* .param holds: the last hold read, 7 (R1 at hold 4, R3 at hold 7) or 4 (R1 alone: the run stops
 *   11 us after hold 4, and r3_na, r3_signed_na and raw_r3_na are not printed)
 .include benches/lib/channel_fixture.inc
-.param cpd=2p holds=8
+.param cpd=2p holds=7
 Xpd IN VDD filam_pd iph=0 cpd={cpd}
-* RANGE to 11 (R3) 1 us before hold 5; the logic takes it at hold 7, so hold 8 is on R3
-Vrg1 NRG1 0 pwl(0 0 {ts0+5*ts-1u} 0 {ts0+5*ts-1u+tedge} {vdd})
+* RANGE to 11 (R3) 1 us before hold 4; the logic takes it at hold 6, so hold 7 is on R3 (holds 4
+* to 6 stay on R1)
+Vrg1 NRG1 0 pwl(0 0 {ts0+4*ts-1u} 0 {ts0+4*ts-1u+tedge} {vdd})
 Vrg0 NRG0 0 {vdd}
 * dark values sit near VREF: the ADC arrives carrying the top of the swing
 Voth VOTH 0 1.16
 * before calibration: 5 us before the MSB trial, the CLK_CAL rise at 6.5 tcal (trst = 50 us);
-* after: 10 us after holds 4 and 8; run to 1 us after the last read
+* after: 10 us after holds 4 and 7; run to 1 us after the last read
 .csparam traw = {6.5*tcal - 5u}
 .csparam th4 = {ts0 + 4*ts + 10u}
-.csparam th8 = {ts0 + 8*ts + 10u}
+.csparam th7 = {ts0 + 7*ts + 10u}
 .csparam tstop = {ts0 + holds*ts + 11u}
 .csparam nholds = {holds}
 
@@ -44,10 +45,10 @@ let r_a = -1
 let r_b = 3
 meas tran r_a find hr at=$&th4
 if nholds > 4
-  meas tran vh3 find v(HOLD) at=$&th8
-  meas tran vr find v(VREF) at=$&th8
+  meas tran vh3 find v(HOLD) at=$&th7
+  meas tran vr find v(VREF) at=$&th7
   let r_b = -1
-  meas tran r_b find hr at=$&th8
+  meas tran r_b find hr at=$&th7
 else
   meas tran vr find v(VREF) at=$&th4
 end

@@ -234,4 +234,9 @@ follows the circuit, and both sides calibrate to code 32.
 extracted core gives the model R2 = 120 kOhm, and `sweep_slope_pct` read 20.07 % at tt (row: at
 most 4 %) in the CI run of 03:37 UTC, before these decks. In the CI run of 08:34 UTC both
 faults of this page were caught (signoff's faults check, 6 of 6 caught); their figures under the
-fault are in that run's fault logs, not recorded here.
+fault are in that run's fault logs, not recorded here. On the gain-trimmed core the patch draws
+the jumper from strip -2 (R2 nine units, 154.7 kOhm), and the production trim then sets R2's
+gain on a code on which R1 and R3 read 20 % high: the fault's row is model_gtrim_r1_r3, whose
+records run at tt alone, so signoff reruns one corner for it (20.41 % against 1 %;
+model_sweep_slope 16.9 % and model_gtrim_r2 7.64 % miss too; `signoff sim signoff/filam.toml
+model_records --corner tt` on a patched copy, 2026-12-24, model).
