@@ -34,20 +34,22 @@ interface rules: `doc/datasheet/filam.md`. Blocks, ports and signal conventions:
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 5140a06 (the gain-trimmed channel) with an empty
-HOME, 2026-12-23 21:44 to 22:35 UTC, exit 0. Every configuration ends **SIGNOFF PASS**:
-`signoff/filam.toml` (49 of 49 rows, 7 of 7 planted faults), `signoff/filam_aicm.toml` and
-`signoff/filam_tia.toml`. **Over its CPU budget:** it took 51 minutes on 8 cores and 312
-CPU-minutes of machine busy time (read from /proc/stat), against the project's 150; on a 2-core
-machine it would not finish in CI's 120 minutes. The largest parts, summed from each ngspice
-run's deck and log times: `offset` 69, `model_agree` 50, `model` 44 CPU-minutes, and the two
-planted faults that rerun the model bench 27 each. Not yet reduced. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives
-low). The channel's benches run at GTRIM = 26, the nominal code, unless a row says otherwise;
-`gtrim` runs the production search (codes 26, 9 and 48 at tt, ss_cold and ff_hot). The
-mismatch rows draw fixed-seed samples at tt, and `dark_start_r1` at ss_cold and ff_hot. "Worst"
-is the worst over the corners, currents and samples that the row names. After that commit
-came documents only (this README, datasheets, failure notes, the design review record).
+Run: `.ci/run` on a clean clone of commit e4fa4f1 with an empty HOME, pinned to two cores
+(`taskset -c 0,1`, so `nproc` is 2, as on a 2-core CI machine), 2026-12-24 02:08 to 03:38 UTC,
+exit 0. Every configuration ends **SIGNOFF PASS**: `signoff/filam.toml` (49 of 49 rows, 7 of 7
+planted faults), `signoff/filam_aicm.toml` and `signoff/filam_tia.toml` (the clone had no
+`../shared`, so signoff's lock check was not applicable there; in the project's checkout it
+compares the locked limits). It took 90 minutes on the two cores, inside CI's 120, and
+**172.5 CPU-minutes** of busy time on them (/proc/stat), **over the project's 150**: the
+`signoff/pending` row ci_cpu_budget, with the three attempts that cut it from 312
+(`doc/failures/ci_cpu_budget.md`). It was not run on 8 cores; the commit before the last two
+cuts (c27c5b5) took 31 minutes there. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low). The channel's benches run at
+GTRIM = 26, the nominal code, unless a row says otherwise; `gtrim` runs the production search
+(codes 26, 9 and 48 at tt, ss_cold and ff_hot). The mismatch rows draw fixed-seed samples at
+tt, and `dark_start_r1` at ss_cold and ff_hot. "Worst" is the worst over the corners, currents
+and samples that the row names. After that commit came documents only (this README,
+datasheets, failure notes) and the pending row.
 
 Sources:
 - **extracted**: the channel (or the block) simulated with the input mirror and
@@ -65,8 +67,8 @@ Sources:
 | Log-log slope, half-decade pairs, 10 nA to 10 uA, range changes included | within 4 % | 0.32 % | ss_cold | extracted |
 | Gain at 1 uA on 150 kOhm, typical (gain_typ) | 582 to 618 kOhm | 599.9 kOhm | tt | extracted |
 | Gain at 1 uA on 150 kOhm, every corner, nominal code | 480 to 720 kOhm | 527.7 to 668.6 kOhm | ff_hot, ss_cold | extracted |
-| Offset after calibration, 1.5 MOhm range, at the first calibrated hold, 10 samples | within 1 nA | 0.158 nA | tt, sample 2 | extracted |
-| Offset after calibration, 15 kOhm range, at the first hold on R3, 10 samples | within 60 nA | 15.28 nA | tt, sample 2 | extracted |
+| Offset after calibration, 1.5 MOhm range, at the first calibrated hold, 10 samples | within 1 nA | 0.159 nA | tt, sample 2 | extracted |
+| Offset after calibration, 15 kOhm range, at the first hold on R3, 10 samples | within 60 nA | 14.85 nA | tt, sample 6 | extracted |
 | Offset before calibration (reported) | none | 0.86 nA (R1), 86.0 nA (R3) | tt | extracted |
 | Phase margin, input loop at 10 nA / 10 uA | at least 45 deg | 63.5 / 88.6 deg | ff_hot | extracted |
 | Phase margin, transimpedance loop R1 / R2 / R3 | at least 45 deg | 85.5 / 81.2 / 82.0 deg | ff_hot | extracted |
@@ -112,9 +114,10 @@ The project's own rows, same run:
 | kelvin_sense_r3 (`signoff/filam_tia.toml`): R3's force-switch drop kept out of the gain, 44 uA | at least 1 mV | 4.58 mV (ff_hot) | extracted |
 
 Both drawn cores pass DRC (KLayout and Magic), LVS, and the kit's antenna rules (Magic,
-`make antenna`, 0 violations each; the sign-off runs none). `signoff/pending` holds only the
-stretch noise row, which gates nothing; its reason says what makes the noise
-(`doc/runs/noise_breakdown.md`).
+`make antenna`, 0 violations each; the sign-off runs none). `signoff/pending` holds the
+stretch noise row, which gates nothing (its reason says what makes the noise,
+`doc/runs/noise_breakdown.md`), and ci_cpu_budget, the CI run's CPU time over the project's
+150 CPU-minutes.
 
 Outside CI (its CPU budget), recorded:
 - `make mismatch` runs the offset over 30 mismatch samples and the slope over 10, at tt
@@ -126,9 +129,10 @@ Outside CI (its CPU budget), recorded:
 - `make crossings` runs each block's shortest bench, and the channel, at the four crossings
   beyond the corners, and exits 0: every row that applies there holds (`doc/runs/crossings.md`;
   its block and channel tables are of the core before the gain trim, its gain-trim table of the
-  trimmed core, 2026-12-23 16:43 UTC; neither rerun after the logic change of 5140a06).
+  trimmed core, 2026-12-23 16:43 UTC; neither rerun after the logic's S/H hold during
+  calibration, now in 731d209).
 - `make model` runs the model alone on the committed tt parameters, in seconds.
-- `make params` regenerates `model/params_tt.txt` from the model bench at tt (row
+- `make params` regenerates `model/params_tt.txt` from the bench model_records at tt (row
   model_params_tt fails until a circuit change is followed by it).
 - `make model-sigmas` runs the block mismatch runs behind the model's calibration sigmas
   (`doc/runs/model_sigmas.md`).
@@ -148,7 +152,7 @@ Planted faults (`tests/faults/`), each a patch applied to a copy, all caught in 
 | The op-amp sinks' bias reference drawn as one unit instead of ten | tia_headroom |
 | The bias block's IB_DAC branch one unit instead of five | model_cal_r3: the model's figure, with model_dac's table from the bias block |
 | The Miller capacitor drawn as 47 fF instead of 4.1 pF, in the layout script | pm_tia_r2, on the extracted core |
-| R2's jumper over R3 drawn from the wrong strip, so R2 has nine units, in the layout script | model_sweep_slope: the model's figure, with the model's parameters from the extracted core |
+| R2's jumper over R3 drawn from the wrong strip, so R2 has nine units, in the layout script | model_gtrim_r1_r3 (a tt row): the model's figure, with the model's parameters from the extracted core |
 | A range code taken from one CLK_S sample instead of two, in the RTL | logic_bench |
 | GTRIM taken as the tap index without the clamp to tap 64, in the RTL | logic_bench |
 | One unit of the input mirror left unconnected, in the layout script | LVS, `signoff/filam_aicm.toml` |

@@ -32,7 +32,8 @@ Block datasheets: `aicm.md` (input mirror), `tia.md` (transimpedance stage), `tr
 `model.md` (real-number model). Block conventions: `doc/interfaces.md`.
 
 **Where the figures come from.** Unless a line names another run, figures come from
-`signoff run signoff/filam.toml` in `.ci/run` on a clean clone, 2026-12-23 08:34 to 08:45 UTC.
+`signoff run signoff/filam.toml` in `.ci/run` on a clean clone of e4fa4f1, pinned to two cores,
+2026-12-24 02:08 to 03:38 UTC.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). **Extracted** means the channel ran with the input mirror and the
 transimpedance core extracted from their drawn layout (Magic, capacitance only), and the bias,
@@ -97,38 +98,45 @@ Extracted unless marked; min / typ / max over the three corners (typ = tt).
 
 | Parameter | Conditions | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
-| Log-log slope, worst half-decade pair | 10 nA to 10 uA, range changes included, 9 points | | 0.58 % | 0.81 % (ff_hot, pair BD) | within 4 % |
-| The same, model, full sweep | 20 points a decade, every covering range | 0.09 % | 0.59 % | 0.59 % | within 4 % |
-| The same under mismatch | 10 samples, tt | 0.33 % | | 0.98 % | within 4 % |
-| Transimpedance at 1 uA on R2 | (V_HOLD - V_REF)/IPH | 528.7 kOhm | 601.1 kOhm | 670.3 kOhm | 582 to 618 (tt), 480 to 720 |
-| Offset after calibration, R1 | first calibrated hold, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -0.050 / 0.100 / 0.351 nA | 0.269 nA | within 1 nA |
-| The same after a power-up in the dark | first calibrated hold, 5 samples each, ss_cold and ff_hot, 2 pF / 5 pF photodiode | | | 0.169 / 0.381 nA | within 1 nA |
-| Offset after calibration, R3 | first hold on R3, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | | -4.38 / 4.28 / 17.2 nA | 12.0 nA | within 60 nA |
-| Offset before calibration (trim at mid-code) | 30 samples, tt, magnitude, R1 / R3 | 0.009 / 0.9 nA | | 1.18 / 118 nA | reported |
-| Offset after calibration, model | 1,000 seeded power-ups, worst R1 / R3 | 0.318 / 12.1 nA | 0.391 / 15.9 nA | 0.391 / 19.4 nA | 1 / 60 nA |
+| Log-log slope, worst half-decade pair | 10 nA to 10 uA, range changes included, 9 points | 0.27 % (tt) | 0.27 % | 0.32 % (ss_cold) | within 4 % |
+| The same, model, full sweep | 20 points a decade, every covering range | 0.56 % | 0.85 % | 1.13 % | within 4 % |
+| The same under mismatch | 10 samples, tt, before the gain trim (not rerun) | 0.33 % | | 0.98 % | within 4 % |
+| Transimpedance at 1 uA on R2, nominal code 26 | (V_HOLD - V_REF)/IPH | 527.7 kOhm | 599.9 kOhm | 668.6 kOhm | 582 to 618 (tt), 480 to 720 |
+| Transimpedance after the production trim | 1 uA on R2 against 600 kOhm; R1 (100 nA) / R3 (10 uA) on R2's code against 6 MOhm / 60 kOhm | | 0.010 %; 0.061 / 0.031 % | 0.327 %; 0.310 / 0.372 % (ss_cold) | 0.5 %; 1 % |
+| Offset after calibration, R1 | first calibrated hold, 10 samples, tt (CI) | | | 0.159 nA | within 1 nA |
+| The same, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | before the gain trim (not rerun) | | -0.050 / 0.100 / 0.351 nA | 0.269 nA | within 1 nA |
+| The same after a power-up in the dark | first calibrated hold, 5 samples each, ss_cold and ff_hot, 2 pF / 5 pF photodiode | | | 0.189 / 0.364 nA | within 1 nA |
+| Offset after calibration, R3 | first hold on R3, 10 samples, tt (CI) | | | 14.9 nA | within 60 nA |
+| The same, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | before the gain trim (not rerun) | | -4.38 / 4.28 / 17.2 nA | 12.0 nA | within 60 nA |
+| Offset before calibration (trim at mid-code) | 10 samples, tt, magnitude, R1 / R3 | 0.069 / 6.9 nA | | 0.86 / 86 nA | reported |
+| Offset after calibration, model | 1,000 seeded power-ups, worst R1 / R3 | 0.314 / 13.3 nA | 0.379 / 18.7 nA | 0.404 / 24.0 nA | 1 / 60 nA |
 | Phase margin, input loop | 10 nA / 10 uA, 2 pF photodiode | 63.5 / 88.6 deg | 68.8 / 88.8 deg | | at least 45 deg |
-| The same, 5 pF / 1 pF photodiode | 10 nA | 53.2 / 68.0 deg | 59.9 / 72.3 deg | | at least 45 deg (5 pF) |
-| Release kick on G, and what the first hold keeps of it | 10 nA | | 4.4 mV; 0.013 % | 6.4 mV; 0.084 % | 10 mV; 0.3 % |
-| Phase margin, transimpedance loop | R1 / R2 / R3 | 72.6 / 60.5 / 72.6 deg | 79.3 / 67.8 / 79.1 deg | | at least 45 deg |
+| The same, 5 pF / 1 pF photodiode | 10 nA; 1 pF from an earlier run (below) | 53.2 / 68.0 deg | 59.9 / 72.3 deg | | at least 45 deg (5 pF) |
+| Release kick on G, and what the first hold keeps of it | 10 nA | 2.8 mV; 0.008 % | 4.4 mV; 0.011 % | 6.4 mV; 0.077 % | 10 mV; 0.3 % |
+| Phase margin, transimpedance loop, nominal code | R1 / R2 / R3 | 85.5 / 81.2 / 82.0 deg | 89.2 / 85.8 / 86.4 deg | 92.7 / 89.7 / 90.1 deg | at least 45 deg |
+| The same at GTRIM 0 and 64 | R1 / R2 / R3, worst of both codes | 77.3 / 72.2 / 74.9 deg (ff_hot, 64) | | | at least 45 deg |
 | Held-value droop over 100 us | both ends of the swing (S/H schematic) | | 0.086 mV | 0.088 mV | at most 1 mV |
 | Supply ramp to first calibrated sample | 10 nA, 1 uA, 10 uA, measured | | 859.0 us | 859.0 us | within 1000 us |
-| Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.4 uW | | at most 90 uW |
-| Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.42 uW | |
-| Power, channel | analog (tt) plus logic (slow corner) | | 48.8 uW | | at most 90 uW |
-| Input noise, 10 Hz to 2.5 kHz | 10 nA on R1, .noise, shot noise excluded | 7.78 pA | 8.11 pA | 8.58 pA | 6 pA (stretch, missed) |
+| Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.5 uW | | at most 90 uW |
+| Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.67 uW | |
+| Power, channel | analog (tt) plus logic (slow corner) | | 49.1 uW | | at most 90 uW |
+| Input noise, 10 Hz to 2.5 kHz | 10 nA on R1, .noise, shot noise excluded | 7.78 pA | 8.12 pA | 8.59 pA | 6 pA (stretch, missed) |
 | Comparator offset | 30 samples, latch included (schematic) | | sigma 0.132 mV | | sigma at most 0.4 mV |
 | Trim DAC DNL | 30 samples (schematic) | | | 0.17 LSB | at most 0.5 LSB |
-| R2/R3 ratio | array alone, 30 samples (schematic) | | sigma 0.22 % | | sigma at most 0.5 % |
-| Model against transistors | (V_HOLD - V_REF) at 1 uA on R2, each on its own code | | 0.001 % | 0.120 % (ff_hot, codes 31 / 32) | at most 1 % |
-| The same on the transistors' code | 10 nA on R1, 1 uA on R2, 10 uA on R3 | | 0.001 % | 0.006 % | at most 0.2 % |
+| R2/R3 ratio | array alone, 30 samples (schematic) | | sigma 0.21 % | | sigma at most 0.5 % |
+| Model against transistors | (V_HOLD - V_REF) at 1 uA on R2, each on its own code | 0.006 % | 0.090 % | 0.120 % (ff_hot, codes 32 / 31) | at most 1 % |
+| The same on the transistors' code | 10 nA on R1, 1 uA on R2, 10 uA on R3 | 0.001 % | | 0.106 % (tt, R1) | at most 0.2 % |
 
-The mismatch rows come from three runs: `make mismatch` (30 offset samples and 10 slope samples,
-2026-12-23 08:10 UTC, `doc/runs/offset_mc.md`), the model bench (`doc/datasheet/model.md`), and the rows
-that the CI run itself samples. The logic's power comes from the flow bench in the same run
-(`ctrl_flow.md`); the flow has no typical-corner Liberty, so the logic's figure at tt is not
-known and the slow corner's stands in. The corners move res_high_po by about 14 %, so the
-transimpedance moves with them: the absolute-gain trim is a later phase. At the crossings
-beyond the three corners (`doc/runs/crossings.md`) the gain runs from 501.9 to 706.1 kOhm.
+Figures of this table without another run named: `signoff run signoff/filam.toml` in `.ci/run`
+on a clean clone of e4fa4f1 on two cores, 2026-12-24 02:08 to 03:38 UTC (every configuration
+SIGNOFF PASS), extracted cores, the channel at GTRIM = 26. The 30-sample offsets and the
+10-sample slope come from `make mismatch` (2026-12-23 08:10 UTC, `doc/runs/offset_mc.md`), a
+run of the channel before the gain trim that was not rerun; the 1 pF margins from the run named
+in `aicm.md`. The logic's power comes from the flow bench in the same run (`ctrl_flow.md`); the
+flow has no typical-corner Liberty, so the logic's figure at tt is not known and the slow
+corner's stands in. The corners move res_high_po by about 14 %, which the production trim
+takes out (`tia.md`, Absolute gain). At the crossings beyond the three corners
+(`doc/runs/crossings.md`) the untrimmed gain runs from 501.9 to 706.1 kOhm.
 
 ## Curves
 
@@ -173,7 +181,7 @@ Plots: `scripts/model_plots.py` (transfer, offset, calibration, start-up) and
   the hold edge (the CLK_S fall): the S/H tracks the gain trim's tap, behind ~0.3 MOhm of R1.
   On R1 the 20 us still leave up to 0.21 mV of the ADC's charge at the hold (+0.206 / -0.156 mV
   at 10 nA / 110 nA at tt, +0.111 / +0.147 at ss_cold, +0.016 / -0.042 at ff_hot; deck
-  `benches/model/sh.sp` in the `model` bench of `.ci/run` on 5140a06, 2026-12-23, extracted
+  `benches/model/sh.sp` in the model benches of the CI run named above, extracted
   cores; design review G5), which the model carries. During
   calibration the S/H holds, so the ADC's charge never reaches the search.
   It stays connected through its conversion and disconnects after the hold. The benches

@@ -153,42 +153,45 @@ Figures:
 ## Figures
 
 Model, parameters from the extracted cores and the schematic blocks at each corner, against
-the transistor channel with the extracted cores. Run: the benches `model` and `model_agree` in
-`signoff run signoff/filam.toml`, `.ci/run` on a clean clone, 2026-12-23 08:34 to 08:45 UTC.
+the transistor channel with the extracted cores. Run: the benches `model` and `model_records`
+in `signoff run signoff/filam.toml`, `.ci/run` on a clean clone of e4fa4f1 on two cores,
+2026-12-24 02:08 to 03:38 UTC (every configuration SIGNOFF PASS).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model on the transistors' code / transistors, V_HOLD - V_REF at 10 nA on R1, mV | 59.684 / 59.684 | 66.697 / 66.701 | 52.345 / 52.345 |
-| error_r1_pct (row model_agree_r1, at most 0.2) | 0.0012 | 0.0060 | 0.0012 |
-| model / transistors at 1 uA on R2, mV | 601.068 / 601.062 | 670.277 / 670.273 | 528.668 / 528.670 |
-| error_r2_pct (row model_agree_r2) | 0.0010 | 0.0007 | 0.0004 |
-| error_pct, each on its own code (row model_agreement, at most 1) | 0.0010 | 0.0007 | 0.1201 |
-| model / transistors at 10 uA on R3, mV | 600.871 / 600.875 | 670.063 / 670.065 | 528.468 / 528.477 |
-| error_r3_pct (row model_agree_r3) | 0.0006 | 0.0002 | 0.0017 |
-| calibrated code, model / transistors (rows model_trim_r2, model_trim_r1_r3) | 32 / 32 | 32 / 32 | 31 / 32 at every point |
-| sweep_slope_pct | 0.59 | 0.44 | 0.09 |
-| cal_r1_na, worst of 1,000 | 0.391 | 0.318 | 0.362 |
-| cal_r3_na, worst of 1,000 | 15.9 | 12.1 | 19.4 |
-| cal_gain_pct / cal_gain_sigma_pct | 2.16 / 0.532 | 2.17 / 0.531 | 2.26 / 0.532 |
+| model on the transistors' code / transistors, V_HOLD - V_REF at 10 nA on R1, mV | 60.175 / 60.238 | 67.134 / 67.200 | 52.638 / 52.621 |
+| error_r1_pct (row model_agree_r1, at most 0.2) | 0.1058 | 0.0989 | 0.0321 |
+| model / transistors at 1 uA on R2, mV | 599.923 / 599.880 | 668.600 / 668.561 | 527.679 / 527.674 |
+| error_r2_pct (row model_agree_r2) | 0.0072 | 0.0058 | 0.0009 |
+| error_pct, each on its own code (row model_agreement, at most 1) | 0.0898 | 0.0058 | 0.1199 |
+| model / transistors at 10 uA on R3, mV | 599.670 / 599.609 | 668.302 / 668.244 | 527.431 / 527.420 |
+| error_r3_pct (row model_agree_r3) | 0.0102 | 0.0087 | 0.0020 |
+| calibrated code, model / transistors (rows model_trim_r2, model_trim_r1_r3) | 32 / 31 at every point | 32 / 31 (R1), 32 / 32 (R2, R3) | 32 / 31 at every point |
+| sweep_slope_pct | 0.85 | 0.56 | 1.13 |
+| cal_r1_na, worst of 1,000 | 0.379 | 0.314 | 0.404 |
+| cal_r3_na, worst of 1,000 | 18.7 | 13.3 | 24.0 |
+| cal_gain_pct / cal_gain_sigma_pct | 2.16 / 0.532 | 2.17 / 0.531 | 2.14 / 0.533 |
 | codes more than one from the ideal | 0 | 0 | 0 |
+| gtrim_r2_pct / gtrim_r13_pct, 1,000 parts (rows model_gtrim_r2, model_gtrim_r1_r3, judged at tt) | 0.330 / 0.400 | 3.00 / 3.08 | 2.49 / 2.53 |
 | params_tt_stale | 0 | | |
 
-The agreement rows compare the model run on the transistors' calibrated code, since without
-mismatch the calibration ends on a tie at ff_hot (the comparator's input within a few uV of
-zero at code 31.5), and one code is 0.64 mV, 1.2 % at 10 nA; each side's own code is printed
-too (`error_own_*`). The agreement at 10 nA on R1 first read 0.14 to 0.24 %: the S/H deck's
-pedestal, a ~1.5 fC charge, sat below ngspice's default charge tolerance and moved with the
-solver; `benches/model/sh.sp` now integrates with gear and chgtol = 1e-17 C, and agrees with the
-channel's (`doc/failures/model_sh_pedestal.md`).
+The gain-trim records draw each part's resistance about the typical process; at ss_cold and
+ff_hot they are printed, not judged (the row's reason: those corners already are the process's
+4-sigma ends, where the bench gtrim runs the search on the transistors), and there a part at
+the span's end misses. The agreement rows compare the model run on the transistors' calibrated
+code, since without mismatch the calibration ends on a tie (the comparator's input within a few
+uV of zero between two codes), and one code is 0.64 mV, about 1 % at 10 nA; each side's own code
+is printed too (`error_own_*`). The S/H deck integrates with gear and chgtol = 1e-17 C so that
+its pedestal agrees with the channel's (`doc/failures/model_sh_pedestal.md`), and carries R1's
+ADC residual (`doc/failures/gtrim_tap_adc_settle_r1.md`).
 
-CPU, `time` over each `signoff sim` on the branch before the merge (user + system, one corner,
-`-j 2`): `model` 1.77 / 1.89 / 1.97 CPU minutes at tt / ss_cold / ff_hot (the bench before these
-decks: 0.98 at tt), `model_agree` 2.28 / 2.07 / 2.15. The decks take about 70 s of a corner
-(aicm 15, tia 17, dac 11, sh 16, comp 12 s), the channel 23 s a current at tt, the model 3.5 s.
-The whole CI run above took 70 CPU minutes of machine busy time.
+CPU: in that run the decks of each corner ran once, in `model_records` or `model`, whichever
+reached them first; the other copied them (`cached_from.txt` in 6 of 6 of `model_records`'
+deck folders at each corner). `doc/failures/ci_cpu_budget.md` has the benches' CPU time.
 
-The worst slope pair at tt is 316 nA on R2 to 1 uA on R3, a change of range. At tt, 993 of the
-1,000 draws land on the ideal code and 7 land one code off, from the DAC units' mismatch.
+The worst slope pair at tt (same run) is 31.6 nA on R1 to 100 nA on R2, a change of range. At
+tt, 992 of the 1,000 draws land on the ideal code and 8 land one code off, from the DAC units'
+mismatch.
 
 ![transfer](model_transfer.png)
 

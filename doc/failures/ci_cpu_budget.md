@@ -31,6 +31,15 @@
   1 uA, tt, against a reference at reltol 1e-4 and a 100 ns step that kept 31; xtrtol = 3 moved
   the gain by 0.013 % where the committed step moves it by 0.003 %. A DC sweep for model_tap
   (`model_tap_dc_sweep.md`).
-- Run: `.ci/run` on a clean clone of c27c5b5 (before the store), 8 cores, 2026-12-24 00:26 to
-  00:57 UTC: 31 minutes, 184 CPU-minutes (user + system of the whole run, `/usr/bin/time`).
-  The run on two cores is in the README's results.
+  Then (e4fa4f1): the R2 jumper fault's row became model_gtrim_r1_r3, a tt row that it misses
+  by 20 % (signoff reruns one corner for it, not three), comp_mc's bisection alters two sources
+  in place of alterparam and reset, and offset reads R3 at hold 7 (RANGE moved before hold 4).
+- Runs: `.ci/run` on clean clones with an empty HOME, each exit 0 where it ended:
+  - c27c5b5, 8 cores, 2026-12-24 00:26 to 00:57 UTC: 31 minutes; `/usr/bin/time` over it gave
+    184 CPU-minutes of user and system time (its /proc/stat busy time was not read).
+  - bad9459, pinned to two cores (`taskset -c 0,1`): stopped after 40 minutes, 80 CPU-minutes,
+    in the middle of the spec check, to run the next commit instead.
+  - e4fa4f1, pinned to two cores, 2026-12-24 02:08 to 03:38 UTC: every configuration SIGNOFF
+    PASS, 90 minutes, 172.5 CPU-minutes of busy time on its two cores (/proc/stat; the same as
+    `/usr/bin/time`'s user and system time). Still over the 150: `signoff/pending` row
+    ci_cpu_budget.

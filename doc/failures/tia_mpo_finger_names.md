@@ -10,7 +10,7 @@
   not clashed.
 - Fix: the fingers are XMPO1 .. XMPO32 (LVS of the drawn core: `signoff run
   signoff/filam_tia.toml`, 2026-12-23, SIGNOFF PASS, on the core with a trial capacitor since
-  removed; again in `.ci/run` on a clean clone of 5140a06, 2026-12-23 22:35 UTC, without it).
+  removed; again in `.ci/run` on a clean clone of the design now in 731d209, 2026-12-23 22:35 UTC, without it).
 - Which figures this touches: design review G2's 58.5 mV of headroom for 32 fingers was not
   traced to a recorded run (it is not in `doc/runs/crossings.md`); rerun on the extracted core
   after this fix it reads 58.49 mV (`signoff sim benches/crossings.toml tia_op --corner
