@@ -322,7 +322,6 @@ def main():
     except (RuntimeError, ValueError, subprocess.CalledProcessError, OSError) as e:
         sys.exit(f"model_bench: {e}")
 
-    worst_trim = None
     trim_by_range = {}
     for point in points:
         pt = figs["points"][point]
@@ -339,7 +338,6 @@ def main():
             dt = mf.trim_diff(pt["trim"], ch["trim_code"])
         except ValueError as e:
             sys.exit(f"model_bench: {e}")
-        worst_trim = dt if worst_trim is None else max(worst_trim, dt)
         trim_by_range[k] = dt
         print(f"transistors: V_HOLD - V_REF at {point}A on R{k} = {ch_mv:.4f} mV, "
               f"trim code {ch['trim_code']:.0f}")
@@ -353,8 +351,8 @@ def main():
             print(f"error_pct = {err_own:.4f}")
             print(f"channel_mv = {ch_mv:.4f}")
             print(f"model_mv = {pt['mv']:.4f}")
-    if worst_trim is not None:
-        print(f"trim_diff = {worst_trim}")
+    if trim_by_range:
+        print(f"trim_diff = {max(trim_by_range.values())}")
     if 1 in trim_by_range and 3 in trim_by_range:
         print(f"trim_diff_r13 = {max(trim_by_range[1], trim_by_range[3])}")
     if stale is not None:
