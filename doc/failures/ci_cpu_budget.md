@@ -26,6 +26,11 @@
   - the benches model (the agreement at 10 nA, 1 uA and 10 uA) and model_records (the records,
     no channel transient, which the faults rerun) share the block decks at a corner through a
     content-keyed store (`scripts/sim_cache.py`).
+  The store's first key took in the netlist's and header's comment lines, and signoff writes
+  each bench's name into its netlist's first comment line: `model` and `model_records` never
+  shared a deck (no `cached_from.txt` in a tt run of both, 2026-12-24); the key now leaves
+  comment lines out (a test covers it), and the CI run below shows 6 of 6 decks shared at each
+  corner.
   Tried and not taken: ngspice's xtrtol = 7 (the time-step control that XSPICE devices
   otherwise cut to 1) ran the channel 30 % faster but moved its calibrated code from 31 to 32 at
   1 uA, tt, against a reference at reltol 1e-4 and a 100 ns step that kept 31; xtrtol = 3 moved
