@@ -116,8 +116,9 @@ The project's own rows, same run:
 Both drawn cores pass DRC (KLayout and Magic), LVS, and the kit's antenna rules (Magic,
 `make antenna`, 0 violations each; the sign-off runs none). `signoff/pending` holds the
 stretch noise row, which gates nothing (its reason says what makes the noise,
-`doc/runs/noise_breakdown.md`), and ci_cpu_budget, the CI run's CPU time over the project's
-150 CPU-minutes.
+`doc/runs/noise_breakdown.md`), ci_cpu_budget, the CI run's CPU time over the project's
+150 CPU-minutes, and review_F1 to review_F3, the design review's faults in the start-up and the
+READY phase that are not mended yet.
 
 Outside CI (its CPU budget), recorded:
 - `make mismatch` runs the offset over 30 mismatch samples and the slope over 10, at tt
