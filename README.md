@@ -42,8 +42,10 @@ planted faults), `signoff/filam_aicm.toml` and `signoff/filam_tia.toml` (the clo
 compares the locked limits). It took 90 minutes on the two cores, inside CI's 120, and
 **172.5 CPU-minutes** of busy time on them (/proc/stat), **over the project's 150**: the
 `signoff/pending` row ci_cpu_budget, with the three attempts that cut it from 312
-(`doc/failures/ci_cpu_budget.md`). It was not run on 8 cores; the commit before the last two
-cuts (c27c5b5) took 31 minutes there. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+(`doc/failures/ci_cpu_budget.md`). On 8 cores, `.ci/run` on a clean clone of a7285af (one
+script refactor later, figures unchanged), empty HOME, 2026-12-24 03:49 to 04:22 UTC, exit 0,
+every configuration SIGNOFF PASS, took 33 minutes and 200 CPU-minutes of machine busy time
+(/proc/stat, all 8 cores; CPU time per run grows when all 8 are busy). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 0 C, passives high) and ff_hot (ff, 1.98 V, 70 C, passives low). The channel's benches run at
 GTRIM = 26, the nominal code, unless a row says otherwise; `gtrim` runs the production search
 (codes 26, 9 and 48 at tt, ss_cold and ff_hot). The mismatch rows draw fixed-seed samples at

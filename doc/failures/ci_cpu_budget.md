@@ -48,3 +48,5 @@
     PASS, 90 minutes, 172.5 CPU-minutes of busy time on its two cores (/proc/stat; the same as
     `/usr/bin/time`'s user and system time). Still over the 150: `signoff/pending` row
     ci_cpu_budget.
+  - a7285af, 8 cores, 2026-12-24 03:49 to 04:22 UTC: every configuration SIGNOFF PASS, 33
+    minutes, 200 CPU-minutes of busy time over all 8 cores (/proc/stat).
