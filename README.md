@@ -11,8 +11,8 @@ every range alike.
 
 Its input is an active current mirror: an OTA holds the photodiode node at V_REF and drives an
 NMOS mirror of ratio 4. Calibration steers the mirror's output away from the transimpedance
-stage rather than opening the input, so the input loop stays closed and settled under light
-while the offset is trimmed.
+stage rather than opening the input, so the input loop stays closed under light while the
+offset is trimmed.
 
 ```
  photodiode (1 to 5 pF, cathode on VDD)

@@ -1,8 +1,8 @@
 # filam_aicm — active input mirror
 
 The input mirror holds the photodiode node IN at VREF and hands 4 x the photocurrent to the
-transimpedance stage at SUM; during calibration it keeps the input loop closed and settled under
-light while the stage sees no signal current. Netlists: `spice/filam_aicm_core.spice` (the drawn
+transimpedance stage at SUM; during calibration it keeps the input loop closed under light
+while the stage sees no signal current. Netlists: `spice/filam_aicm_core.spice` (the drawn
 cell) and its wrapper `spice/filam_aicm.spice` (ties the OTA's input gate ING to IN). Layout:
 `layout/filam_aicm_core.tcl`. Sign-off of the cell alone: `signoff/filam_aicm.toml`.
 
@@ -28,8 +28,8 @@ VDD - 0.2 V at every corner) compares IN with VREF and drives the gate G of an N
 MN_in (1 unit) sinks the photocurrent and the keep-alive at IN, MN_out (4 units) sinks 4 x that
 from D4. IN rising makes MA2 carry more and MA1 less: G rises (the PMOS mirror sources more
 into it, MNa4 sinks less) and MN_in sinks more, which is the loop's negative feedback. A steering pair sends D4 to SUM while CAL = 0
-and to VDD while CAL = 1, so calibration runs with the input loop closed and settled under
-light. The CAL-side switch is an NMOS, so D4 rises only to VDD - V_T during calibration; the
+and to VDD while CAL = 1, so calibration runs with the input loop closed under light.
+The CAL-side switch is an NMOS, so D4 rises only to VDD - V_T during calibration; the
 release still kicks G through the mirror's C_gd when D4 falls back to SUM (see The release
 kick below).
 
@@ -60,6 +60,15 @@ the step of the keep-alive back to ~8 nA; calibration does not see any of it (D4
 Without the start-up, the bias gates came down only at ~90 us and the keep-alive alone charged
 IN, which at ss_cold reached VREF near 495 us and left the first calibrated hold up to 8 nA off
 on R1 (design review E1, `doc/failures/aicm_dark_start.md`).
+
+Under light IN comes to VREF from above instead: the photocurrent, which the mirror cannot yet
+sink, drives IN above VDD during the supply ramp, until the photodiode's own junction clamps it.
+G reaches its operating point early, but the loop brings IN back to VREF only at the OTA's
+slew rate into Cc (the tail current over Cc, which drops when STUP falls). At ss_cold under full
+light that return is not complete by READY. While IN is still above VREF, MN_in works at a
+larger V_DS than MN_out, so MN_out sinks less than 4 x IPH and the first calibrated samples read
+low until IN is back at VREF. Calibration does not see it (D4 is at VDD). The start-up record
+(`doc/runs/startup.md`) is read at the fixture's READY phase, the latest first hold.
 
 ### The release kick
 
@@ -134,7 +143,7 @@ signoff/filam.toml -j 6` on this design, 2026-12-23, 07:41 to 07:52 UTC.
 | release kick on G at 10 nA, g_kick_mv (row release_kick, at most 10) | 4.40 mV | 2.75 mV | 6.40 mV | extracted |
 | first hold against the settled third at 10 nA, first_err_pct (row release_first_hold, at most 0.3) | 0.013 % | 0.008 % | 0.084 % | extracted |
 | the same two on the schematic | -3.0 mV; 0.02 % | -1.9 mV; 0.01 % | -4.5 mV; 0.13 % | schematic |
-| first calibrated hold in the dark, 5 mismatch samples, largest (row dark_start_r1, at most 1 nA): 2 pF / 5 pF | | 0.166 / 0.381 nA | 0.169 / 0.357 nA | extracted |
+| first calibrated hold in the dark, 5 mismatch samples, largest (row dark_start_r1, at most 1 nA): 2 pF / 5 pF; at the fixture's READY phase (READY 1 us after a hold edge), which gives the first hold the most time to settle, not the worst phase for this figure (`filam.md`, What is not verified) | | 0.166 / 0.381 nA | 0.169 / 0.357 nA | extracted |
 | offset_r1 at the first calibrated hold, 10 samples, largest | 0.145 nA | | | extracted |
 | start-up t_first_us at 10 nA, 1 uA, 10 uA | 859.0 us | 859.0 us | 859.0 us | extracted |
 | dark_pkpk_na (row dark_stable, at most 0.1) | 0 nA | 1.7e-5 nA | 0 nA | extracted |

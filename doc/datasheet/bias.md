@@ -49,7 +49,10 @@ mirror, whose every PMOS copies IB_A:
 - The keep-alive into IN is ~4.6 x larger, so IN reaches VREF from 0 V in the dark within the
   start-up: by ~95 us with the bench's 2 pF, ~155 us with 5 pF (ss_cold, schematic).
 - The OTA's tail is ~4.6 x larger, so G slews to its operating point under 10 uA of light
-  within the start-up.
+  within the start-up. IN does not settle with it: under light the photocurrent drives IN above
+  VDD during the ramp, and the loop brings IN back to VREF only at the OTA's slew rate into Cc,
+  which at ss_cold under full light is not complete by READY, so the first calibrated samples
+  read low until it is (`doc/datasheet/aicm.md`, Start-up).
 
 The ratio is 4, not more: when STUP falls, the keep-alive into IN steps down by the same
 ratio and the input loop, in the dark, settles that step before the first calibrated hold (the

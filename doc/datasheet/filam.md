@@ -15,7 +15,7 @@ SKY130 1.8 V devices only and draws 47 uW at 1 uA. It accepts a photodiode of 1 
 
 - Active input mirror: an OTA holds the photodiode node at V_REF and drives an NMOS mirror of
   ratio 4. During calibration the mirror's output is steered to VDD, so the input loop stays
-  closed and settled under light while the offset is trimmed.
+  closed under light while the offset is trimmed.
 - Transimpedance stage: a folded-cascode op-amp with one array of 18.7 kOhm res_high_po units
   for the three ranges (R1 99 units, kept in parallel with R2's 11 or R3's one, so the ranges are
   exactly 100 : 10 : 1). Each range has Kelvin force and sense switches, so no switch resistance
@@ -105,7 +105,7 @@ Extracted unless marked; min / typ / max over the three corners (typ = tt).
 | Transimpedance after the production trim | 1 uA on R2 against 600 kOhm; R1 (100 nA) / R3 (10 uA) on R2's code against 6 MOhm / 60 kOhm | | 0.010 %; 0.061 / 0.031 % | 0.327 %; 0.310 / 0.372 % (ss_cold) | 0.5 %; 1 % |
 | Offset after calibration, R1 | first calibrated hold, 10 samples, tt (CI) | | | 0.159 nA | within 1 nA |
 | The same, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | before the gain trim (not rerun) | | -0.050 / 0.100 / 0.351 nA | 0.269 nA | within 1 nA |
-| The same after a power-up in the dark | first calibrated hold, 5 samples each, ss_cold and ff_hot, 2 pF / 5 pF photodiode | | | 0.189 / 0.364 nA | within 1 nA |
+| The same after a power-up in the dark | first calibrated hold, 5 samples each, ss_cold and ff_hot, 2 pF / 5 pF photodiode; at the fixture's READY phase (READY 1 us after a hold edge), which gives the first hold the most time to settle: not a bound at other phases (What is not verified) | | | 0.189 / 0.364 nA | within 1 nA |
 | Offset after calibration, R3 | first hold on R3, 10 samples, tt (CI) | | | 14.9 nA | within 60 nA |
 | The same, 30 samples, tt: mean / sigma / abs(mean) + 3 sigma | before the gain trim (not rerun) | | -4.38 / 4.28 / 17.2 nA | 12.0 nA | within 60 nA |
 | Offset before calibration (trim at mid-code) | 10 samples, tt, magnitude, R1 / R3 | 0.069 / 6.9 nA | | 0.86 / 86 nA | reported |
@@ -116,7 +116,7 @@ Extracted unless marked; min / typ / max over the three corners (typ = tt).
 | Phase margin, transimpedance loop, nominal code | R1 / R2 / R3 | 85.5 / 81.2 / 82.0 deg | 89.2 / 85.8 / 86.4 deg | 92.7 / 89.7 / 90.1 deg | at least 45 deg |
 | The same at GTRIM 0 and 64 | R1 / R2 / R3, worst of both codes | 77.3 / 72.2 / 74.9 deg (ff_hot, 64) | | | at least 45 deg |
 | Held-value droop over 100 us | both ends of the swing (S/H schematic) | | 0.086 mV | 0.088 mV | at most 1 mV |
-| Supply ramp to first calibrated sample | 10 nA, 1 uA, 10 uA, measured | | 859.0 us | 859.0 us | within 1000 us |
+| Supply ramp to first calibrated sample | 10 nA, 1 uA, 10 uA, measured; a calibrated sample is a hold within 1 % of the settled (third) one (`doc/runs/startup.md`). At the fixture's READY phase, the latest first hold (READY 1 us after a hold edge); with CLK_S falling just after READY the first hold comes about 200 us sooner and, under full light at ss_cold, is still settling (`aicm.md`, Start-up) | | 859.0 us | 859.0 us | within 1000 us |
 | Power, analog | tt, 1.8 V, 1 uA, photodiode and every bench source included | | 47.5 uW | | at most 90 uW |
 | Power, logic | flow, slow-corner Liberty, 25 and 5 kHz clocks | | | 1.67 uW | |
 | Power, channel | analog (tt) plus logic (slow corner) | | 49.1 uW | | at most 90 uW |
@@ -205,6 +205,9 @@ Plots: `scripts/model_plots.py` (transfer, offset, calibration, start-up) and
 
 - Layout of the bias, trim DAC, S/H and comparator. These blocks are simulated from their
   schematic with estimated wire loads.
+- The first calibrated hold after a power-up in the dark at the worst READY phase: the dark-start
+  figures are read at the fixture's phase, the kindest for it, and no row runs another (with
+  5 pF this is design review F1; `signoff/pending`, rows review_F1 and review_F2).
 - Mismatch at ss_cold and ff_hot beyond the dark start: the mismatch rows run at tt, as the
   specification's offset rows do; `dark_start_r1` draws 5 samples at each of the two.
 - The charge that the comparator's auto-zero puts on V_REF, probed in the channel.
