@@ -3,7 +3,7 @@
 Bench `benches/channel.sp` (schematic, every block, the logic through d_cosim), at tt, 1 uA on
 the 150 kOhm range, 2026-12-22. t_first_us is measured: READY's rising edge, then the first
 SAMPLE fall after it whose held value is within 1 % of the settled (third) one, from the start
-of the supply ramp. Every run here is at the fixture's CLK_S phase (`ts0 = 59u` in
+of the supply ramp. Every run here is at the fixture's READY phase (`ts0 = 59u` in
 `benches/lib/channel_fixture.inc`): READY rises 1 us after a hold edge, so the first hold after
 READY comes almost a whole CLK_S period later, the latest first hold the logic allows.
 
@@ -34,7 +34,7 @@ At the fixture's READY phase, the latest first hold, the first calibrated sample
 and within 0.2 % of the settled one at both corners and both ends of the range. With CLK_S
 falling just after READY the first hold comes about 200 us sooner (one CLK_S period), and under
 full light at ss_cold it is still settling: IN is still coming back to VREF from above
-(`doc/datasheet/aicm.md`, Start-up). No run here is at that phase. At 10 uA G's release kick
-reads 22 to 25 mV, but there the mirror runs near strong inversion, where a mV moves the current
-far less than at 10 nA, and the loop is fast: the first hold keeps 0.04 % of it. The rows
-`release_kick` and `release_first_hold` judge 10 nA, where the kick matters.
+(`doc/datasheet/aicm.md`, Start-up). At 10 uA G's release kick reads 22 to 25 mV, but there the
+mirror runs near strong inversion, where a mV moves the current far less than at 10 nA, and the
+loop is fast: the first hold keeps 0.04 % of it. The rows `release_kick` and
+`release_first_hold` judge 10 nA, where the kick matters.
